@@ -1,0 +1,40 @@
+# Gavot build, simulation and test
+
+VENV ?= build/venv
+PYTHON := $(VENV)/bin/python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH ?= main
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: setup test pytest signoff sim loopcut clean
+
+setup: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+test: pytest signoff
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run -j $(JOBS) $$config || exit 1; \
+	done
+
+sim: setup
+	signoff sim signoff/gavot.toml $(BENCH) --corner $(CORNER)
+
+loopcut: setup
+	$(PYTHON) -m gavot.loopcut
+
+clean:
+	rm -rf build

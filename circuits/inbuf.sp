@@ -1,0 +1,98 @@
+* Gavot input buffer
+.subckt gavot_inbuf inp inm vmid dtop dbot tup tlo nb pb vdd vss
+
+* top level shift
+* M0 is wide and runs near threshold, so Vsg plus the R_t drop matches Vgs of M2
+xm0 top_cascode inp tlo tlo sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 as=23.2 ad=23.2 ps=160.58 pd=160.58 m=8
+* cascode on B holds the Vsd of M0 as inp moves, for follower gain
+xm7 vss b top_cascode top_cascode sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 m=8
+* R_t, 2.7 mV at A per 2 uA unit; inm follows A by gm2/(gm2+gm3), about 0.37, so 1 mV at inm
+xrt tup tlo vss sky130_fd_pr__res_high_po w=2.85 l=10.5
+* about 97 uA from pb, l=4 so its gds costs little follower gain
+xm4 tup pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=66 l=4 as=19.14 ad=19.14 ps=132.58 pd=132.58 m=8
+
+* output current regulation
+* The replica's M3 drain current, set against a 21 uA sink, takes back part of
+* the top current, so M2 and M3 hold 0.17 mA over temperature (41 uA net at tt).
+xm9 tup replica_dbot vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 m=8
+
+* bottom level shift
+* M1 runs dense (l=2), so its Vgs matches Vsg of the wide M3
+xm1 bottom_cascode inp b b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 m=8
+* Well junctions carry their whole capacitance in the perimeter term (area=1e-6).
+* With the area in um2 the kit's rs falls to about 1e-11 Ohm, which breaks KCL
+* by tens of uA in the op and aborts every transient.
+xd1 b vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=392
+* cascode on A holds the Vds of M1
+xm8 vdd tup bottom_cascode bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8
+xd8 bottom_cascode vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=140
+* 18 uA floor from nb keeps the buffer alive with the servo off
+xm5 b nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8
+* servo share, 0.17 mA at tt, l=4 for follower gain
+xm6 b servo_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 m=8
+
+* output pair
+* 0.17 mA each, gm2 + gm3 = 4.2 mS at tt for Ri
+* l=1 because l=0.5 gives gm/gds near 40 and costs 2 % of buffer gain
+xm2 dtop tup inm inm sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 m=8
+xd2 inm vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=272
+xm3 dbot b inm inm sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58 m=8
+
+* replica diamond at 1/8, one unit of each m=8 device
+xr0 replica_top_cascode vmid replica_tlo replica_tlo sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 as=23.2 ad=23.2 ps=160.58 pd=160.58
+xrt1 replica_a replica_r1 vss sky130_fd_pr__res_high_po w=2.85 l=10.5
+xrt2 replica_r1 replica_r2 vss sky130_fd_pr__res_high_po w=2.85 l=10.5
+xrt3 replica_r2 replica_r3 vss sky130_fd_pr__res_high_po w=2.85 l=10.5
+xrt4 replica_r3 replica_r4 vss sky130_fd_pr__res_high_po w=2.85 l=10.5
+xrt5 replica_r4 replica_r5 vss sky130_fd_pr__res_high_po w=2.85 l=10.5
+xrt6 replica_r5 replica_r6 vss sky130_fd_pr__res_high_po w=2.85 l=10.5
+xrt7 replica_r6 replica_r7 vss sky130_fd_pr__res_high_po w=2.85 l=10.5
+xrt8 replica_r7 replica_tlo vss sky130_fd_pr__res_high_po w=2.85 l=10.5
+xr4 replica_a pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=66 l=4 as=19.14 ad=19.14 ps=132.58 pd=132.58
+* mid-scale trim share, 16 and 15 units scaled by 1/8
+* Narrow pfets run about 25 % strong here, so the widths are cut to give 4.0 and 3.75 uA.
+xr7 replica_a pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.03 l=1 as=0.879 ad=0.879 ps=6.64 pd=6.64
+xr8 replica_tlo pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=1 as=0.812 ad=0.812 ps=6.18 pd=6.18
+xr1 replica_bottom_cascode vmid replica_b replica_b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xdr1 replica_b vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=119
+xr5 replica_b nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xr6 replica_b servo_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xr2 replica_dtop replica_a replica_out replica_out sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xdr2 replica_out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=104
+xr3 replica_dbot replica_b replica_out replica_out sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
+xr11 vss replica_b replica_top_cascode replica_top_cascode sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xr12 vdd replica_a replica_bottom_cascode replica_bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xdr12 replica_bottom_cascode vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=63
+* next-stage diodes at 1/8, so the drains sit at the same Vds as in the main pair
+xr9 replica_dtop replica_dtop vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* output current target, 0.17 mA / 8
+xr10 replica_dbot nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10.6 l=1 as=3.074 ad=3.074 ps=21.78 pd=21.78
+xr13 replica_a replica_dbot vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+* dominant pole of the current regulation
+xcr replica_dbot vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+
+* servo amplifier
+* PMOS pair, so the output reaches down to the sink gates
+xs0 servo_tail pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xs1 servo_mirror replica_out servo_tail servo_tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xs2 servo_gate vmid servo_tail servo_tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xs3 servo_mirror servo_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xs4 servo_gate servo_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* dominant pole of the servo loop
+xcs servo_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* wire loads
+cw1 tup vss 10f
+cw2 tlo vss 10f
+cw3 b vss 10f
+cw4 inm vss 20f
+cw5 replica_a vss 5f
+cw6 replica_b vss 5f
+cw7 replica_out vss 5f
+cw8 replica_tlo vss 5f
+cw9 servo_gate vss 10f
+cw10 servo_tail vss 5f
+cw11 servo_mirror vss 5f
+cw12 top_cascode vss 5f
+cw13 bottom_cascode vss 5f
+.ends gavot_inbuf

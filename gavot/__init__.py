@@ -1,0 +1,1 @@
+"""Gavot transmit amplifier: measurements, trim procedure and model."""

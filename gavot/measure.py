@@ -1,0 +1,133 @@
+"""Burst, harmonic and offset measurements."""
+
+import numpy as np
+from scipy import optimize
+
+
+class MeasurementError(ValueError):
+    """The record can't give the figure asked for."""
+
+
+def read_columns(path, count):
+    """Read an ngspice wrdata file as `count` (time, value) pairs on one time axis."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"can't read {path}: {error}") from None
+    if data.shape[1] != 2 * count or data.shape[0] < 16:
+        raise MeasurementError(f"{path}: expected {2 * count} columns and 16 rows or more, found {data.shape[1]} by {data.shape[0]}")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: the record holds a value that is not a number")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0) or any(not np.array_equal(time, data[:, 2 * k]) for k in range(count)):
+        raise MeasurementError(f"{path}: the time axes are not one rising sequence")
+    return time, [data[:, 2 * k + 1] for k in range(count)]
+
+
+def uniform(time, values, step):
+    """Resample records onto a uniform time grid."""
+    grid = np.arange(time[0], time[-1], step)
+    return grid, [np.interp(grid, time, value) for value in values]
+
+
+def hann_burst(time, start, cycles, frequency, amplitude):
+    """A Hann-windowed sine burst, zero outside its window."""
+    length = cycles / frequency
+    phase = (time - start) / length
+    inside = (phase >= 0) & (phase <= 1)
+    window = 0.5 * (1 - np.cos(2 * np.pi * phase))
+    return np.where(inside, amplitude * window * np.sin(2 * np.pi * frequency * (time - start)), 0.0)
+
+
+def _check(time, *values):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 16:
+        raise MeasurementError("a record needs 16 points or more")
+    steps = np.diff(time)
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-6 * steps.mean():
+        raise MeasurementError("a record needs a uniform, rising time axis")
+    arrays = [np.asarray(value, dtype=float) for value in values]
+    if any(array.shape != time.shape for array in arrays):
+        raise MeasurementError("every record must have one value for each time point")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise MeasurementError("the record holds a value that is not a number")
+    return time, arrays
+
+
+def tone(time, signal, frequency, start, length):
+    """Complex amplitude of `signal` at `frequency` over the window [start, start + length]."""
+    inside = (time >= start) & (time <= start + length)
+    if inside.sum() < 16 or start < time[0] or start + length > time[-1] + 0.5 * (time[1] - time[0]):
+        raise MeasurementError("the window lies outside the record")
+    step = time[1] - time[0]
+    kernel = np.exp(-2j * np.pi * frequency * (time[inside] - start))
+    return 2 * np.sum(signal[inside] * kernel) * step / length
+
+
+def fit_delay(time, source, response, start, stop, max_delay):
+    """Least-squares gain a and delay tau so that response(t) ~ a * source(t - tau) over [start, stop]."""
+    time, (source, response) = _check(time, source, response)
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 16:
+        raise MeasurementError("the fit window lies outside the record")
+    target = response[window]
+
+    def misfit(delay):
+        shifted = np.interp(time[window] - delay, time, source, left=source[0], right=source[-1])
+        energy = np.dot(shifted, shifted)
+        gain = np.dot(shifted, target) / energy if energy > 0 else 0.0
+        return np.sum((target - gain * shifted) ** 2), gain
+
+    # coarse scan, then refine around the best point
+    step = time[1] - time[0]
+    delays = np.arange(0.0, max_delay + step, step)
+    errors = [misfit(delay)[0] for delay in delays]
+    best = delays[int(np.argmin(errors))]
+    refined = optimize.minimize_scalar(lambda delay: misfit(delay)[0], bounds=(max(0.0, best - step), best + step),
+                                       method="bounded", options={"xatol": step * 1e-3})
+    delay = float(refined.x)
+    return misfit(delay)[1], delay
+
+
+def burst_residual_pct(time, source, response, start, stop, max_delay=30e-9):
+    """Peak departure of the response from the fitted, scaled and delayed source, in % of the peak response."""
+    gain, delay = fit_delay(time, source, response, start, stop, max_delay)
+    window = (time >= start) & (time <= stop)
+    shifted = np.interp(time[window] - delay, time, source, left=source[0], right=source[-1])
+    residual = response[window] - gain * shifted
+    peak = np.max(np.abs(response[window]))
+    if peak <= 0:
+        raise MeasurementError("the response never moves")
+    return 100 * np.max(np.abs(residual)) / peak, gain, delay
+
+
+def hd2_dbc(time, response, start, frequency, cycles):
+    """Second harmonic against the fundamental of a burst that starts at `start`, in dBc."""
+    time, (response,) = _check(time, response)
+    length = cycles / frequency
+    fundamental = abs(tone(time, response, frequency, start, length))
+    second = abs(tone(time, response, 2 * frequency, start, length))
+    if fundamental <= 0:
+        raise MeasurementError("the burst has no fundamental")
+    return 20 * np.log10(max(second, 1e-30) / fundamental)
+
+
+def trim_code(code_a, offset_a, code_b, offset_b, low=0, high=31):
+    """The code that brings the offset nearest zero, from the offsets measured at two codes."""
+    if code_a == code_b:
+        raise MeasurementError("the two codes must differ")
+    if not all(np.isfinite([offset_a, offset_b])):
+        raise MeasurementError("an offset is not a number")
+    slope = (offset_b - offset_a) / (code_b - code_a)
+    if slope == 0:
+        raise MeasurementError("the trim does not move the offset")
+    code = int(round(code_a - offset_a / slope))
+    return min(max(code, low), high), slope
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise MeasurementError("no finite values to choose from")
+    return max(values, key=abs)

@@ -1,0 +1,65 @@
+"""An ngspice session driven line by line through its pipe mode."""
+
+import re
+import subprocess
+
+MARK = "__gavot_done__"
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                     r"no such command|Unable to open|could not find a valid modelname|singular matrix|Undefined parameter",
+                     re.I)
+VALUE = re.compile(r"^\s*([\w()\[\].,+\-*/ ]+?)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    """ngspice reported an error, or stopped."""
+
+
+class Session:
+    """One ngspice process on one deck; the mismatch sample holds across alterparam and reset."""
+
+    def __init__(self, deck, log):
+        self.log = open(log, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", str(deck)], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.command("echo loaded")
+
+    def command(self, line):
+        """Run one control line and return what ngspice printed."""
+        self.log.write(f"> {line}\n")
+        self.process.stdin.write(f"{line}\necho {MARK}\n")
+        self.process.stdin.flush()
+        printed = []
+        while True:
+            text = self.process.stdout.readline()
+            if not text:
+                raise SimulationError(f"ngspice stopped during '{line}'")
+            self.log.write(text)
+            if text.strip() == MARK:
+                break
+            printed.append(text)
+        failed = [text.strip() for text in printed if FAILURE.search(text)]
+        if failed:
+            raise SimulationError(f"'{line}': {failed[0]}")
+        return printed
+
+    def value(self, expression):
+        """The real value of an expression of the last analysis."""
+        for text in self.command(f"print {expression}"):
+            match = VALUE.match(text.replace("ngspice", ""))
+            if match:
+                return float(match[2])
+        raise SimulationError(f"ngspice printed no value for {expression}")
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+        finally:
+            self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

@@ -1,0 +1,115 @@
+"""Production trim of the offset, and the enable glitch of a trimmed part."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from gavot import measure
+from gavot.ngspice import Session, SimulationError
+
+ROOT = Path(__file__).resolve().parent.parent
+GAIN = 8
+TRIM_TEMP = 27
+TRIM_VDD = 4.5
+FIRST_CODE = 16
+SECOND_CODE = 24
+LIMIT_MV = 1.5
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"tester: {name} is not set; run this through signoff")
+    return value
+
+
+def trim_header(text):
+    """The corner's header with the temperature and supply of the trim."""
+    text, temps = re.subn(r"(?m)^\.temp\s+\S+", f".temp {TRIM_TEMP}", text)
+    text, supplies = re.subn(r"(?m)^\.param vdd=\S+", f".param vdd={TRIM_VDD}", text)
+    if temps != 1 or supplies != 1:
+        raise SimulationError("the header must hold one .temp and one .param vdd line")
+    return text
+
+
+def write_deck(folder, enable):
+    """A deck of the amplifier at gain 8, trimmed to the code parameter, with en as given."""
+    header = trim_header(Path(environment("SIGNOFF_HEADER")).read_text())
+    netlist = environment("SIGNOFF_NETLIST")
+    deck = Path(folder) / "tester.sp"
+    deck.write_text("\n".join([
+        "Gavot tester",
+        header,
+        f".include {netlist}",
+        f".include {ROOT}/circuits/gavot.sp",
+        ".param gain8=1 code=16",
+        f".include {ROOT}/benches/fixture.sp",
+        "xdut inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vdd 0 gavot",
+        f"ven en_s 0 {enable}",
+        "vin in_s 0 dc {vdd/2}",
+        ".end", ""]))
+    return deck
+
+
+def output_offset(session, code):
+    session.command(f"alterparam code={code}")
+    session.command("reset")
+    session.command("op")
+    return session.value("v(out)-v(vmid)")
+
+
+def trim(session):
+    """Measure at two codes, compute the code, apply it and measure again."""
+    print(f"tester: output offset at codes {FIRST_CODE} and {SECOND_CODE}", flush=True)
+    first = output_offset(session, FIRST_CODE)
+    second = output_offset(session, SECOND_CODE)
+    code, slope = measure.trim_code(FIRST_CODE, first, SECOND_CODE, second)
+    print(f"tester: code {code}", flush=True)
+    after = output_offset(session, code)
+    return {"code": code, "vos_before_mv": first / GAIN * 1e3, "vos_after_mv": after / GAIN * 1e3,
+            "lsb_mv": slope / GAIN * 1e3}
+
+
+def offset(folder):
+    deck = write_deck(folder, "pulse(5 5 0 2n 2n 1 2)")
+    with Session(deck, Path(folder) / "tester.log") as session:
+        found = trim(session)
+    found["trimmed_ok"] = int(abs(found["vos_after_mv"]) <= LIMIT_MV)
+    return found
+
+
+def glitch(folder):
+    """Trim at 27 C and 4.5 V, then enable and disable at the corner's supply and temperature."""
+    deck = write_deck(folder, "pulse(0 5 1u 2n 2n 9u 40u)")
+    with Session(deck, Path(folder) / "tester.log") as session:
+        found = trim(session)
+        session.command(f"alterparam vdd={float(environment('SIGNOFF_VDD'))}")
+        session.command(f"alterparam code={found['code']}")
+        session.command("reset")
+        session.command(f"option temp={float(environment('SIGNOFF_TEMP'))}")
+        print("tester: enable at 1 us, disable at 10 us", flush=True)
+        session.command("tran 2n 16u")
+        session.command("let swing = v(out)-v(vmid)")
+        for name, window in (("on_mv", "from=1u to=10u"), ("off_mv", "from=10u to=16u")):
+            session.command(f"meas tran top max swing {window}")
+            session.command(f"meas tran bottom min swing {window}")
+            found[name] = max(abs(session.value("top")), abs(session.value("bottom"))) * 1e3
+    return found
+
+
+def main():
+    procedures = {"offset": offset, "glitch": glitch}
+    if len(sys.argv) != 2 or sys.argv[1] not in procedures:
+        sys.exit(f"usage: python3 -m gavot.tester {'|'.join(procedures)}")
+    folder = environment("SIGNOFF_DIR")
+    try:
+        found = procedures[sys.argv[1]](folder)
+    except (SimulationError, measure.MeasurementError) as error:
+        sys.exit(f"tester: {error}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

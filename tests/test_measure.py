@@ -1,0 +1,165 @@
+"""Known answers and bad records for the burst and trim measurements."""
+
+import numpy as np
+import pytest
+
+from gavot import measure
+
+STEP = 0.1e-9
+START = 200e-9
+FREQUENCY = 5e6
+CYCLES = 6
+AMPLITUDE = 0.6
+
+
+def burst(delay=0.0, amplitude=AMPLITUDE):
+    time = np.arange(0, 1.8e-6, STEP)
+    return time, measure.hann_burst(time, START + delay, CYCLES, FREQUENCY, amplitude)
+
+
+@pytest.mark.parametrize("a2", [0.05, 0.1, -0.05])
+def test_hd2_reads_three_eighths_of_a2_times_peak(a2):
+    time, x = burst()
+    y = x + a2 * x**2
+    expected = 20 * np.log10(3 / 8 * abs(a2) * AMPLITUDE)
+    assert measure.hd2_dbc(time, y, START, FREQUENCY, CYCLES) == pytest.approx(expected, abs=0.05)
+
+
+def test_hd2_doubles_with_a2():
+    time, x = burst()
+    low = measure.hd2_dbc(time, x + 0.02 * x**2, START, FREQUENCY, CYCLES)
+    high = measure.hd2_dbc(time, x + 0.04 * x**2, START, FREQUENCY, CYCLES)
+    assert high - low == pytest.approx(20 * np.log10(2), abs=0.05)
+
+
+def test_hd2_follows_a_delayed_burst():
+    delay = 3.3e-9
+    time, x = burst(delay)
+    y = x + 0.05 * x**2
+    expected = 20 * np.log10(3 / 8 * 0.05 * AMPLITUDE)
+    assert measure.hd2_dbc(time, y, START + delay, FREQUENCY, CYCLES) == pytest.approx(expected, abs=0.1)
+
+
+def test_residual_of_a_clean_delayed_copy_is_small():
+    time, source = burst(amplitude=0.075)
+    _, response = burst(delay=4e-9)
+    residual, gain, delay = measure.burst_residual_pct(time, source, response, START, START + 1.5e-6)
+    assert residual < 0.2
+    assert gain == pytest.approx(8.0, rel=1e-3)
+    assert delay == pytest.approx(4e-9, abs=0.05e-9)
+
+
+def test_residual_keeps_the_sign_of_the_gain():
+    time, source = burst(amplitude=0.075)
+    _, response = burst(delay=4e-9)
+    _, gain, _ = measure.burst_residual_pct(time, source, -response, START, START + 1.5e-6)
+    assert gain == pytest.approx(-8.0, rel=1e-3)
+
+
+def test_residual_sees_a_planted_20_mhz_ring():
+    time, source = burst(amplitude=0.075)
+    _, response = burst(delay=4e-9)
+    end = START + CYCLES / FREQUENCY
+    after = np.clip(time - end, 0, None)
+    ring = 0.05 * AMPLITUDE * np.sin(2 * np.pi * 20e6 * after) * np.exp(-after / 100e-9) * (time > end)
+    residual, _, _ = measure.burst_residual_pct(time, source, response + ring, START, end + 300e-9)
+    assert residual == pytest.approx(5 * 0.98, rel=0.1)
+
+
+def test_trim_code_from_either_order():
+    # 8 mV at out for each code, 40 mV of offset at code 16: code 11 corrects it
+    def offset(code):
+        return 0.040 + 0.008 * (code - 16)
+
+    assert measure.trim_code(16, offset(16), 24, offset(24))[0] == 11
+    assert measure.trim_code(24, offset(24), 16, offset(16))[0] == 11
+
+
+def test_trim_code_follows_the_sign_of_the_slope():
+    def offset(code):
+        return 0.040 - 0.008 * (code - 16)
+
+    assert measure.trim_code(16, offset(16), 24, offset(24))[0] == 21
+
+
+def test_trim_code_stops_at_both_end_codes():
+    assert measure.trim_code(16, 0.2, 24, 0.264)[0] == 0
+    assert measure.trim_code(16, -0.2, 24, -0.136)[0] == 31
+
+
+@pytest.mark.parametrize("bad", [(16, 0.01, 16, 0.02), (16, 0.01, 24, 0.01), (16, float("nan"), 24, 0.01)])
+def test_trim_code_refuses_bad_measurements(bad):
+    with pytest.raises(measure.MeasurementError):
+        measure.trim_code(*bad)
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert measure.worst([3.0, -5.0]) == -5.0
+    assert measure.worst([-5.0, 3.0]) == -5.0
+    assert measure.worst([2.0, 7.0]) == 7.0
+    assert measure.worst([7.0, 2.0]) == 7.0
+
+
+def test_worst_refuses_nothing_and_nan():
+    with pytest.raises(measure.MeasurementError):
+        measure.worst([])
+    with pytest.raises(measure.MeasurementError):
+        measure.worst([1.0, float("nan")])
+
+
+def write(path, rows):
+    path.write_text("\n".join(" ".join(str(value) for value in row) for row in rows) + "\n")
+
+
+def test_read_columns_reads_pairs(tmp_path):
+    rows = [(k * 1e-9, 2.0 + k, k * 1e-9, 2.5) for k in range(20)]
+    write(tmp_path / "r.txt", rows)
+    time, (first, second) = measure.read_columns(tmp_path / "r.txt", 2)
+    assert time[3] == pytest.approx(3e-9)
+    assert first[3] == 5.0 and second[3] == 2.5
+
+
+def test_read_columns_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_columns(tmp_path / "absent.txt", 2)
+
+
+def test_read_columns_fails_on_garbled_text(tmp_path):
+    (tmp_path / "g.txt").write_text("time v(out)\n1e-9 2.5 oops\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_columns(tmp_path / "g.txt", 2)
+
+
+def test_read_columns_fails_on_wrong_columns(tmp_path):
+    write(tmp_path / "c.txt", [(k * 1e-9, 2.0) for k in range(20)])
+    with pytest.raises(measure.MeasurementError):
+        measure.read_columns(tmp_path / "c.txt", 2)
+
+
+def test_read_columns_fails_on_nan(tmp_path):
+    rows = [(k * 1e-9, float("nan") if k == 5 else 2.0, k * 1e-9, 2.5) for k in range(20)]
+    write(tmp_path / "n.txt", rows)
+    with pytest.raises(measure.MeasurementError):
+        measure.read_columns(tmp_path / "n.txt", 2)
+
+
+def test_read_columns_fails_on_time_going_back(tmp_path):
+    rows = [(k * 1e-9, 2.0, k * 1e-9, 2.5) for k in range(20)]
+    rows[7] = (1e-9, 2.0, 1e-9, 2.5)
+    write(tmp_path / "t.txt", rows)
+    with pytest.raises(measure.MeasurementError):
+        measure.read_columns(tmp_path / "t.txt", 2)
+
+
+def test_hd2_refuses_a_window_outside_the_record():
+    time, x = burst()
+    with pytest.raises(measure.MeasurementError):
+        measure.hd2_dbc(time, x, 1.7e-6, FREQUENCY, CYCLES)
+
+
+def test_hd2_refuses_an_uneven_time_axis():
+    time, x = burst()
+    time = time.copy()
+    time[100] += STEP / 2
+    with pytest.raises(measure.MeasurementError):
+        measure.hd2_dbc(time, x, START, FREQUENCY, CYCLES)
