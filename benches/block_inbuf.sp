@@ -26,7 +26,7 @@ vdc in_dc 0 {vdd/2}
 vsig sig 0 dc {vdd/2} ac 1 sin({vdd/2} 75m 5meg)
 rsig sig inp 50
 vsupply vdd vdd_dut 0
-xdut inp inm vmid dtop dbot tup tlo nb pb vdd_dut 0 gavot_inbuf
+xdut inp inm vmid dtop dbot tup tlo nb pb vdd_dut 0 vdd_dut 0 gavot_inbuf
 xbias nb pb vdd 0 inbuf_bias
 itop vdd tup 32u
 ibottom vdd tlo 30u
@@ -40,7 +40,7 @@ iinject 0 inm dc 0 ac 0
 
 * servo loop broken at the replica output
 rin2 in_dc inp2 50
-xloop2 inp2 inm2 vmid dtop2 dbot2 tup2 tlo2 nb2 pb2 vdd 0 gavot_inbuf
+xloop2 inp2 inm2 vmid dtop2 dbot2 tup2 tlo2 nb2 pb2 vdd 0 vdd 0 gavot_inbuf
 xbias2 nb2 pb2 vdd 0 inbuf_bias
 itop2 vdd tup2 32u
 ibottom2 vdd tlo2 30u
@@ -49,7 +49,7 @@ vforce2 xloop2.replica_out 0 dc {vdd/2} ac 1
 
 * servo loop broken at the servo gate
 rin3 in_dc inp3 50
-xloop3 inp3 inm3 vmid dtop3 dbot3 tup3 tlo3 nb3 pb3 vdd 0 gavot_inbuf
+xloop3 inp3 inm3 vmid dtop3 dbot3 tup3 tlo3 nb3 pb3 vdd 0 vdd 0 gavot_inbuf
 xbias3 nb3 pb3 vdd 0 inbuf_bias
 itop3 vdd tup3 32u
 ibottom3 vdd tlo3 30u
@@ -58,13 +58,13 @@ vforce3 xloop3.servo_gate 0 dc 1 ac 1
 
 * start-up with the replica output held near each rail until t = 0
 rin4 in_dc inp4 50
-xlow inp4 inm4 vmid dtop4 dbot4 tup4 tlo4 nb4 pb4 vdd 0 gavot_inbuf
+xlow inp4 inm4 vmid dtop4 dbot4 tup4 tlo4 nb4 pb4 vdd 0 vdd 0 gavot_inbuf
 xbias4 nb4 pb4 vdd 0 inbuf_bias
 itop4 vdd tup4 32u
 ibottom4 vdd tlo4 30u
 xload4 inm4 dtop4 dbot4 vmid vmid vdd 0 inbuf_load
 rin5 in_dc inp5 50
-xhigh inp5 inm5 vmid dtop5 dbot5 tup5 tlo5 nb5 pb5 vdd 0 gavot_inbuf
+xhigh inp5 inm5 vmid dtop5 dbot5 tup5 tlo5 nb5 pb5 vdd 0 vdd 0 gavot_inbuf
 xbias5 nb5 pb5 vdd 0 inbuf_bias
 itop5 vdd tup5 32u
 ibottom5 vdd tlo5 30u

@@ -4,10 +4,17 @@ Gavot transimpedance stage testbench
 vdd_loaded vdd_loaded 0 {vdd}
 vdd_forced vdd_forced 0 {vdd}
 
+* bias mirrors for the start-up bleeds, 20 uA references
+vdd_bias vdd_bias 0 {vdd}
+iref_n vdd_bias nb 20u
+xnref nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+iref_p pb 0 20u
+xpref pb pb vdd_bias vdd_bias sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
 * loaded gain node
 * The 1 kH inductor is the DC servo. It holds g at vdd/2, carries the offset current and opens above a few kHz.
 * The signal is split between the inputs with opposite signs, so 1 A of ac drive is 1 A of I_dtop - I_dbot.
-xloaded dtop_loaded dbot_loaded g_loaded vdd_loaded 0 gavot_tia
+xloaded dtop_loaded dbot_loaded g_loaded nb pb vdd_loaded 0 gavot_tia
 isink_loaded dtop_loaded 0 dc 0.17m ac 0.5
 isource_loaded 0 dbot_loaded dc 0.17m ac 0.5 180
 cstage g_loaded 0 0.15p
@@ -15,7 +22,7 @@ lhold g_loaded hold 1k
 vhold hold 0 {vdd/2}
 
 * forced gain node
-xforced dtop_forced dbot_forced g_forced vdd_forced 0 gavot_tia
+xforced dtop_forced dbot_forced g_forced nb pb vdd_forced 0 gavot_tia
 isink_forced dtop_forced 0 dc 0.17m ac 0.5
 isource_forced 0 dbot_forced dc 0.17m ac 0.5 180
 vforce g_forced 0 dc {vdd/2} ac 0

@@ -9,7 +9,7 @@ vin in_s 0 dc {vdd/2}
 
 .control
 * driven pins
-tran 10n 2u
+tran 1n 2u 0 1n
 meas tran idd_drv avg i(vdd) from=1u to=2u
 let idd_ua = -idd_drv*1e6
 echo "idd_ua = $&idd_ua"
@@ -22,7 +22,7 @@ alter vt3 pulse = [ $&mid $&mid 0 2n 2n 1 2 ]
 alter vt2 pulse = [ $&mid $&mid 0 2n 2n 1 2 ]
 alter vt1 pulse = [ $&mid $&mid 0 2n 2n 1 2 ]
 alter vt0 pulse = [ $&mid $&mid 0 2n 2n 1 2 ]
-tran 10n 2u
+tran 1n 2u 0 1n
 meas tran idd_flt avg i(vdd) from=1u to=2u
 let idd_floating_ua = -idd_flt*1e6
 echo "idd_floating_ua = $&idd_floating_ua"

@@ -10,14 +10,15 @@ xkeep en enb0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 p
 * pull-down of about 40 nA, 1/480 of the reference
 xpull en nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* gain and trim receivers, gated by en
-* a floating pin then finds the series NMOS of its NAND off, so it draws no current while disabled
-xig8 g8 a g8_b vdd vss gavot_ctl_nand2 wn=4 wp=4
-xit4 t4 a tqb4 vdd vss gavot_ctl_nand2 wn=1 wp=1
-xit3 t3 a tqb3 vdd vss gavot_ctl_nand2 wn=1 wp=1
-xit2 t2 a tqb2 vdd vss gavot_ctl_nand2 wn=1 wp=1
-xit1 t1 a tqb1 vdd vss gavot_ctl_nand2 wn=1 wp=1
-xit0 t0 a tqb0 vdd vss gavot_ctl_nand2 wn=1 wp=1
+* gain and trim receivers, gated by the bias enable
+* A floating pin then finds the series NMOS of its NAND off, so it draws no current while disabled.
+* The bias enable outlasts en by the disable order, so gain and code hold until the stage is clamped.
+xig8 g8 bias_on g8_b vdd vss gavot_ctl_nand2 wn=4 wp=4
+xit4 t4 bias_on tqb4 vdd vss gavot_ctl_nand2 wn=1 wp=1
+xit3 t3 bias_on tqb3 vdd vss gavot_ctl_nand2 wn=1 wp=1
+xit2 t2 bias_on tqb2 vdd vss gavot_ctl_nand2 wn=1 wp=1
+xit1 t1 bias_on tqb1 vdd vss gavot_ctl_nand2 wn=1 wp=1
+xit0 t0 bias_on tqb0 vdd vss gavot_ctl_nand2 wn=1 wp=1
 xiq4 tqb4 tq4 vdd vss gavot_ctl_inv
 xiq3 tqb3 tq3 vdd vss gavot_ctl_inv
 xiq2 tqb2 tq2 vdd vss gavot_ctl_inv

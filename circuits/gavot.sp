@@ -2,8 +2,8 @@
 .subckt gavot inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * signal path
-xbuf inp inm vmid dtop dbot tup tlo nb pb vdd vss gavot_inbuf
-xtia dtop dbot g vdd vss gavot_tia
+xbuf inp inm vmid dtop dbot tup tlo nb pb bias_on bias_on_b vdd vss gavot_inbuf
+xtia dtop dbot g nb pb vdd vss gavot_tia
 xout g out nb pb on on_b clamp clamp_b vdd vss gavot_outstage
 xfb out inm vmid g8_b vss gavot_fbnet
 

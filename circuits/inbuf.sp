@@ -1,5 +1,5 @@
 * Gavot input buffer
-.subckt gavot_inbuf inp inm vmid dtop dbot tup tlo nb pb vdd vss
+.subckt gavot_inbuf inp inm vmid dtop dbot tup tlo nb pb bias_on bias_on_b vdd vss
 
 * top level shift
 * M0 is wide and runs near threshold, so Vsg plus the R_t drop matches Vgs of M2
@@ -19,13 +19,12 @@ xm9 tup replica_dbot vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.
 * bottom level shift
 * M1 runs dense (l=2), so its Vgs matches Vsg of the wide M3
 xm1 bottom_cascode inp b b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 m=8
-* Well junctions carry their whole capacitance in the perimeter term (area=1e-6).
-* With the area in um2 the kit's rs falls to about 1e-11 Ohm, which breaks KCL
-* by tens of uA in the op and aborts every transient.
-xd1 b vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=392
+* Isolated p-well junctions are plain capacitors to the deep n-well at vdd, 0.25 fF per um of well edge at 2.5 V.
+* The kit's pw2dn diode stops the transients of the whole amplifier, so it is not used.
+cj1 b vdd 98f
 * cascode on A holds the Vds of M1
 xm8 vdd tup bottom_cascode bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8
-xd8 bottom_cascode vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=140
+cj8 bottom_cascode vdd 35f
 * 18 uA floor from nb keeps the buffer alive with the servo off
 xm5 b nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8
 * servo share, 0.17 mA at tt, l=4 for follower gain
@@ -35,7 +34,7 @@ xm6 b servo_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 p
 * 0.17 mA each, gm2 + gm3 = 4.2 mS at tt for Ri
 * l=1 because l=0.5 gives gm/gds near 40 and costs 2 % of buffer gain
 xm2 dtop tup inm inm sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 m=8
-xd2 inm vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=272
+cj2 inm vdd 68f
 xm3 dbot b inm inm sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58 m=8
 
 * replica diamond at 1/8, one unit of each m=8 device
@@ -54,15 +53,15 @@ xr4 replica_a pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=66 l=4 as=19.14 ad=19.14
 xr7 replica_a pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.03 l=1 as=0.879 ad=0.879 ps=6.64 pd=6.64
 xr8 replica_tlo pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=1 as=0.812 ad=0.812 ps=6.18 pd=6.18
 xr1 replica_bottom_cascode vmid replica_b replica_b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xdr1 replica_b vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=119
+cjr1 replica_b vdd 29.75f
 xr5 replica_b nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xr6 replica_b servo_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xr2 replica_dtop replica_a replica_out replica_out sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xdr2 replica_out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=104
+cjr2 replica_out vdd 26f
 xr3 replica_dbot replica_b replica_out replica_out sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
 xr11 vss replica_b replica_top_cascode replica_top_cascode sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xr12 vdd replica_a replica_bottom_cascode replica_bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xdr12 replica_bottom_cascode vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-6 perim=63
+cjr12 replica_bottom_cascode vdd 15.75f
 * next-stage diodes at 1/8, so the drains sit at the same Vds as in the main pair
 xr9 replica_dtop replica_dtop vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 * output current target, 0.17 mA / 8
@@ -80,6 +79,11 @@ xs3 servo_mirror servo_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 as=1.
 xs4 servo_gate servo_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
 * dominant pole of the servo loop
 xcs servo_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* off clamps
+* With the bias off, B would float low and M3 would drain inm into the next stage, pulling out through R2.
+xclamp_a tup bias_on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xclamp_b b bias_on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * wire loads
 cw1 tup vss 10f

@@ -2,8 +2,7 @@
 .subckt gavot_outstage g out nb pb on on_b clamp clamp_b vdd vss
 
 * Switched bias reference
-* Only nb is used, so pb is left open. Both sides are fed from one ramped
-* branch so that their currents track during the ramp.
+* Both sides are fed from one ramped branch so that their currents track during the ramp.
 * 10 uA from the nb mirror, cut by on
 xmref nref nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xmon pbias on nref vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -30,16 +29,19 @@ xmndio nturn nturn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 p
 xmnls gp nturn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=140 l=1 as=40.6 ad=40.6 ps=280.58 pd=280.58
 c_nturn nturn vss 10f
 
+* Trickle bias from the unramped mirrors
+* About 2 uA in the output followers whenever the bias is on and the clamps are open, so the
+* stage is never fully off while the loop is released and the ramp starts and ends on it.
+xmptrk gn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmntrk gp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
 * Input followers
 * Widths set 1.3 mA in the output pair by the translinear loop
 xmpin vss g gn gn sky130_fd_pr__pfet_g5v0d10v5 w=55 l=0.5 as=15.95 ad=15.95 ps=110.58 pd=110.58
 xmnin vdd g gp gp sky130_fd_pr__nfet_g5v0d10v5 w=55 l=0.5 as=15.95 ad=15.95 ps=110.58 pd=110.58
-* Give the p-well junctions a token area and put their area capacitance
-* (0.39 fF/um^2) beside them as a plain C. The kit divides the diode's series
-* resistance by its area, and at the true area this leaves tens of uA of false
-* current at out and breaks the transient.
-xdnin gp vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-4 perim=90
-c_pwin gp vdd 80f
+* Isolated p-well junctions are plain capacitors to the deep n-well at vdd, area and edge at 2.5 V.
+* The kit's pw2dn diode stops the transients of the whole amplifier, so it is not used.
+c_pwin gp vdd 103f
 c_gn gn vss 15f
 c_gp gp vss 15f
 
@@ -47,8 +49,7 @@ c_gp gp vss 15f
 * 1.3 mA quiescent, 1/gm of the pair 42 Ohm at tt and 50 Ohm at ss_hot
 xmnout dn gn out out sky130_fd_pr__nfet_g5v0d10v5 w=416 l=0.5 as=120.64 ad=120.64 ps=832.58 pd=832.58
 xmpout dp gp out out sky130_fd_pr__pfet_g5v0d10v5 w=620 l=0.5 as=179.8 ad=179.8 ps=1240.58 pd=1240.58
-xdnout out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-4 perim=500
-c_pwout out vdd 430f
+c_pwout out vdd 555f
 c_out out vss 20f
 
 * Sense resistors, 1 kOhm

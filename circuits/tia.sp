@@ -1,5 +1,5 @@
 * Gavot transimpedance stage
-.subckt gavot_tia dtop dbot g vdd vss
+.subckt gavot_tia dtop dbot g nb pb vdd vss
 
 * top turnaround
 * W=30 L=0.5 gives Vsg 1.25 V and gm 0.98 mS at 0.17 mA, and keeps dtop 0.4 V above its floor at ss_cold
@@ -47,6 +47,13 @@ xn_botw_feedback bot_wlevel bot_wgate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=15 
 xn_botw_level bot_wilson bot_wilson bot_wlevel vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
 xn_botw_out_a g bot_wilson bot_wgate vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
 xn_botw_out_b g bot_wilson bot_wgate vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
+
+* start-up bleeds, 0.4 uA from the bias mirrors
+* The turnaround cascodes take their gates from the Wilson inputs, so the block also rests with no
+* current at all, and it does so after every enable. A bleed into each Wilson input leaves that state.
+* They are mirrors, not resistors, so they vanish with the bias and cost no standby current.
+xn_top_bleed top_wilson nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2.5 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xp_bot_bleed bot_wilson pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1.25 as=0.15 ad=0.15 ps=1.58 pd=1.58
 
 * gain node capacitor
 * 0.75 pF MIM, with the Wilson drains, wire and the 0.15 pF output stage about 1.0 pF at tt

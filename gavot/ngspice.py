@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+from pathlib import Path
 
 MARK = "__gavot_done__"
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
@@ -20,7 +21,7 @@ class Session:
     def __init__(self, deck, log):
         self.log = open(log, "w")
         self.process = subprocess.Popen(["ngspice", "-p", str(deck)], stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1, cwd=Path(deck).parent)
         self.command("echo loaded")
 
     def command(self, line):

@@ -15,6 +15,7 @@ TRIM_VDD = 4.5
 FIRST_CODE = 16
 SECOND_CODE = 24
 LIMIT_MV = 1.5
+LSB_RANGE_MV = (0.3, 3.0)
 
 
 def environment(name):
@@ -34,7 +35,9 @@ def trim_header(text):
 
 
 def write_deck(folder, enable):
-    """A deck of the amplifier at gain 8, trimmed to the code parameter, with en as given."""
+    """A deck of the amplifier at gain 8, trimmed to the code parameter, with en as given.
+
+    en starts at en_start, which holds the part enabled for the trim's operating points."""
     header = trim_header(Path(environment("SIGNOFF_HEADER")).read_text())
     netlist = environment("SIGNOFF_NETLIST")
     deck = Path(folder) / "tester.sp"
@@ -43,7 +46,7 @@ def write_deck(folder, enable):
         header,
         f".include {netlist}",
         f".include {ROOT}/circuits/gavot.sp",
-        ".param gain8=1 code=16",
+        ".param gain8=1 code=16 en_start=5",
         f".include {ROOT}/benches/fixture.sp",
         "xdut inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vdd 0 gavot",
         f"ven en_s 0 {enable}",
@@ -65,10 +68,13 @@ def trim(session):
     first = output_offset(session, FIRST_CODE)
     second = output_offset(session, SECOND_CODE)
     code, slope = measure.trim_code(FIRST_CODE, first, SECOND_CODE, second)
+    lsb_mv = slope / GAIN * 1e3
+    if not LSB_RANGE_MV[0] <= abs(lsb_mv) <= LSB_RANGE_MV[1]:
+        raise measure.MeasurementError(f"the trim step is {lsb_mv:.3g} mV, so the part is not trimming")
     print(f"tester: code {code}", flush=True)
     after = output_offset(session, code)
     return {"code": code, "vos_before_mv": first / GAIN * 1e3, "vos_after_mv": after / GAIN * 1e3,
-            "lsb_mv": slope / GAIN * 1e3}
+            "lsb_mv": lsb_mv}
 
 
 def offset(folder):
@@ -81,15 +87,19 @@ def offset(folder):
 
 def glitch(folder):
     """Trim at 27 C and 4.5 V, then enable and disable at the corner's supply and temperature."""
-    deck = write_deck(folder, "pulse(0 5 1u 2n 2n 9u 40u)")
+    deck = write_deck(folder, "pulse({en_start} 5 1u 2n 2n 9u 40u)")
     with Session(deck, Path(folder) / "tester.log") as session:
         found = trim(session)
         session.command(f"alterparam vdd={float(environment('SIGNOFF_VDD'))}")
         session.command(f"alterparam code={found['code']}")
+        session.command("alterparam en_start=0")
         session.command("reset")
         session.command(f"option temp={float(environment('SIGNOFF_TEMP'))}")
         print("tester: enable at 1 us, disable at 10 us", flush=True)
-        session.command("tran 2n 16u")
+        session.command("option method=gear")
+        session.command("tran 1n 16u 0 1n")
+        session.command("linearize v(out) v(vmid) v(xdut.g) v(xdut.inm) v(xdut.on) v(xdut.clamp)")
+        session.command("wrdata glitch.txt v(out) v(vmid) v(xdut.g) v(xdut.inm) v(xdut.on) v(xdut.clamp)")
         session.command("let swing = v(out)-v(vmid)")
         for name, window in (("on_mv", "from=1u to=10u"), ("off_mv", "from=10u to=16u")):
             session.command(f"meas tran top max swing {window}")
