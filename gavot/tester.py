@@ -108,8 +108,28 @@ def glitch(folder):
     return found
 
 
+def reenable(folder):
+    """Trim, enable, then drop en for 0.3 us in the middle of the disable order and raise it again."""
+    deck = write_deck(folder, "pwl(0 {en_start} 1u {en_start} 1.002u 5 8u 5 8.002u 0 8.3u 0 8.302u 5)")
+    with Session(deck, Path(folder) / "tester.log") as session:
+        found = trim(session)
+        session.command(f"alterparam vdd={float(environment('SIGNOFF_VDD'))}")
+        session.command(f"alterparam code={found['code']}")
+        session.command("alterparam en_start=0")
+        session.command("reset")
+        session.command(f"option temp={float(environment('SIGNOFF_TEMP'))}")
+        print("tester: enable at 1 us, en low from 8 to 8.3 us", flush=True)
+        session.command("option method=gear")
+        session.command("tran 1n 14u 0 1n")
+        session.command("let swing = v(out)-v(vmid)")
+        session.command("meas tran top max swing from=8u to=14u")
+        session.command("meas tran bottom min swing from=8u to=14u")
+        found["reenable_mv"] = max(abs(session.value("top")), abs(session.value("bottom"))) * 1e3
+    return found
+
+
 def main():
-    procedures = {"offset": offset, "glitch": glitch}
+    procedures = {"offset": offset, "glitch": glitch, "reenable": reenable}
     if len(sys.argv) != 2 or sys.argv[1] not in procedures:
         sys.exit(f"usage: python3 -m gavot.tester {'|'.join(procedures)}")
     folder = environment("SIGNOFF_DIR")
