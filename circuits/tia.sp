@@ -48,12 +48,12 @@ xn_botw_level bot_wilson bot_wilson bot_wlevel vss sky130_fd_pr__nfet_g5v0d10v5 
 xn_botw_out_a g bot_wilson bot_wgate vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
 xn_botw_out_b g bot_wilson bot_wgate vss sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 as=4.35 ad=4.35 ps=30.58 pd=30.58
 
-* start-up bleeds, 0.4 uA from the bias mirrors
+* start-up bleeds, 0.1 uA from the bias mirrors
 * The turnaround cascodes take their gates from the Wilson inputs, so the block also rests with no
 * current at all, and it does so after every enable. A bleed into each Wilson input leaves that state.
 * They are mirrors, not resistors, so they vanish with the bias and cost no standby current.
-xn_top_bleed top_wilson nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2.5 as=0.15 ad=0.15 ps=1.58 pd=1.58
-xp_bot_bleed bot_wilson pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1.25 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xn_top_bleed top_wilson nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8.4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xp_bot_bleed bot_wilson pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4.2 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * gain node capacitor
 * 0.75 pF MIM, with the Wilson drains, wire and the 0.15 pF output stage about 1.0 pF at tt
