@@ -15,6 +15,7 @@ meas ac g2_lf find h2 at=100k
 let h2n = h2 - g2_lf
 meas ac bw2 when h2n=-3 fall=last
 meas ac peak2 max h2n
+wrdata ac_g2.txt h2
 set bw2 = "$&bw2"
 
 * gain 8
@@ -26,6 +27,7 @@ meas ac g8_lf find h8 at=100k
 let h8n = h8 - g8_lf
 meas ac bw8 when h8n=-3 fall=last
 meas ac peak8 max h8n
+wrdata ac_g8.txt h8
 
 let bw_g2_mhz = {$bw2}/1e6
 let bw_g8_mhz = bw8/1e6

@@ -6,7 +6,7 @@
 xm0 top_cascode inp tlo tlo sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 as=23.2 ad=23.2 ps=160.58 pd=160.58 m=8
 * cascode on B holds the Vsd of M0 as inp moves, for follower gain
 xm7 vss b top_cascode top_cascode sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 m=8
-* R_t, 2.7 mV at A per 2 uA unit; inm follows A by gm2/(gm2+gm3), about 0.37, so 1 mV at inm
+* R_t, 5.4 mV at A per 4 uA unit; inm follows A by gm2/(gm2+gm3), about 0.35, so 1.8 mV at inm
 xrt tup tlo vss sky130_fd_pr__res_high_po w=2.85 l=10.5
 * about 97 uA from pb, l=4 so its gds costs little follower gain
 xm4 tup pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=66 l=4 as=19.14 ad=19.14 ps=132.58 pd=132.58 m=8
@@ -50,8 +50,8 @@ xrt8 replica_r7 replica_tlo vss sky130_fd_pr__res_high_po w=2.85 l=10.5
 xr4 replica_a pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=66 l=4 as=19.14 ad=19.14 ps=132.58 pd=132.58
 * mid-scale trim share, 16 and 15 units scaled by 1/8
 * Narrow pfets run about 25 % strong here, so the widths are cut to give 4.0 and 3.75 uA.
-xr7 replica_a pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.03 l=1 as=0.879 ad=0.879 ps=6.64 pd=6.64
-xr8 replica_tlo pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=1 as=0.812 ad=0.812 ps=6.18 pd=6.18
+xr7 replica_a pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6.06 l=1 as=1.76 ad=1.76 ps=12.7 pd=12.7
+xr8 replica_tlo pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5.6 l=1 as=1.62 ad=1.62 ps=11.8 pd=11.8
 xr1 replica_bottom_cascode vmid replica_b replica_b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 cjr1 replica_b vdd 29.75f
 xr5 replica_b nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
