@@ -2,8 +2,8 @@ Gavot input buffer testbench
 
 * next-stage diodes and feedback resistors
 .subckt inbuf_load inm dtop dbot out vmid vdd vss
-xtop dtop dtop vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
-xbottom dbot dbot vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xtop dtop dtop vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
+xbottom dbot dbot vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58
 r2 out inm 10k
 r1 inm vmid 1.43k
 .ends inbuf_load
@@ -28,8 +28,8 @@ rsig sig inp 50
 vsupply vdd vdd_dut 0
 xdut inp inm vmid dtop dbot tup tlo nb pb vdd_dut 0 vdd_dut 0 gavot_inbuf
 xbias nb pb vdd 0 inbuf_bias
-itop vdd tup 32u
-ibottom vdd tlo 30u
+itop vdd tup 62.7u
+ibottom vdd tlo 58.8u
 vtop_sense dtop_load dtop 0
 vbottom_sense dbot dbot_load 0
 * out stands in for the closed loop at gain 8, so the feedback network draws no current
@@ -42,8 +42,8 @@ iinject 0 inm dc 0 ac 0
 rin2 in_dc inp2 50
 xloop2 inp2 inm2 vmid dtop2 dbot2 tup2 tlo2 nb2 pb2 vdd 0 vdd 0 gavot_inbuf
 xbias2 nb2 pb2 vdd 0 inbuf_bias
-itop2 vdd tup2 32u
-ibottom2 vdd tlo2 30u
+itop2 vdd tup2 62.7u
+ibottom2 vdd tlo2 58.8u
 xload2 inm2 dtop2 dbot2 vmid vmid vdd 0 inbuf_load
 vforce2 xloop2.replica_out 0 dc {vdd/2} ac 1
 
@@ -51,8 +51,8 @@ vforce2 xloop2.replica_out 0 dc {vdd/2} ac 1
 rin3 in_dc inp3 50
 xloop3 inp3 inm3 vmid dtop3 dbot3 tup3 tlo3 nb3 pb3 vdd 0 vdd 0 gavot_inbuf
 xbias3 nb3 pb3 vdd 0 inbuf_bias
-itop3 vdd tup3 32u
-ibottom3 vdd tlo3 30u
+itop3 vdd tup3 62.7u
+ibottom3 vdd tlo3 58.8u
 xload3 inm3 dtop3 dbot3 vmid vmid vdd 0 inbuf_load
 vforce3 xloop3.servo_gate 0 dc 1 ac 1
 
@@ -60,14 +60,14 @@ vforce3 xloop3.servo_gate 0 dc 1 ac 1
 rin4 in_dc inp4 50
 xlow inp4 inm4 vmid dtop4 dbot4 tup4 tlo4 nb4 pb4 vdd 0 vdd 0 gavot_inbuf
 xbias4 nb4 pb4 vdd 0 inbuf_bias
-itop4 vdd tup4 32u
-ibottom4 vdd tlo4 30u
+itop4 vdd tup4 62.7u
+ibottom4 vdd tlo4 58.8u
 xload4 inm4 dtop4 dbot4 vmid vmid vdd 0 inbuf_load
 rin5 in_dc inp5 50
 xhigh inp5 inm5 vmid dtop5 dbot5 tup5 tlo5 nb5 pb5 vdd 0 vdd 0 gavot_inbuf
 xbias5 nb5 pb5 vdd 0 inbuf_bias
-itop5 vdd tup5 32u
-ibottom5 vdd tlo5 30u
+itop5 vdd tup5 62.7u
+ibottom5 vdd tlo5 58.8u
 xload5 inm5 dtop5 dbot5 vmid vmid vdd 0 inbuf_load
 * the regulation node of the output current starts at the opposite rail
 .ic v(xlow.replica_out)=0.05 v(xlow.replica_dbot)={vdd-0.05}
@@ -106,13 +106,13 @@ set vforce3_dc = "$&servo_gate_v"
 
 * one unit moved from tlo to tup
 echo "inbuf: trim step"
-alter itop dc = 34u
-alter ibottom dc = 28u
+alter itop dc = 66.6u
+alter ibottom dc = 54.9u
 op
 let lsb_mv = 1e3*(v(inm) - ($inm_0))
 echo "lsb_mv = $&lsb_mv"
-alter itop dc = 32u
-alter ibottom dc = 30u
+alter itop dc = 62.7u
+alter ibottom dc = 58.8u
 
 * input range ends
 echo "inbuf: input range"
@@ -187,8 +187,8 @@ meas tran high_out find v(xhigh.replica_out) at=5u
 meas tran high_inm find v(inm5) at=5u
 meas tran high_inm_4u find v(inm5) at=4u
 meas tran mid_final find v(vmid) at=5u
-let startup_low_ok = (abs(low_out - mid_final) lt 2e-3)*(abs(low_inm - low_inm_4u) lt 0.5e-3)*(abs(low_inm - $vhalf) lt 5e-3)
-let startup_high_ok = (abs(high_out - mid_final) lt 2e-3)*(abs(high_inm - high_inm_4u) lt 0.5e-3)*(abs(high_inm - $vhalf) lt 5e-3)
+let startup_low_ok = (abs(low_out - mid_final) lt 2e-3)*(abs(low_inm - low_inm_4u) lt 0.5e-3)*(abs(low_inm - high_inm) lt 0.5e-3)
+let startup_high_ok = (abs(high_out - mid_final) lt 2e-3)*(abs(high_inm - high_inm_4u) lt 0.5e-3)*(abs(high_inm - low_inm) lt 0.5e-3)
 echo "startup_low_ok = $&startup_low_ok"
 echo "startup_high_ok = $&startup_high_ok"
 linearize v(inm)

@@ -3,41 +3,111 @@
 
 * top level shift
 * M0 is wide and runs near threshold, so Vsg plus the R_t drop matches Vgs of M2
-xm0 top_cascode inp tlo tlo sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 as=23.2 ad=23.2 ps=160.58 pd=160.58 m=8
+xm0a top_cascode inp tlo tlo sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 as=23.2 ad=23.2 ps=160.58 pd=160.58
+xm0b top_cascode inp tlo tlo sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 as=23.2 ad=23.2 ps=160.58 pd=160.58
+xm0c top_cascode inp tlo tlo sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 as=23.2 ad=23.2 ps=160.58 pd=160.58
+xm0d top_cascode inp tlo tlo sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 as=23.2 ad=23.2 ps=160.58 pd=160.58
+xm0e top_cascode inp tlo tlo sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 as=23.2 ad=23.2 ps=160.58 pd=160.58
+xm0f top_cascode inp tlo tlo sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 as=23.2 ad=23.2 ps=160.58 pd=160.58
+xm0g top_cascode inp tlo tlo sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 as=23.2 ad=23.2 ps=160.58 pd=160.58
+xm0h top_cascode inp tlo tlo sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 as=23.2 ad=23.2 ps=160.58 pd=160.58
 * cascode on B holds the Vsd of M0 as inp moves, for follower gain
-xm7 vss b top_cascode top_cascode sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 m=8
+xm7a vss b top_cascode top_cascode sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm7b vss b top_cascode top_cascode sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm7c vss b top_cascode top_cascode sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm7d vss b top_cascode top_cascode sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm7e vss b top_cascode top_cascode sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm7f vss b top_cascode top_cascode sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm7g vss b top_cascode top_cascode sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xm7h vss b top_cascode top_cascode sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 * R_t, 5.4 mV at A per 4 uA unit; inm follows A by gm2/(gm2+gm3), about 0.35, so 1.8 mV at inm
 xrt tup tlo vss sky130_fd_pr__res_high_po w=2.85 l=10.5
 * about 97 uA from pb, l=4 so its gds costs little follower gain
-xm4 tup pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=66 l=4 as=19.14 ad=19.14 ps=132.58 pd=132.58 m=8
+xm4a tup pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=66 l=4 as=19.14 ad=19.14 ps=132.58 pd=132.58
+xm4b tup pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=66 l=4 as=19.14 ad=19.14 ps=132.58 pd=132.58
+xm4c tup pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=66 l=4 as=19.14 ad=19.14 ps=132.58 pd=132.58
+xm4d tup pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=66 l=4 as=19.14 ad=19.14 ps=132.58 pd=132.58
+xm4e tup pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=66 l=4 as=19.14 ad=19.14 ps=132.58 pd=132.58
+xm4f tup pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=66 l=4 as=19.14 ad=19.14 ps=132.58 pd=132.58
+xm4g tup pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=66 l=4 as=19.14 ad=19.14 ps=132.58 pd=132.58
+xm4h tup pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=66 l=4 as=19.14 ad=19.14 ps=132.58 pd=132.58
 
 * output current regulation
 * The replica's M3 drain current, set against a 21 uA sink, takes back part of
 * the top current, so M2 and M3 hold 0.17 mA over temperature (41 uA net at tt).
-xm9 tup replica_dbot vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 m=8
+xm9a tup replica_dbot vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xm9b tup replica_dbot vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xm9c tup replica_dbot vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xm9d tup replica_dbot vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xm9e tup replica_dbot vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xm9f tup replica_dbot vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xm9g tup replica_dbot vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xm9h tup replica_dbot vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * bottom level shift
 * M1 runs dense (l=2), so its Vgs matches Vsg of the wide M3
-xm1 bottom_cascode inp b b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 m=8
+xm1a bottom_cascode inp b b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xm1b bottom_cascode inp b b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xm1c bottom_cascode inp b b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xm1d bottom_cascode inp b b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xm1e bottom_cascode inp b b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xm1f bottom_cascode inp b b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xm1g bottom_cascode inp b b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xm1h bottom_cascode inp b b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 * Isolated p-well junctions are plain capacitors to the deep n-well at vdd, 0.25 fF per um of well edge at 2.5 V.
 * The kit's pw2dn diode stops the transients of the whole amplifier, so it is not used.
 cj1 b vdd 98f
 * cascode on A holds the Vds of M1
-xm8 vdd tup bottom_cascode bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8
+xm8a vdd tup bottom_cascode bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm8b vdd tup bottom_cascode bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm8c vdd tup bottom_cascode bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm8d vdd tup bottom_cascode bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm8e vdd tup bottom_cascode bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm8f vdd tup bottom_cascode bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm8g vdd tup bottom_cascode bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm8h vdd tup bottom_cascode bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 cj8 bottom_cascode vdd 35f
 * 18 uA floor from nb keeps the buffer alive with the servo off
-xm5 b nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58 m=8
+xm5a b nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm5b b nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm5c b nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm5d b nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm5e b nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm5f b nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm5g b nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xm5h b nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 * servo share, 0.17 mA at tt, l=4 for follower gain
-xm6 b servo_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 m=8
+xm6a b servo_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xm6b b servo_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xm6c b servo_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xm6d b servo_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xm6e b servo_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xm6f b servo_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xm6g b servo_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xm6h b servo_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * output pair
 * 0.17 mA each, gm2 + gm3 = 4.2 mS at tt for Ri
 * l=1 because l=0.5 gives gm/gds near 40 and costs 2 % of buffer gain
-xm2 dtop tup inm inm sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58 m=8
+xm2a dtop tup inm inm sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xm2b dtop tup inm inm sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xm2c dtop tup inm inm sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xm2d dtop tup inm inm sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xm2e dtop tup inm inm sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xm2f dtop tup inm inm sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xm2g dtop tup inm inm sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xm2h dtop tup inm inm sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 cj2 inm vdd 68f
-xm3 dbot b inm inm sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58 m=8
+xm3a dbot b inm inm sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
+xm3b dbot b inm inm sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
+xm3c dbot b inm inm sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
+xm3d dbot b inm inm sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
+xm3e dbot b inm inm sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
+xm3f dbot b inm inm sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
+xm3g dbot b inm inm sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
+xm3h dbot b inm inm sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
 
-* replica diamond at 1/8, one unit of each m=8 device
+* replica diamond at 1/8, one unit of each eight-unit device
 xr0 replica_top_cascode vmid replica_tlo replica_tlo sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 as=23.2 ad=23.2 ps=160.58 pd=160.58
 xrt1 replica_a replica_r1 vss sky130_fd_pr__res_high_po w=2.85 l=10.5
 xrt2 replica_r1 replica_r2 vss sky130_fd_pr__res_high_po w=2.85 l=10.5
@@ -73,10 +143,10 @@ xcr replica_dbot vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * servo amplifier
 * PMOS pair, so the output reaches down to the sink gates
 xs0 servo_tail pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xs1 servo_mirror replica_out servo_tail servo_tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xs2 servo_gate vmid servo_tail servo_tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xs3 servo_mirror servo_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xs4 servo_gate servo_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xs1 servo_mirror replica_out servo_tail servo_tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xs2 servo_gate vmid servo_tail servo_tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xs3 servo_mirror servo_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xs4 servo_gate servo_mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
 * dominant pole of the servo loop
 xcs servo_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

@@ -1,0 +1,148 @@
+Gavot design review
+===================
+
+The plan was reviewed before any transistor was sized, by reviewers who got only the specification and the plan, and again after the first transistor runs changed it. This table keeps every finding in the project's own words, with what was done and which test or run shows it. A finding marked open is still listed in ``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - In the substrate, the body effect of M1 and M2 cuts the buffer gain to about 0.83, a 17 % gain error outside the loop, and node A reaches 4.35 to 4.50 V at ss_cold against a 4.30 V ceiling.
+     - serious
+     - M1, M2, their replicas and the output NMOS sit in isolated p-wells with the body at the source.
+     - Rows main and main_typical at every corner; the main bench prints node_a_max_v (at most 3.99 V, at ff_cold).
+   * - At ff_cold and gain 2 the loop crosses near 39 MHz, where an output pole at 133 MHz and three mirror poles at the old floor leave 33 degrees.
+     - serious
+     - Output followers with 1/gm at or below 50 Ohm (42 Ohm at tt, 50 Ohm at ss_hot) and mirror poles near or above 250 MHz.
+     - Rows pm_g2_low to pm_g8_high and overshoot_g2, overshoot_g8 at ff_cold.
+   * - HD2 made after the input buffer is suppressed only by the loop gain at 10 MHz, 7 to 9 dB, and a Hann burst reads 2.5 dB below a tone.
+     - serious
+     - Open-loop HD2 of the output stage below -55 dBc and of the input buffer below -80 dBc (block benches).
+     - Row hd2_g8 at every corner at 4.5 V; test_hd2_reads_three_eighths_of_a2_times_peak.
+   * - A model with a one-pole transimpedance reads the bandwidth 23 to 36 % low.
+     - serious
+     - The model will take its poles from block AC runs.
+     - Rows model_bw_g2 and model_bw_g8, open: the model is not built yet.
+   * - The glitch budget summed to 33 mV against 30.
+     - serious
+     - The trim is a drop across R_t with M0's current constant; the budget was rewritten to 24 mV.
+     - Rows glitch_on and glitch_off, open (see the second review).
+   * - Holding G at vmid while the stage starts puts the stage offset on out, and releasing it early leaves the loop open.
+     - serious
+     - One edge releases the hold and starts the ramp, which now starts from a trickle bias so that the loop closes at once.
+     - Row glitch_on at every corner, open: the gate-arrival kick remains.
+   * - Snapping the output gates from their rails moves out by 50 mV for each nanosecond of skew.
+     - serious
+     - The output-stage bias is ramped over about 1.2 us by a res_high_po and a MIM, and the clamps close only after the ramp down.
+     - Rows glitch_on and glitch_off at every corner.
+   * - A spur band of 30 to 300 MHz cannot see the main loop ringing near 20 MHz.
+     - serious
+     - The burst rows take the peak residual of out against the fitted, scaled and delayed input.
+     - Rows burst_residual_g2 and burst_residual_g8; test_residual_sees_a_planted_20_mhz_ring.
+   * - A 5 Ohm vmid source costs 3.8 % of gain at gain 8.
+     - serious
+     - Every bench drives vmid through 0.5 Ohm.
+     - Rows main and main_typical; test_fixture_sources_have_the_planned_impedances.
+   * - Offset binary with code 16 as zero spans -16 to +15 steps, not +-15.5.
+     - minor
+     - The span is stated as -16 to +15 steps.
+     - test_trim_code_stops_at_both_end_codes.
+   * - A floating g8 or trim pin at mid-rail makes its receiver draw about 0.1 mA at 5.5 V.
+     - minor
+     - The receivers are NAND gates with the bias enable, and en has a keeper and a 40 nA pull-down.
+     - Project row standby_floating at 85 C and 5.5 V at every corner.
+
+Second reading of the plan
+--------------------------
+
+Each case was run in the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G is released while the output stage is still off, so it slews open loop and out kicks at enable.
+     - serious
+     - Held. In the glitch bench at tt, G slewed from 2.50 to 1.97 V in the first microsecond of the ramp and out then jumped by 252 mV. The ramp now starts from a trickle bias, so the loop closes at release. A kick of 0.2 to 0.8 V is left when the output gates arrive from their clamp rails.
+     - Row glitch_on at every corner, open.
+   * - The glitch rows run without mismatch, so they pass parts whose trimmed offset and its drift use up the limit.
+     - serious
+     - Held as a gap in the rows.
+     - Project rows glitch_on_mismatch and glitch_off_mismatch, five fixed samples at tt, each trimmed at 27 C and 4.5 V; open.
+   * - The input-buffer servo can rest at zero current after enable.
+     - serious
+     - Both level shifters carry a fixed minimum current mirrored from nb and pb, and the servo only adds. The transimpedance stage had the same fault (its turnaround cascodes take their gates from the Wilson inputs); it now has start-up bleeds of 0.1 uA mirrored from nb and pb.
+     - block_inbuf prints startup_low_ok and startup_high_ok from each rail at every corner; every glitch run starts from standby.
+   * - Re-enabling during the ramp down closes the G hold while the stage still conducts.
+     - serious
+     - The hold closes only when the first delay has run down, after the ramp, so a re-enable during the ramp restarts the ramp without closing the hold.
+     - Project row glitch_reenable (en low for 0.3 us after the disable starts) at every corner.
+
+Review of the changed plan
+--------------------------
+
+The changes after the first transistor runs (off clamps in the input buffer, the output-stage trickle, receivers gated by the bias enable, start-up bleeds) were reviewed in the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Mirror mismatch gives an inverting-input current of sigma 12.7 uA, 16 mV input-referred at gain 8, so the trim span reaches only about 70 % of samples.
+     - serious
+     - Held (0.70 in the first run). The trim step is now 1.8 mV (span -28 to +27 mV) and the mirrors have twice the area; the yield is 0.87 to 0.93. A sweep of the 30 samples showed that the input buffer (sigma 8 mV) and its replica servo (sigma 6.7 mV) carry as much of the spread as the transimpedance stage.
+     - Row offset_trimmed, open.
+   * - An inverting-input current trimmed at 27 C drifts 9 to 13 % by 85 C, 12 to 17 mV at out for a one-sigma sample.
+     - serious
+     - Not fixed: the mismatch itself must fall.
+     - Project rows glitch_on_mismatch and glitch_off_mismatch, open.
+   * - The output gates start from their clamp rails, so the first side to conduct kicks out.
+     - serious
+     - Not fixed. Clamping each gate to its conduction edge, set by a small replica at trickle current, is the planned fix.
+     - Row glitch_on at every corner, open.
+   * - The standby row never runs at 85 C and 5.5 V on the fast process.
+     - minor
+     - Wrong: the row's conditions apply at each corner, so the ff process runs at 85 C and 5.5 V (0.013 uA).
+     - Row standby.
+   * - Thirty offset samples spend most of their time loading the models.
+     - minor
+     - signoff runs the samples in parallel; the offset row took about 33 s on eight cores.
+     - Recorded in the sign-off log.
+
+Own findings
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - With the bias off, node B of the input buffer floats low, M3 drains inm into the next stage, and R2 pulls out 120 mV below vmid.
+     - serious
+     - Off clamps pull A to vss and B to vdd while the bias enable is low.
+     - Row glitch_off; a kick of about 36 mV at the moment the bias goes off remains and is open.
+   * - With the receivers gated by en, the gain fell to 2 and the code to 0 at the en edge, moving out by 38 mV during the ramp down.
+     - serious
+     - The receivers are gated by the bias enable, which outlasts en.
+     - Row glitch_off.
+   * - The kit's pwell-to-deep-nwell diode stops the whole amplifier's transients.
+     - minor
+     - The junctions are plain capacitors; their leakage is left out.
+     - Every transient bench.

@@ -1,0 +1,81 @@
+"""Datasheet curves from the records of a signoff run."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURES = ROOT / "doc" / "figures"
+
+
+def load(path, columns):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 2 * columns:
+        raise SystemExit(f"plots: {path} has {data.shape[1]} columns, expected {2 * columns}")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def closed_loop(run, corner, label):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for gain in (2, 8):
+        frequency, (magnitude,) = load(run / "ac" / corner / f"ac_g{gain}.txt", 1)
+        axes.semilogx(frequency, magnitude, label=f"gain {gain}")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("out / inp (dB)")
+    axes.set_ylim(-10, 25)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    axes.set_title(f"Closed-loop response, {corner}, schematic ({label})", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "closed_loop.png")
+
+
+def burst(run, corner, label):
+    time, (out, inp, vmid) = load(run / "burst" / corner / "burst_g8.txt", 3)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    axes.plot(time * 1e6, (out - vmid) * 1e3, label="out - vmid")
+    axes.plot(time * 1e6, (inp - vmid) * 8e3, label="8 (inp - vmid)", linestyle="--")
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("mV")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    axes.set_title(f"Hann burst at 5 MHz, gain 8, {corner}, schematic ({label})", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "burst_g8.png")
+
+
+def enable(run, corner, label):
+    time, (out, vmid, gain_node, inm, on, clamp) = load(run / "glitch" / corner / "glitch.txt", 6)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
+    top.plot(time * 1e6, (out - vmid) * 1e3)
+    top.set_ylabel("out - vmid (mV)")
+    top.grid(True, alpha=0.3)
+    bottom.plot(time * 1e6, gain_node, label="G")
+    bottom.plot(time * 1e6, on / 5 + 1, label="ramp on (scaled)")
+    bottom.plot(time * 1e6, clamp / 5 + 1, label="clamp (scaled)")
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylabel("V")
+    bottom.grid(True, alpha=0.3)
+    bottom.legend(fontsize=7)
+    top.set_title(f"Enable at 1 us and disable at 10 us, gain 8, {corner}, schematic ({label})", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(FIGURES / "enable.png")
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 -m gavot.plots RUN_FOLDER 'RUN'")
+    run, label = Path(sys.argv[1]), sys.argv[2]
+    FIGURES.mkdir(parents=True, exist_ok=True)
+    for plot in (closed_loop, burst, enable):
+        plot(run, "tt", label)
+        print(f"plots: {plot.__name__} written")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,7 +1,39 @@
 # Design failures
 
-Each entry gives what failed, why, and what was changed. Figures name the run that showed them.
+Each entry gives what failed, why, and what was changed. Figures name the run that showed them; all are from the transistor schematics.
 
 ## Isolated p-well junctions stop the transient
 
-With the pwell-to-deep-nwell diode (sky130_fd_pr__model__parasitic__diode_pw2dn) given its drawn area, the transients of the output stage and of the whole amplifier stopped near t = 0 with "Timestep too small" on a supply branch (signoff sim of main at tt, schematic). The same diode alone, reverse biased in a small deck, simulates cleanly, so the cause lies in the diode's area-scaled parameters inside a large circuit, and it was not pinned down further. Each isolated p-well now carries the diode with a token area and its true perimeter, and its area capacitance (0.39 fF/um^2) as a plain capacitor beside it. The junction's leakage at 85 C is then underestimated by the area part, which the standby figures must allow for.
+With the kit's pwell-to-deep-nwell diode (sky130_fd_pr__model__parasitic__diode_pw2dn) at its drawn area, the transients of the output stage and of the whole amplifier stopped near t = 0 with "Timestep too small" (signoff sim of main at tt). A token area moved the failure to the diode's internal node in the glitch run. The same diode alone, reverse biased in a small deck, simulated cleanly, so the cause was not pinned down further. The junctions are now plain capacitors to vdd, 0.25 fF per um of well edge at 2.5 V, and their leakage is left out of the standby figures.
+
+## The amplifier pulled out low while disabled
+
+In the first glitch run at tt, out sat 120 mV below vmid after the bias went off. Node B of the input buffer floated low, so M3 conducted from inm into the bottom turnaround diode, inm fell to 1.2 V, and R2 pulled out with it. Off clamps in the input buffer now pull A to vss and B to vdd while the bias enable is low.
+
+## Gain and code changed at the en edge
+
+In the same run, out moved 38 mV as soon as en fell, while the output stage was still ramping down. The g8 and trim receivers were gated by en, so the gain fell to 2 and the code to 0 at once. They are now gated by the bias enable, which falls only at the end of the disable order.
+
+## The transimpedance stage rested at zero current
+
+After the first fixes, G stayed at vmid for 1.4 us after the hold opened and then ran to 4.3 V, and out followed by 1.5 V (glitch at tt). Every node of the turnaround and Wilson mirrors sat at a rail. The turnaround cascodes take their gates from the Wilson inputs, so the stage has a state with no current, and it settles there from standby. A 2 MOhm bleed into each Wilson input fixed the start-up but drew current while disabled. The bleeds are now 0.1 uA mirrors from nb and pb, so they vanish with the bias.
+
+## Offset trim yield, attempt 1
+
+The first 30-sample offset run gave 21 passes in 30 (0.70 against 0.966). The offset before trim had a sigma of 15.4 mV input-referred, and 9 samples sat beyond the 1 mV trim step's span of -16 to +15 mV. The DAC unit was doubled to 4 uA, which makes the step 1.8 mV and the span -28 to +27 mV. The yield rose to 28 in 30 (0.93), still short.
+
+## Offset trim yield, attempt 2
+
+The transimpedance mirrors were given twice the area (W 60 and 30 at L 0.5) to halve their mismatch power. The spread did not fall (sigma 15.6 mV, yield 0.87). A 30-sample sweep of the offset probe showed why: the input buffer contributes a sigma of 8 mV on its own and its replica servo 6.7 mV, as much as the mirrors. The wider mirrors are kept, because they cost only 2 degrees of phase margin at ff_cold. The next step is larger devices in the buffer's diamond and servo.
+
+## Enable glitch, attempt 1
+
+The first glitch run at tt gave 252 mV at enable and 425 mV at disable. At enable, G was released while the output stage was still off, so it slewed open loop from 2.50 to 1.97 V until the stage conducted, and out then jumped. The disable figure came from the two faults above.
+
+## Enable glitch, attempt 2
+
+A trickle bias of about 2 uA in the output followers now closes the loop as soon as the hold opens, and the disable kick fell to 28 to 43 mV over the corners. The enable kick is still 0.2 to 0.8 V. It comes from the output gates, which start from their clamp rails and arrive at their conduction points one after the other. The planned fix clamps each gate to its conduction edge during the hold.
+
+## Burst residual at gain 8
+
+The burst residual at gain 8 is 4.0 % at tt and 6.2 % at ff_cold against 3 %. The residual includes the untrimmed output offset at code 16 (23 mV at tt and 37 mV at ff_cold, against a 600 mV peak), which is 2.0 to 3.9 mV input-referred in the buffer itself. The ringing part is under 1 %.
