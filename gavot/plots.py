@@ -30,7 +30,7 @@ def closed_loop(run, corner, label):
     axes.set_ylim(-10, 25)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
-    axes.set_title(f"Closed-loop response, {corner}, schematic ({label})", fontsize=8)
+    axes.set_title(f"Closed-loop response, {corner}, schematic, {label}", fontsize=7)
     figure.tight_layout()
     figure.savefig(FIGURES / "closed_loop.png")
 
@@ -44,7 +44,7 @@ def burst(run, corner, label):
     axes.set_ylabel("mV")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
-    axes.set_title(f"Hann burst at 5 MHz, gain 8, {corner}, schematic ({label})", fontsize=8)
+    axes.set_title(f"Hann burst at 5 MHz, gain 8, {corner}, schematic, {label}", fontsize=7)
     figure.tight_layout()
     figure.savefig(FIGURES / "burst_g8.png")
 
@@ -62,7 +62,7 @@ def enable(run, corner, label):
     bottom.set_ylabel("V")
     bottom.grid(True, alpha=0.3)
     bottom.legend(fontsize=7)
-    top.set_title(f"Enable at 1 us and disable at 10 us, gain 8, {corner}, schematic ({label})", fontsize=8)
+    top.set_title(f"en high at 1 us, low at 10 us, gain 8, {corner}, schematic, {label}", fontsize=7)
     figure.tight_layout()
     figure.savefig(FIGURES / "enable.png")
 

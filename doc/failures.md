@@ -24,7 +24,11 @@ The first 30-sample offset run gave 21 passes in 30 (0.70 against 0.966). The of
 
 ## Offset trim yield, attempt 2
 
-The transimpedance mirrors were given twice the area (W 60 and 30 at L 0.5) to halve their mismatch power. The spread did not fall (sigma 15.6 mV, yield 0.87). A 30-sample sweep of the offset probe showed why: the input buffer contributes a sigma of 8 mV on its own and its replica servo 6.7 mV, as much as the mirrors. The wider mirrors are kept, because they cost only 2 degrees of phase margin at ff_cold. The next step is larger devices in the buffer's diamond and servo.
+The transimpedance mirrors were given twice the area (W 60 and 30 at L 0.5) to halve their mismatch power. The spread did not fall (sigma 15.6 mV, yield 0.87). A 30-sample sweep of the offset probe showed why: the input buffer contributes a sigma of 8 mV on its own and its replica servo 6.7 mV, as much as the mirrors. The wider mirrors are kept, because they cost little phase margin at ff_cold (69 degrees at gain 2).
+
+## Offset trim yield, attempt 3
+
+The eight-unit devices of the input buffer's diamond were written with m=8, which draws one mismatch sample for all eight, so their simulated mismatch was that of a single unit. They are now eight separate instances each, and the servo pair and its mirror have four times the area. The buffer's own spread fell from 8.0 to 5.3 mV and the replica's from 6.7 to 2.5 mV, but the total stayed at a sigma of 17 mV and the yield at 0.87. The rest, about 16 mV input-referred, is an inverting-input current of about 13 uA that neither wider transimpedance mirrors nor a better buffer removed, so its source still has to be found. The row stays open after three attempts.
 
 ## Enable glitch, attempt 1
 

@@ -1,0 +1,29 @@
+# Gavot datasheet
+
+Gavot drives one ultrasound transducer element, 1 kOhm in parallel with 20 pF returned to vmid, at a gain of 2 or 8 from a single 4.5 to 5.5 V supply. You set the gain with g8, trim the offset once at test with trim[4:0], and turn the amplifier on and off with en. The limits and the measured worst cases are in the table of results in the README. Every figure here comes from the transistor schematics, in the signoff run named in that table; no layout is drawn yet.
+
+## Closed-loop response
+
+![Closed-loop response at tt](figures/closed_loop.png)
+
+The bandwidth is set by R2 (10 kOhm) and the gain-node capacitance (about 1 pF), so it changes less with the gain than in a voltage-feedback amplifier. The response has a second, slower roll-off above the first knee, which is why the -3 dB point at gain 2 lies well above the loop's crossover. The ratio of the two bandwidths is 1.4 to 1.9 over the corners, above the stretch goal of 1.3.
+
+## Burst response
+
+![Hann burst at gain 8](figures/burst_g8.png)
+
+A six-cycle Hann burst at 5 MHz and 1.2 Vpp out shows an HD2 of -66 dBc or better at 4.5 V over the corners. The residual against the scaled and delayed input stays under 1 % once the output offset is removed, but the burst benches run at code 16, so the untrimmed offset counts in the residual figure.
+
+## Enable and disable
+
+![Enable and disable at gain 8](figures/enable.png)
+
+With en high, the bias starts at once and G is held at vmid while the output stage stays clamped. About 2 us later the hold and the clamps open and the stage bias ramps up over about 1.2 us. The kick when the output gates reach conduction is still far above the 30 mV limit; the disable order keeps out within about 40 mV. Both glitch rows are open.
+
+## Offset trim
+
+The trim adds 1.8 mV at the input for each code above 16 and removes it for each code below, from -28 to +27 mV. The production procedure measures the output offset at gain 8 at codes 16 and 24, computes the code by a straight line through the two points, applies it and measures again, at 27 C and 4.5 V. On 30 mismatch samples the trimmed offset is within 1.5 mV in 26 of them; the other 4 lie beyond the span.
+
+## Supply
+
+The quiescent power is about 17 mW at 5.0 V and typical process. With en low the supply current is below 20 nA at 85 C and 5.5 V, with the logic pins driven or left at mid-rail.
