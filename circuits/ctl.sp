@@ -1,5 +1,5 @@
 * Gavot pin receivers and enable order
-.subckt gavot_ctl en g8 t4 t3 t2 t1 t0 g vmid nref nb pb bias_on bias_on_b on on_b clamp clamp_b
+.subckt gavot_ctl en g8 t4 t3 t2 t1 t0 g inm vmid nref nb pb bias_on bias_on_b on on_b clamp clamp_b
 + g8_b tq4 tq3 tq2 tq1 tq0 tqb4 tqb3 tqb2 tqb1 tqb0 vdd vss
 
 * en receiver
@@ -26,29 +26,61 @@ xiq1 tqb1 tq1 vdd vss gavot_ctl_inv
 xiq0 tqb0 tq0 vdd vss gavot_ctl_inv
 
 * first delay, about 2 us
-* 2 uA into 2.6 pF, so the hold releases about 2 us after en rises
-* and the clamps close about 3.5 us after en falls, well after the 1 us ramp down
-xd1 a d1q bias_on_b nb pb vdd vss gavot_ctl_delay cw=36
-* second delay, about 1.2 us, keeps the bias on until the clamps have closed
-xd2 d1q d2q bias_on_b nb pb vdd vss gavot_ctl_delay cw=22.4
+* 2 uA into 2.6 pF, so the ramp starts about 2 us after the clamps open
+* and the clamps close about 3.5 us after en falls, well after the 1.2 us ramp down
+xd1 a d1q clamp nb pb vdd vss gavot_ctl_delay cw=36
+* second delay, about 2 us, holds G through the ramp up
+* The first two delays are reset whenever the clamps are closed, so a re-enable after the clamps
+* closed runs the whole order again: gates to conduction, ramp, then release of G.
+xd2 d1q d2q clamp nb pb vdd vss gavot_ctl_delay cw=28.3
+* bias keeper, about 1.2 us, so the bias goes off only after the clamps have closed
+xd3 d1q d3q bias_on_b nb pb vdd vss gavot_ctl_delay cw=22.4
 
 * output stage ramp, on only while en is high and the first delay has passed
 xion a d1q on_b vdd vss gavot_ctl_nand2 wn=2 wp=2
 xion2 on_b on vdd vss gavot_ctl_inv
 
-* clamps and G hold, closed until the first delay has passed
-xicb d1q closed vdd vss gavot_ctl_inv
-xicb2 closed clamp_b vdd vss gavot_ctl_inv
-xicb3 clamp_b clamp vdd vss gavot_ctl_inv
+* clamps, open from 0.5 us after en rises until the first delay has run down
+* The trickle then brings the output gates to conduction while G is held, after the core's
+* start-up has settled, and the ramp starts from gates that are already at their bias.
+xd0 a d0q bias_on_b nb pb vdd vss gavot_ctl_delay cw=18
+xicb d0q d1q closing vdd vss gavot_ctl_nor2
+* slow edges of about 0.3 us, so the two clamps take the trickle away gradually and together
+* Each clamp line has its own slow inverter from a fast pair, so neither lags the other.
+xicb2 closing opening vdd vss gavot_ctl_inv
+xicb3 closing clamp_b vdd vss gavot_ctl_slow
+xicb4 opening clamp vdd vss gavot_ctl_slow
 
-* bias, on from en until the second delay has run out
-xib a d2q bias_on_b vdd vss gavot_ctl_nor2
+* G hold, closed while the clamps are closed and until the second delay has passed
+* The stage then ramps up with G held where the biased stage puts out at vmid, so the loop never
+* closes through a stage whose output gates are still on their way from the clamp rails.
+xihb d2q clamp_b hold vdd vss gavot_ctl_nand2 wn=1 wp=1
+xihb2 hold hold_b vdd vss gavot_ctl_inv
+
+* bias, on from en until the clamps have closed
+xib a d3q bias_on_b vdd vss gavot_ctl_nor2
 xib2 bias_on_b bias_on vdd vss gavot_ctl_inv
 
-* G hold switch to vmid
+* inm hold to vmid while the clamps are closed
+* When the bias starts or stops, nodes A and B of the input buffer do not move together and M2 or M3
+* drives inm alone for about 100 ns; out is then high impedance and would follow through R2.
+* about 60 Ohm, so the buffer's start-up current moves inm by tens of mV only
+xin inm clamp vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xip inm clamp_b vmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
+
+* G hold reference, vmid + Vgs_n - Vsg_p
+* Both diodes run at the current density of the output NMOS (3.2 uA/um) and of the PMOS input
+* follower (2.55 uA/um), so ghold is the G at which the biased stage puts out at vmid.
+xghsrc ghx pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xghn ghx ghx vmid vmid sky130_fd_pr__nfet_g5v0d10v5 w=6.25 l=0.5 as=1.81 ad=1.81 ps=13.08 pd=13.08
+cj_ghn vmid vdd 8f
+xghp ghold ghold ghx ghx sky130_fd_pr__pfet_g5v0d10v5 w=7.8 l=0.5 as=2.26 ad=2.26 ps=16.18 pd=16.18
+xghsnk ghold nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+* G hold switch
 * small, so its charge at release moves 1 pF of gain node by a few mV only
-xhn g clamp vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xhp g clamp_b vmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xhn g hold ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xhp g hold_b ghold vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * wire loads
 cw_a a vss 10f
@@ -57,6 +89,7 @@ cw_on on vss 20f
 cw_onb on_b vss 20f
 cw_cl clamp vss 20f
 cw_clb clamp_b vss 20f
+cw_ghold ghold vss 10f
 cw_bo bias_on vss 20f
 cw_bob bias_on_b vss 20f
 .ends gavot_ctl
@@ -84,6 +117,12 @@ cw_ramp ramp vss 10f
 xn out in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xp out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .ends gavot_ctl_inv
+
+* slow inverter
+.subckt gavot_ctl_slow in out vdd vss
+xn out in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xp out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 as=0.12 ad=0.12 ps=1.42 pd=1.42
+.ends gavot_ctl_slow
 
 * two-input NAND
 .subckt gavot_ctl_nand2 in1 in2 out vdd vss wn=1 wp=1

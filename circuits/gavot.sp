@@ -9,7 +9,7 @@ xfb out inm vmid g8_b vss gavot_fbnet
 
 * bias, trim and control
 xtrim iref bias_on bias_on_b tq4 tq3 tq2 tq1 tq0 tqb4 tqb3 tqb2 tqb1 tqb0 tup tlo nb pb vdd vss gavot_trim
-xctl en g8 trim4 trim3 trim2 trim1 trim0 g vmid iref nb pb bias_on bias_on_b on on_b clamp clamp_b
+xctl en g8 trim4 trim3 trim2 trim1 trim0 g inm vmid iref nb pb bias_on bias_on_b on on_b clamp clamp_b
 + g8_b tq4 tq3 tq2 tq1 tq0 tqb4 tqb3 tqb2 tqb1 tqb0 vdd vss gavot_ctl
 
 * wire loads between blocks

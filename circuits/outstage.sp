@@ -30,10 +30,11 @@ xmnls gp nturn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=140 l=1 as=40.6 ad=40.6 ps
 c_nturn nturn vss 10f
 
 * Trickle bias from the unramped mirrors
-* About 2 uA in the output followers whenever the bias is on and the clamps are open, so the
-* stage is never fully off while the loop is released and the ramp starts and ends on it.
-xmptrk gn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmntrk gp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* 1 uA and 2.5 uA into the level-shift nodes, about 10 uA in the output followers whenever the
+* clamps are open, so the stage is never fully off and the output gates sit near conduction
+* before the ramp starts. 0.6 pF of gate travels 3 V in under 2 us.
+xmptrk gn pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmntrk gp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.25 l=1 as=0.36 ad=0.36 ps=3.08 pd=3.08
 
 * Input followers
 * Widths set 1.3 mA in the output pair by the translinear loop

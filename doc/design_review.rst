@@ -74,7 +74,7 @@ Each case was run in the shortest simulation that shows it.
      - Test or run
    * - G is released while the output stage is still off, so it slews open loop and out kicks at enable.
      - serious
-     - Held. In the glitch bench at tt, G slewed from 2.50 to 1.97 V in the first microsecond of the ramp and out then jumped by 252 mV. The ramp now starts from a trickle bias, so the loop closes at release. A kick of 0.2 to 0.8 V is left when the output gates arrive from their clamp rails.
+     - Held. In the glitch bench at tt, G slewed from 2.50 to 1.97 V in the first microsecond of the ramp and out then jumped by 252 mV. The ramp now starts from a trickle bias, so the loop closes at release. A kick of 0.2 to 0.9 V is left when the output gates arrive from their clamp rails.
      - Row glitch_on at every corner, open.
    * - The glitch rows run without mismatch, so they pass parts whose trimmed offset and its drift use up the limit.
      - serious
@@ -86,8 +86,8 @@ Each case was run in the shortest simulation that shows it.
      - block_inbuf prints startup_low_ok and startup_high_ok from each rail at every corner; every glitch run starts from standby.
    * - Re-enabling during the ramp down closes the G hold while the stage still conducts.
      - serious
-     - The hold closes only when the first delay has run down, after the ramp, so a re-enable during the ramp restarts the ramp without closing the hold.
-     - Project row glitch_reenable (en low for 0.3 us after the disable starts) at every corner.
+     - Already handled by the enable order: the hold closes only when the first delay has run down, after the ramp, so a re-enable during the ramp restarts the ramp without closing the hold.
+     - Project row glitch_reenable (en low for 0.3 us after the disable starts) at every corner: 20 to 30 mV, just over the limit at tt, and open.
 
 Review of the changed plan
 --------------------------
@@ -104,7 +104,7 @@ The changes after the first transistor runs (off clamps in the input buffer, the
      - Test or run
    * - Mirror mismatch gives an inverting-input current of sigma 12.7 uA, 16 mV input-referred at gain 8, so the trim span reaches only about 70 % of samples.
      - serious
-     - Held (0.70 in the first run). The trim step is now 1.8 mV (span -28 to +27 mV) and the mirrors have twice the area; the yield is 0.87 to 0.93. A sweep of the 30 samples showed that the input buffer (sigma 8 mV) and its replica servo (sigma 6.7 mV) carry as much of the spread as the transimpedance stage.
+     - Held (0.70 in the first run). The trim step is now 1.8 mV (span -28 to +27 mV), the mirrors have twice the area, and the input buffer's diamond is drawn as separate units with a larger servo pair. The buffer's share of the spread fell to 5.3 mV, but the total stayed at 17 mV and the yield at 0.87, after three recorded attempts.
      - Row offset_trimmed, open.
    * - An inverting-input current trimmed at 27 C drifts 9 to 13 % by 85 C, 12 to 17 mV at out for a one-sigma sample.
      - serious
@@ -116,11 +116,11 @@ The changes after the first transistor runs (off clamps in the input buffer, the
      - Row glitch_on at every corner, open.
    * - The standby row never runs at 85 C and 5.5 V on the fast process.
      - minor
-     - Wrong: the row's conditions apply at each corner, so the ff process runs at 85 C and 5.5 V (0.013 uA).
+     - Wrong: the row's conditions apply at each corner, so the ff process runs at 85 C and 5.5 V (0.014 uA).
      - Row standby.
    * - Thirty offset samples spend most of their time loading the models.
      - minor
-     - signoff runs the samples in parallel; the offset row took about 33 s on eight cores.
+     - signoff runs the samples in parallel; the whole sign-off run, with the 30 offset samples and 5 glitch samples, took about 9 minutes on seven cores.
      - Recorded in the sign-off log.
 
 Own findings

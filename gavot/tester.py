@@ -87,7 +87,7 @@ def offset(folder):
 
 def glitch(folder):
     """Trim at 27 C and 4.5 V, then enable and disable at the corner's supply and temperature."""
-    deck = write_deck(folder, "pulse({en_start} 5 1u 2n 2n 9u 40u)")
+    deck = write_deck(folder, "pulse({en_start} 5 1u 2n 2n 9u 60u)")
     with Session(deck, Path(folder) / "tester.log") as session:
         found = trim(session)
         session.command(f"alterparam vdd={float(environment('SIGNOFF_VDD'))}")
@@ -95,13 +95,13 @@ def glitch(folder):
         session.command("alterparam en_start=0")
         session.command("reset")
         session.command(f"option temp={float(environment('SIGNOFF_TEMP'))}")
-        print("tester: enable at 1 us, disable at 10 us", flush=True)
+        print("tester: enable at 1 us, disable at 10 us, run to 22 us", flush=True)
         session.command("option method=gear")
-        session.command("tran 1n 16u 0 1n")
+        session.command("tran 1n 22u 0 1n")
         session.command("linearize v(out) v(vmid) v(xdut.g) v(xdut.inm) v(xdut.on) v(xdut.clamp)")
         session.command("wrdata glitch.txt v(out) v(vmid) v(xdut.g) v(xdut.inm) v(xdut.on) v(xdut.clamp)")
         session.command("let swing = v(out)-v(vmid)")
-        for name, window in (("on_mv", "from=1u to=10u"), ("off_mv", "from=10u to=16u")):
+        for name, window in (("on_mv", "from=1u to=10u"), ("off_mv", "from=10u to=22u")):
             session.command(f"meas tran top max swing {window}")
             session.command(f"meas tran bottom min swing {window}")
             found[name] = max(abs(session.value("top")), abs(session.value("bottom"))) * 1e3
