@@ -64,9 +64,9 @@ xib2 bias_on_b bias_on vdd vss gavot_ctl_inv
 * inm hold to vmid while the clamps are closed
 * When the bias starts or stops, nodes A and B of the input buffer do not move together and M2 or M3
 * drives inm alone for about 100 ns; out is then high impedance and would follow through R2.
-* about 60 Ohm, so the buffer's start-up current moves inm by tens of mV only
-xin inm clamp vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xip inm clamp_b vmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* about 40 Ohm, so the buffer's start-up current of up to 1 mA moves inm by tens of mV only
+xin inm clamp vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58
+xip inm clamp_b vmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
 
 * G hold reference, vmid + Vgs_n - Vsg_p
 * Both diodes run at the current density of the output NMOS (3.2 uA/um) and of the PMOS input

@@ -123,6 +123,50 @@ The changes after the first transistor runs (off clamps in the input buffer, the
      - signoff runs the samples in parallel; the whole sign-off run, with the 30 offset samples and 5 glitch samples, took about 9 minutes on seven cores.
      - Recorded in the sign-off log.
 
+Review of the G hold reference
+------------------------------
+
+The G hold moved from vmid to a reference of vmid + Vgs_n - Vsg_p and is released only after the ramp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The reference diodes sit at about 1 V of drain voltage where the real devices sit at 2 to 3.75 V, and the stage's offset at part of its bias differs from its final one, so out dips 17 to 24 mV during the ramp with G held, and about 36 mV at ss_cold for a two-sigma sample with the trim residual.
+     - serious
+     - Not fixed. A scaled replica of both halves of the stage, fed from the ramped mirror gate, with a servo that holds its output at vmid, is the planned fix.
+     - Rows glitch_on and glitch_on_mismatch.
+   * - A re-enable just after the clamps close reopens them with G free and the gates at their rails.
+     - serious
+     - G is held whenever the clamps are closed, and the first two delays are reset while the clamps are closed, so a re-enable runs the whole order again.
+     - Project row glitch_reenable covers a re-enable during the ramp down only; a sweep of re-enable times after the clamps close is not built yet and is listed.
+
+Review of the inm hold
+----------------------
+
+A switch holds inm at vmid while the clamps are closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A switch of W 4 and 8 has 420 to 840 Ohm; against 0.7 mA from M2 at start-up, out still rises 25 to 30 mV.
+     - serious
+     - Held in simulation (56 mV at tt). The switch is now W 20 and 40, about 60 Ohm; the enable kick at tt fell to 23 mV.
+     - Row glitch_on at every corner.
+   * - With the bias going off on the edge that closes the clamps, the first delay stays charged, and a re-enable then starts the ramp with the clamps still closed.
+     - serious
+     - The first two delays are reset while the clamps are closed, and the bias is kept on by a third delay for about 1.2 us after the clamps close.
+     - Project row glitch_reenable; the re-enable sweep after the clamps close is listed as not built.
+
 Own findings
 ------------
 

@@ -50,7 +50,7 @@ def burst(run, corner, label):
 
 
 def enable(run, corner, label):
-    time, (out, vmid, gain_node, inm, on, clamp) = load(run / "glitch" / corner / "glitch.txt", 6)
+    time, (out, vmid, gain_node, inm, on, clamp) = load(run / "glitch" / corner / "edges.txt", 6)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
     top.plot(time * 1e6, (out - vmid) * 1e3)
     top.set_ylabel("out - vmid (mV)")

@@ -85,9 +85,11 @@ def offset(folder):
     return found
 
 
-def glitch(folder):
-    """Trim at 27 C and 4.5 V, then enable and disable at the corner's supply and temperature."""
-    deck = write_deck(folder, "pulse({en_start} 5 1u 2n 2n 9u 60u)")
+def edges(folder, enable, stop, windows):
+    """Trim at 27 C and 4.5 V, then run en as given at the corner's supply and temperature.
+
+    windows maps each figure to the time window whose peak of |out - vmid| it reports, in mV."""
+    deck = write_deck(folder, enable)
     with Session(deck, Path(folder) / "tester.log") as session:
         found = trim(session)
         session.command(f"alterparam vdd={float(environment('SIGNOFF_VDD'))}")
@@ -95,37 +97,29 @@ def glitch(folder):
         session.command("alterparam en_start=0")
         session.command("reset")
         session.command(f"option temp={float(environment('SIGNOFF_TEMP'))}")
-        print("tester: enable at 1 us, disable at 10 us, run to 22 us", flush=True)
+        print(f"tester: en as {enable}, run to {stop}", flush=True)
         session.command("option method=gear")
-        session.command("tran 1n 22u 0 1n")
+        session.command(f"tran 1n {stop} 0 1n")
         session.command("linearize v(out) v(vmid) v(xdut.g) v(xdut.inm) v(xdut.on) v(xdut.clamp)")
-        session.command("wrdata glitch.txt v(out) v(vmid) v(xdut.g) v(xdut.inm) v(xdut.on) v(xdut.clamp)")
+        session.command("wrdata edges.txt v(out) v(vmid) v(xdut.g) v(xdut.inm) v(xdut.on) v(xdut.clamp)")
         session.command("let swing = v(out)-v(vmid)")
-        for name, window in (("on_mv", "from=1u to=10u"), ("off_mv", "from=10u to=22u")):
+        for name, window in windows.items():
             session.command(f"meas tran top max swing {window}")
             session.command(f"meas tran bottom min swing {window}")
             found[name] = max(abs(session.value("top")), abs(session.value("bottom"))) * 1e3
     return found
 
 
+def glitch(folder):
+    """Enable at 1 us and disable at 10 us."""
+    return edges(folder, "pulse({en_start} 5 1u 2n 2n 9u 60u)", "22u",
+                 {"on_mv": "from=1u to=10u", "off_mv": "from=10u to=22u"})
+
+
 def reenable(folder):
-    """Trim, enable, then drop en for 0.3 us in the middle of the disable order and raise it again."""
-    deck = write_deck(folder, "pwl(0 {en_start} 1u {en_start} 1.002u 5 8u 5 8.002u 0 8.3u 0 8.302u 5)")
-    with Session(deck, Path(folder) / "tester.log") as session:
-        found = trim(session)
-        session.command(f"alterparam vdd={float(environment('SIGNOFF_VDD'))}")
-        session.command(f"alterparam code={found['code']}")
-        session.command("alterparam en_start=0")
-        session.command("reset")
-        session.command(f"option temp={float(environment('SIGNOFF_TEMP'))}")
-        print("tester: enable at 1 us, en low from 8 to 8.3 us", flush=True)
-        session.command("option method=gear")
-        session.command("tran 1n 14u 0 1n")
-        session.command("let swing = v(out)-v(vmid)")
-        session.command("meas tran top max swing from=8u to=14u")
-        session.command("meas tran bottom min swing from=8u to=14u")
-        found["reenable_mv"] = max(abs(session.value("top")), abs(session.value("bottom"))) * 1e3
-    return found
+    """Enable, then drop en for 0.3 us at the start of the disable order and raise it again."""
+    return edges(folder, "pwl(0 {en_start} 1u {en_start} 1.002u 5 8u 5 8.002u 0 8.3u 0 8.302u 5)", "14u",
+                 {"reenable_mv": "from=8u to=14u"})
 
 
 def main():

@@ -105,12 +105,12 @@ make test
 | gavot_outstage | circuits/outstage.sp | class-AB double source follower, open-drain booster, ramped bias with a trickle, off clamps |
 | gavot_fbnet | circuits/fbnet.sp | R2, R1a, R1b and its PMOS switch |
 | gavot_trim | circuits/trim.sp | reference mirror from iref, nb and pb bias lines, 31-unit offset-binary DAC |
-| gavot_ctl | circuits/ctl.sp | pin receivers, en keeper and pull-down, enable order with MIM ramp delays, G hold switch |
+| gavot_ctl | circuits/ctl.sp | pin receivers, en keeper and pull-down, enable order with MIM ramp delays, G hold reference and switch, inm hold switch |
 | gavot | circuits/gavot.sp | the top, which only wires the blocks |
 
 ## Enable order
 
-With en high, the bias, servo and core start at once while G is held at vmid and the output stage is clamped off. About 2 us later one edge opens the hold and the clamps and starts the output-stage bias ramp (about 1.2 us). With en low, the ramp down starts at once, the clamps and the hold close about 3.5 us later, and the bias goes off about 1.2 us after that. The gain and trim receivers are gated by the bias enable, so the gain and the code hold until the stage is clamped.
+With en high, the bias, servo and core start at once. The output stage stays clamped, inm is held at vmid, and G is held at a reference of vmid + Vgs_n - Vsg_p, the G at which the biased stage puts out at vmid. After 0.5 us the clamps open and a trickle of about 10 uA brings the output gates to conduction. About 2 us later the stage bias ramps up over about 1.2 us, and about 2 us after that the G hold opens and the loop closes on a fully biased stage. With en low, the ramp down starts at once with the loop closed. About 3.5 us later the clamps close, G and inm are held, and about 1.2 us after that the bias goes off. The gain and trim receivers are gated by the bias enable, so the gain and the code hold until the stage is clamped. A re-enable during the ramp down restarts the ramp at once; a re-enable after the clamps have closed runs the whole order again.
 
 ## Benches
 
@@ -126,7 +126,7 @@ The benches are plain ngspice decks in `benches/`, fed through the planned sourc
 | quiescent | supply power from a transient, enabled, no signal |
 | standby | vdd current with en low, with the logic pins driven and left at mid-rail |
 | offset | the tester emulation in `gavot/tester.py`: offset at gain 8 at codes 16 and 24, the computed code, and the offset after trim |
-| glitch | the same trim at 27 C and 4.5 V, then en high at 1 us and low at 10 us at the corner's supply and temperature |
+| glitch | the same trim at 27 C and 4.5 V, then en high at 1 us and low at 10 us at the corner's supply and temperature, to 22 us |
 | reenable | the same, with en low for 0.3 us in the middle of the disable order |
 | block_inbuf, block_tia, block_outstage | each block alone, for sizing (`signoff sim`, not used by any row) |
 | devices | the one-device characterisation of nfet and pfet g5v0d10v5 |

@@ -18,7 +18,7 @@ A six-cycle Hann burst at 5 MHz and 1.2 Vpp out shows an HD2 of -66 dBc or bette
 
 ![Enable and disable at gain 8](figures/enable.png)
 
-With en high, the bias starts at once and G is held at vmid while the output stage stays clamped. About 2 us later the hold and the clamps open and the stage bias ramps up over about 1.2 us. The kick when the output gates reach conduction is still far above the 30 mV limit; the disable order keeps out within about 40 mV. Both glitch rows are open.
+With en high, the bias starts at once while G and inm are held and the output stage is clamped. The clamps open 0.5 us later, the stage bias ramps up about 2 us after that, and G is released about 2 us after the ramp starts, so the loop closes only on a fully biased stage. The whole order takes about 5 us. The disable order runs the ramp down with the loop closed and clamps the stage about 3.5 us after en falls. The peak glitch at each edge is in the table of results; it is under 30 mV at tt and open at the other corners and on mismatch samples.
 
 ## Offset trim
 

@@ -38,6 +38,15 @@ The first glitch run at tt gave 252 mV at enable and 425 mV at disable. At enabl
 
 A trickle bias of about 2 uA in the output followers now closes the loop as soon as the hold opens, and the disable kick fell to 28 to 43 mV over the corners. The enable kick is still 0.2 to 0.8 V. It comes from the output gates, which start from their clamp rails and arrive at their conduction points one after the other. The planned fix clamps each gate to its conduction edge during the hold.
 
+## Enable glitch, attempt 3
+
+The kick of attempt 2 came from the loop closing through a stage whose output gates were still on their way from the clamp rails. Four changes, each checked in the glitch bench at tt, brought both edges under 30 mV there:
+
+- G is held at a reference of vmid + Vgs_n - Vsg_p, made by two diodes at the output stage's current densities, instead of at vmid, and it stays held until a second delay about 2 us after the ramp starts. The loop therefore closes only on a fully biased stage. Enable kick 912 to 84 mV.
+- The clamps open 0.5 us after en rises, and a trickle of about 10 uA in the output followers brings the gates to conduction while G is held.
+- A switch holds inm at vmid while the clamps are closed, because the input buffer drives inm alone for about 100 ns when its bias starts or stops, and out followed through R2. Enable kick 84 to 23 mV.
+- The two clamp lines get slow edges from separate inverters. With one slow line driving the other, the PMOS clamp closed well before the NMOS one and out jumped 90 mV at disable. Disable kick 27 mV.
+
 ## Burst residual at gain 8
 
 The burst residual at gain 8 is 4.0 % at tt and 6.2 % at ff_cold against 3 %. The residual includes the untrimmed output offset at code 16 (23 mV at tt and 37 mV at ff_cold, against a 600 mV peak), which is 2.0 to 3.9 mV input-referred in the buffer itself. The ringing part is under 1 %.
