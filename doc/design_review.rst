@@ -33,11 +33,11 @@ Plan review
    * - The glitch budget summed to 33 mV against 30.
      - serious
      - The trim is a drop across R_t with M0's current constant; the budget was rewritten to 24 mV.
-     - Rows glitch_on and glitch_off, open (see the second review).
+     - Rows glitch_on and glitch_off at every corner (met, 16 to 30 mV), and the mismatch rows, open.
    * - Holding G at vmid while the stage starts puts the stage offset on out, and releasing it early leaves the loop open.
      - serious
-     - One edge releases the hold and starts the ramp, which now starts from a trickle bias so that the loop closes at once.
-     - Row glitch_on at every corner, open: the gate-arrival kick remains.
+     - G is now held at the stage's own offset, not at vmid, through the whole ramp, and released on a fully biased stage.
+     - Row glitch_on at every corner (met, 16 to 25 mV).
    * - Snapping the output gates from their rails moves out by 50 mV for each nanosecond of skew.
      - serious
      - The output-stage bias is ramped over about 1.2 us by a res_high_po and a MIM, and the clamps close only after the ramp down.
@@ -74,8 +74,8 @@ Each case was run in the shortest simulation that shows it.
      - Test or run
    * - G is released while the output stage is still off, so it slews open loop and out kicks at enable.
      - serious
-     - Held. In the glitch bench at tt, G slewed from 2.50 to 1.97 V in the first microsecond of the ramp and out then jumped by 252 mV. The ramp now starts from a trickle bias, so the loop closes at release. A kick of 0.2 to 0.9 V is left when the output gates arrive from their clamp rails.
-     - Row glitch_on at every corner, open.
+     - Held. In the glitch bench at tt, G slewed from 2.50 to 1.97 V in the first microsecond of the ramp and out then jumped by 252 mV. Fixed: G is held at a reference of vmid + Vgs_n - Vsg_p until about 2 us after the ramp starts, and the clamps open early so that a trickle brings the output gates to conduction first.
+     - Row glitch_on at every corner (met, 16 to 25 mV).
    * - The glitch rows run without mismatch, so they pass parts whose trimmed offset and its drift use up the limit.
      - serious
      - Held as a gap in the rows.
@@ -112,8 +112,8 @@ The changes after the first transistor runs (off clamps in the input buffer, the
      - Project rows glitch_on_mismatch and glitch_off_mismatch, open.
    * - The output gates start from their clamp rails, so the first side to conduct kicks out.
      - serious
-     - Not fixed. Clamping each gate to its conduction edge, set by a small replica at trickle current, is the planned fix.
-     - Row glitch_on at every corner, open.
+     - The clamps now open 0.5 us after en rises, while G is held, and a trickle of about 10 uA brings the gates to conduction before the ramp starts.
+     - Row glitch_on at every corner (met).
    * - The standby row never runs at 85 C and 5.5 V on the fast process.
      - minor
      - Wrong: the row's conditions apply at each corner, so the ff process runs at 85 C and 5.5 V (0.014 uA).
@@ -160,7 +160,7 @@ A switch holds inm at vmid while the clamps are closed.
      - Test or run
    * - A switch of W 4 and 8 has 420 to 840 Ohm; against 0.7 mA from M2 at start-up, out still rises 25 to 30 mV.
      - serious
-     - Held in simulation (56 mV at tt). The switch is now W 20 and 40, about 60 Ohm; the enable kick at tt fell to 23 mV.
+     - Held in simulation (56 mV at tt, 34 mV at ff_cold with W 20 and 40). The switch is now W 30 and 60, about 40 Ohm; the enable kick is 16 to 25 mV over the corners.
      - Row glitch_on at every corner.
    * - With the bias going off on the edge that closes the clamps, the first delay stays charged, and a re-enable then starts the ramp with the clamps still closed.
      - serious
@@ -181,7 +181,7 @@ Own findings
    * - With the bias off, node B of the input buffer floats low, M3 drains inm into the next stage, and R2 pulls out 120 mV below vmid.
      - serious
      - Off clamps pull A to vss and B to vdd while the bias enable is low.
-     - Row glitch_off; a kick of about 36 mV at the moment the bias goes off remains and is open.
+     - Row glitch_off. A kick of 40 to 83 mV remained when the bias started and stopped, because A and B do not move together; inm is now held at vmid while the clamps are closed (see the review of the inm hold).
    * - With the receivers gated by en, the gain fell to 2 and the code to 0 at the en edge, moving out by 38 mV during the ramp down.
      - serious
      - The receivers are gated by the bias enable, which outlasts en.

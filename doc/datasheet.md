@@ -18,7 +18,7 @@ A six-cycle Hann burst at 5 MHz and 1.2 Vpp out shows an HD2 of -66 dBc or bette
 
 ![Enable and disable at gain 8](figures/enable.png)
 
-With en high, the bias starts at once while G and inm are held and the output stage is clamped. The clamps open 0.5 us later, the stage bias ramps up about 2 us after that, and G is released about 2 us after the ramp starts, so the loop closes only on a fully biased stage. The whole order takes about 5 us. The disable order runs the ramp down with the loop closed and clamps the stage about 3.5 us after en falls. The peak glitch at each edge is in the table of results; it is under 30 mV at tt and open at the other corners and on mismatch samples.
+With en high, the bias starts at once while G and inm are held and the output stage is clamped. The clamps open 0.5 us later, the stage bias ramps up about 2 us after that, and G is released about 2 us after the ramp starts, so the loop closes only on a fully biased stage. The whole order takes about 5 us. The disable order runs the ramp down with the loop closed and clamps the stage about 3.5 us after en falls. The peak glitch at each edge is in the table of results: 16 to 25 mV at enable and 23 to 30 mV at disable over the four corners, with little margin at ff_cold. On mismatch samples whose offset the trim cannot reach, the trimmed offset adds to the kick, and those rows are open.
 
 ## Offset trim
 

@@ -47,6 +47,8 @@ The kick of attempt 2 came from the loop closing through a stage whose output ga
 - A switch holds inm at vmid while the clamps are closed, because the input buffer drives inm alone for about 100 ns when its bias starts or stops, and out followed through R2. Enable kick 84 to 23 mV.
 - The two clamp lines get slow edges from separate inverters. With one slow line driving the other, the PMOS clamp closed well before the NMOS one and out jumped 90 mV at disable. Disable kick 27 mV.
 
+At ff_cold the enable kick was still 34 mV, so the inm hold was widened to W 30 and 60. The full run then gave 16 to 25 mV at enable and 23 to 30 mV at disable over the four corners, with 29.9 mV at ff_cold as the thinnest margin.
+
 ## Burst residual at gain 8
 
 The burst residual at gain 8 is 4.0 % at tt and 6.2 % at ff_cold against 3 %. The residual includes the untrimmed output offset at code 16 (23 mV at tt and 37 mV at ff_cold, against a 600 mV peak), which is 2.0 to 3.9 mV input-referred in the buffer itself. The ringing part is under 1 %.
