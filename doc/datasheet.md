@@ -1,6 +1,6 @@
 # Gavot datasheet
 
-Gavot drives one ultrasound transducer element, 1 kOhm in parallel with 20 pF returned to vmid, at a gain of 2 or 8 from a single 4.5 to 5.5 V supply. You set the gain with g8, trim the offset once at test with trim[4:0], and turn the amplifier on and off with en. The limits and the measured worst cases are in the table of results in the README. Every figure here comes from the transistor schematics, in the signoff run named in that table; no layout is drawn yet.
+Gavot drives one ultrasound transducer element, 1 kOhm in parallel with 20 pF returned to vmid, at a gain of 2 or 8 from a single 4.5 to 5.5 V supply. You set the gain with g8, trim the offset once at test with trim[4:0], and turn the amplifier on and off with en. The limits and the measured worst cases are in the table of results in the README. Every figure here comes from the transistor schematics, in the signoff run named in that table; no layout is drawn yet.  The plots are written by `python3 -m gavot.plots` from the records of that run at tt.
 
 ## Closed-loop response
 
