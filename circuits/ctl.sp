@@ -45,7 +45,7 @@ xion2 on_b on vdd vss gavot_ctl_inv
 * start-up has settled, and the ramp starts from gates that are already at their bias.
 xd0 a d0q bias_on_b nb pb vdd vss gavot_ctl_delay cw=18
 xicb d0q d1q closing vdd vss gavot_ctl_nor2
-* slow edges of about 0.3 us, so the two clamps take the trickle away gradually and together
+* slow edges of about 60 ns, so the two clamps take the trickle away gradually and together
 * Each clamp line has its own slow inverter from a fast pair, so neither lags the other.
 xicb2 closing opening vdd vss gavot_ctl_inv
 xicb3 closing clamp_b vdd vss gavot_ctl_slow
@@ -72,6 +72,7 @@ xip inm clamp_b vmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 as=17.4 ad=17.4
 * Both diodes run at the current density of the output NMOS (3.2 uA/um) and of the PMOS input
 * follower (2.55 uA/um), so ghold is the G at which the biased stage puts out at vmid.
 xghsrc ghx pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
+* isolated p-well, body at vmid
 xghn ghx ghx vmid vmid sky130_fd_pr__nfet_g5v0d10v5 w=6.25 l=0.5 as=1.81 ad=1.81 ps=13.08 pd=13.08
 cj_ghn vmid vdd 8f
 xghp ghold ghold ghx ghx sky130_fd_pr__pfet_g5v0d10v5 w=7.8 l=0.5 as=2.26 ad=2.26 ps=16.18 pd=16.18

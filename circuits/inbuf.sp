@@ -142,6 +142,7 @@ xcr replica_dbot vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * servo amplifier
 * PMOS pair, so the output reaches down to the sink gates
+* pair and mirror at four times the first cut's area, so the servo's own offset stays near 2.5 mV
 xs0 servo_tail pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xs1 servo_mirror replica_out servo_tail servo_tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
 xs2 servo_gate vmid servo_tail servo_tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58

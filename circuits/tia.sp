@@ -2,7 +2,7 @@
 .subckt gavot_tia dtop dbot g nb pb vdd vss
 
 * top turnaround
-* W=60 L=0.5, twice the area of the first cut, halves the mirror mismatch power; dtop stays above its floor at ss_cold
+* W=60 L=0.5, twice the area of the first cut for matching; dtop stays above its floor at ss_cold
 xp_top_diode dtop dtop vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
 xp_top_copy top_cas dtop vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
 * Cascode the copy from the Wilson input, two Vsg below vdd, so top_cas sits at dtop and both pfets see the same Vds.

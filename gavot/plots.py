@@ -20,19 +20,29 @@ def load(path, columns):
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
 
 
+def decorate(axes, xlabel, ylabel, legend_size=None):
+    if xlabel:
+        axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, which="both", alpha=0.3)
+    if legend_size:
+        axes.legend(fontsize=legend_size)
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(FIGURES / name)
+
+
 def closed_loop(run, corner, label):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for gain in (2, 8):
         frequency, (magnitude,) = load(run / "ac" / corner / f"ac_g{gain}.txt", 1)
         axes.semilogx(frequency, magnitude, label=f"gain {gain}")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("out / inp (dB)")
     axes.set_ylim(-10, 25)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend()
+    decorate(axes, "frequency (Hz)", "out / inp (dB)", 9)
     axes.set_title(f"Closed-loop response, {corner}, schematic, {label}", fontsize=7)
-    figure.tight_layout()
-    figure.savefig(FIGURES / "closed_loop.png")
+    save(figure, "closed_loop.png")
 
 
 def burst(run, corner, label):
@@ -40,31 +50,22 @@ def burst(run, corner, label):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     axes.plot(time * 1e6, (out - vmid) * 1e3, label="out - vmid")
     axes.plot(time * 1e6, (inp - vmid) * 8e3, label="8 (inp - vmid)", linestyle="--")
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("mV")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
+    decorate(axes, "time (us)", "mV", 8)
     axes.set_title(f"Hann burst at 5 MHz, gain 8, {corner}, schematic, {label}", fontsize=7)
-    figure.tight_layout()
-    figure.savefig(FIGURES / "burst_g8.png")
+    save(figure, "burst_g8.png")
 
 
 def enable(run, corner, label):
     time, (out, vmid, gain_node, inm, on, clamp) = load(run / "glitch" / corner / "edges.txt", 6)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
     top.plot(time * 1e6, (out - vmid) * 1e3)
-    top.set_ylabel("out - vmid (mV)")
-    top.grid(True, alpha=0.3)
+    decorate(top, "", "out - vmid (mV)")
     bottom.plot(time * 1e6, gain_node, label="G")
     bottom.plot(time * 1e6, on / 5 + 1, label="ramp on (scaled)")
     bottom.plot(time * 1e6, clamp / 5 + 1, label="clamp (scaled)")
-    bottom.set_xlabel("time (us)")
-    bottom.set_ylabel("V")
-    bottom.grid(True, alpha=0.3)
-    bottom.legend(fontsize=7)
+    decorate(bottom, "time (us)", "V", 7)
     top.set_title(f"en high at 1 us, low at 10 us, gain 8, {corner}, schematic, {label}", fontsize=7)
-    figure.tight_layout()
-    figure.savefig(FIGURES / "enable.png")
+    save(figure, "enable.png")
 
 
 def main():

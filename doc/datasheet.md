@@ -22,7 +22,7 @@ With en high, the bias starts at once while G and inm are held and the output st
 
 ## Offset trim
 
-The trim adds 1.8 mV at the input for each code above 16 and removes it for each code below, from -28 to +27 mV. The production procedure measures the output offset at gain 8 at codes 16 and 24, computes the code by a straight line through the two points, applies it and measures again, at 27 C and 4.5 V. On 30 mismatch samples the trimmed offset is within 1.5 mV in 26 of them; the other 4 lie beyond the span.
+The trim adds 1.8 mV at the input for each code above 16 and removes it for each code below, from -28 to +27 mV. The production procedure measures the output offset at gain 8 at codes 16 and 24, computes the code by a straight line through the two points, applies it and measures again, at 27 C and 4.5 V. On 30 mismatch samples the trimmed offset is within 1.5 mV in 26 of them. Two lie beyond the span, and two near its ends are left 1.5 and 2.5 mV off by the straight-line estimate.
 
 ## Supply
 
