@@ -89,13 +89,26 @@ def fit_delay(time, source, response, start, stop, max_delay):
     return misfit(delay)[1], delay
 
 
-def burst_residual_pct(time, source, response, start, stop, max_delay=30e-9):
-    """Peak departure of the response from the fitted, scaled and delayed source, in % of the peak response."""
-    gain, delay = fit_delay(time, source, response, start, stop, max_delay)
+def baseline(time, response, start, length):
+    """Mean of the response over the `length` before `start`."""
+    time, (response,) = _check(time, response)
+    before = (time >= start - length) & (time < start)
+    if before.sum() < 16 or start - length < time[0]:
+        raise MeasurementError("the record does not reach back over the baseline window")
+    return float(np.mean(response[before]))
+
+
+def burst_residual_pct(time, source, response, start, stop, max_delay=30e-9, settle=100e-9):
+    """Peak departure of the response from out0 plus the fitted, scaled and delayed source, in % of the peak.
+
+    out0 is the mean response over the `settle` before the burst, so a static offset is not counted."""
+    out0 = baseline(time, response, start, settle)
+    moved = np.asarray(response, dtype=float) - out0
+    gain, delay = fit_delay(time, source, moved, start, stop, max_delay)
     window = (time >= start) & (time <= stop)
     shifted = np.interp(time[window] - delay, time, source, left=source[0], right=source[-1])
-    residual = response[window] - gain * shifted
-    peak = np.max(np.abs(response[window]))
+    residual = moved[window] - gain * shifted
+    peak = np.max(np.abs(moved[window]))
     if peak <= 0:
         raise MeasurementError("the response never moves")
     return 100 * np.max(np.abs(residual)) / peak, gain, delay

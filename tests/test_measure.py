@@ -66,6 +66,40 @@ def test_residual_sees_a_planted_20_mhz_ring():
     assert residual == pytest.approx(5 * 0.98, rel=0.1)
 
 
+def test_residual_ignores_a_constant_offset():
+    time, source = burst(amplitude=0.075)
+    _, response = burst(delay=4e-9)
+    clean, _, _ = measure.burst_residual_pct(time, source, response, START, START + 1.5e-6)
+    shifted, gain, _ = measure.burst_residual_pct(time, source, response + 0.037, START, START + 1.5e-6)
+    assert shifted == pytest.approx(clean, abs=1e-6)
+    assert gain == pytest.approx(8.0, rel=1e-3)
+
+
+def test_residual_sees_a_ring_on_an_offset_output():
+    time, source = burst(amplitude=0.075)
+    _, response = burst(delay=4e-9)
+    end = START + CYCLES / FREQUENCY
+    after = np.clip(time - end, 0, None)
+    ring = 0.05 * AMPLITUDE * np.sin(2 * np.pi * 20e6 * after) * np.exp(-after / 100e-9) * (time > end)
+    residual, _, _ = measure.burst_residual_pct(time, source, response + ring - 0.025, START, end + 300e-9)
+    assert residual == pytest.approx(5 * 0.98, rel=0.1)
+
+
+def test_residual_counts_a_step_that_comes_after_the_baseline():
+    time, source = burst(amplitude=0.075)
+    _, response = burst(delay=4e-9)
+    step = 0.03 * (time > START + 0.5e-6)
+    residual, _, _ = measure.burst_residual_pct(time, source, response + step, START, START + 1.5e-6)
+    assert residual == pytest.approx(100 * 0.03 / AMPLITUDE, rel=0.15)
+
+
+def test_residual_refuses_a_record_without_a_baseline():
+    time, source = burst(amplitude=0.075)
+    _, response = burst(delay=4e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.burst_residual_pct(time, source, response, 50e-9, START + 1.5e-6)
+
+
 def test_trim_code_from_either_order():
     # 8 mV at out for each code, 40 mV of offset at code 16: code 11 corrects it
     def offset(code):

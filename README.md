@@ -122,7 +122,7 @@ The benches are plain ngspice decks in `benches/`, fed through the planned sourc
 | ac | closed-loop -3 dB bandwidth at both gains and their ratio |
 | loop | phase margin by double injection between the feedback network and inm, at out = vmid - 0.5, vmid and vmid + 0.5 V, both gains |
 | step | overshoot of a 0.5 V output step, worse of rising and falling |
-| burst | HD2 and the residual of a six-cycle Hann burst at 5 MHz, 1.2 Vpp out, computed by `gavot/burst_post.py` |
+| burst | HD2 and the residual of a six-cycle Hann burst at 5 MHz, 1.2 Vpp out, computed by `gavot/burst_post.py`; the residual is taken against out0, the mean of out over the 100 ns before the burst |
 | quiescent | supply power from a transient, enabled, no signal |
 | standby | vdd current with en low, with the logic pins driven and left at mid-rail |
 | offset | the tester emulation in `gavot/tester.py`: offset at gain 8 at codes 16 and 24, the computed code, and the offset after trim |
