@@ -2,8 +2,7 @@
 .subckt gavot inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * signal path
-xbuf inp inm vmid dtop dbot tup tlo nb pb bias_on bias_on_b vdd vss gavot_inbuf
-xtia dtop dbot g nb pb vdd vss gavot_tia
+xcore inp inm vmid g tup tlo nb pb bias_on bias_on_b vdd vss gavot_core
 xout g out nb pb on on_b clamp clamp_b vdd vss gavot_outstage
 xfb out inm vmid g8_b vss gavot_fbnet
 
@@ -14,8 +13,6 @@ xctl en g8 trim4 trim3 trim2 trim1 trim0 g inm vmid iref nb pb bias_on bias_on_b
 
 * wire loads between blocks
 cw_inm inm vss 30f
-cw_dtop dtop vss 20f
-cw_dbot dbot vss 20f
 cw_g g vss 20f
 cw_out out vss 60f
 cw_tup tup vss 15f

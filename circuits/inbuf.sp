@@ -54,9 +54,8 @@ xm1e bottom_cascode inp b b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 
 xm1f bottom_cascode inp b b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xm1g bottom_cascode inp b b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xm1h bottom_cascode inp b b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-* Isolated p-well junctions are plain capacitors to the deep n-well at vdd, 0.25 fF per um of well edge at 2.5 V.
-* The kit's pw2dn diode stops the transients of the whole amplifier, so it is not used.
-cj1 b vdd 98f
+* The isolated p-well junctions of M1, M2, M8 and their replicas come only from the extracted layout, as
+* capacitance to vdd. No pw2dn diode is drawn, because Magic extracts none and the kit's model breaks the solver.
 * cascode on A holds the Vds of M1
 xm8a vdd tup bottom_cascode bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xm8b vdd tup bottom_cascode bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
@@ -66,7 +65,6 @@ xm8e vdd tup bottom_cascode bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.
 xm8f vdd tup bottom_cascode bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xm8g vdd tup bottom_cascode bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xm8h vdd tup bottom_cascode bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-cj8 bottom_cascode vdd 35f
 * 18 uA floor from nb keeps the buffer alive with the servo off
 xm5a b nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xm5b b nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
@@ -97,7 +95,6 @@ xm2e dtop tup inm inm sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.
 xm2f dtop tup inm inm sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xm2g dtop tup inm inm sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xm2h dtop tup inm inm sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-cj2 inm vdd 68f
 xm3a dbot b inm inm sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
 xm3b dbot b inm inm sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
 xm3c dbot b inm inm sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
@@ -123,15 +120,12 @@ xr4 replica_a pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=66 l=4 as=19.14 ad=19.14
 xr7 replica_a pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6.06 l=1 as=1.76 ad=1.76 ps=12.7 pd=12.7
 xr8 replica_tlo pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5.6 l=1 as=1.62 ad=1.62 ps=11.8 pd=11.8
 xr1 replica_bottom_cascode vmid replica_b replica_b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-cjr1 replica_b vdd 29.75f
 xr5 replica_b nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xr6 replica_b servo_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xr2 replica_dtop replica_a replica_out replica_out sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-cjr2 replica_out vdd 26f
 xr3 replica_dbot replica_b replica_out replica_out sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58
 xr11 vss replica_b replica_top_cascode replica_top_cascode sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xr12 vdd replica_a replica_bottom_cascode replica_bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-cjr12 replica_bottom_cascode vdd 15.75f
 * next-stage diodes at 1/8, so the drains sit at the same Vds as in the main pair
 xr9 replica_dtop replica_dtop vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.7 l=0.5 as=1.07 ad=1.07 ps=7.98 pd=7.98
 * output current target, 0.17 mA / 8
@@ -155,19 +149,4 @@ xcs servo_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * With the bias off, B would float low and M3 would drain inm into the next stage, pulling out through R2.
 xclamp_a tup bias_on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xclamp_b b bias_on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-
-* wire loads
-cw1 tup vss 10f
-cw2 tlo vss 10f
-cw3 b vss 10f
-cw4 inm vss 20f
-cw5 replica_a vss 5f
-cw6 replica_b vss 5f
-cw7 replica_out vss 5f
-cw8 replica_tlo vss 5f
-cw9 servo_gate vss 10f
-cw10 servo_tail vss 5f
-cw11 servo_mirror vss 5f
-cw12 top_cascode vss 5f
-cw13 bottom_cascode vss 5f
 .ends gavot_inbuf

@@ -58,23 +58,4 @@ xp_bot_bleed bot_wilson pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4.2 as=
 * gain node capacitor
 * 0.75 pF MIM, with the Wilson drains, wire and the 0.15 pF output stage about 1.0 pF at tt
 xcg g vss sky130_fd_pr__cap_mim_m3_1 w=19.2 l=19.2
-
-* wire loads
-cw_dtop dtop vss 10f
-cw_dbot dbot vss 10f
-cw_top_cas top_cas vss 5f
-cw_top_hand top_hand vss 10f
-cw_top_hand_low top_hand_low vss 5f
-cw_top_copy top_copy vss 5f
-cw_top_wilson top_wilson vss 10f
-cw_top_wgate top_wgate vss 5f
-cw_top_wlevel top_wlevel vss 5f
-cw_bot_cas bot_cas vss 5f
-cw_bot_hand bot_hand vss 10f
-cw_bot_hand_high bot_hand_high vss 5f
-cw_bot_copy bot_copy vss 5f
-cw_bot_wilson bot_wilson vss 10f
-cw_bot_wgate bot_wgate vss 5f
-cw_bot_wlevel bot_wlevel vss 5f
-cw_g g vss 20f
 .ends gavot_tia
