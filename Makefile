@@ -6,10 +6,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= main
 CORNER ?= tt
 JOBS ?= $(shell nproc)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test pytest signoff sim loopcut clean
+.PHONY: setup test pytest signoff sim loopcut layout layout-figure clean
 
 setup: $(VENV)/done
 
@@ -24,7 +25,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run -j $(JOBS) $$config || exit 1; \
@@ -35,6 +36,13 @@ sim: setup
 
 loopcut: setup
 	$(PYTHON) -m gavot.loopcut
+
+# the core's GDS follows the schematic's sizes, so it is rebuilt on every run
+layout:
+	$(LAYOUT_PYTHON) layout/gavot_core.py build/layout/gavot_core.gds
+
+layout-figure: layout
+	$(LAYOUT_PYTHON) layout/render.py
 
 clean:
 	rm -rf build

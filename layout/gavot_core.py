@@ -118,7 +118,7 @@ PLAN = [
     ("n", [["dummy"] + units("xm9", "abcdefgh", "xr13") + ["dummy"],
            ["dummy"] + units("xm5", "abcdefgh", "xr5") + ["dummy"]]),
     ("n", [["dummy"] + units("xm6", "abcdefgh", "xr6") + ["dummy"],
-           ["dummy"] + halves("xs3", "xs4") + ["dummy"],
+           ["dummy", "xs3", "xs4", "dummy"],
            ["dummy", "xr10", "xclamp_a", "dummy"]]),
     ("iso", [["dummy"] + units("xm1", "abcd") + ["dummy"], ["dummy", "xr1", "dummy"],
              ["dummy"] + units("xm1", "efgh") + ["dummy"],
@@ -152,11 +152,14 @@ PLAN = [
 ]
 
 
-def fingers(width, length, parts):
+def fingers(width, length):
+    """Finger count from W and L alone, so that every device of one size has the same finger width."""
     widest = 10.0 if length < 2 else 22.0
-    count = parts * math.ceil(width / (parts * widest))
+    if width <= widest:
+        return 1
+    count = 2 * math.ceil(width / (2 * widest))
     while nm(width / count) * count != nm(width):
-        count += parts
+        count += 2
     return count
 
 
@@ -353,7 +356,7 @@ def build(devices):
                 if entry == "dummy":
                     nets = {"d": body, "g": body, "s": body}
                     count = 1
-                    width, length = ref["w"] / fingers(ref["w"], ref["l"], 1), ref["l"]
+                    width, length = ref["w"] / fingers(ref["w"], ref["l"]), ref["l"]
                     dev_kind = ref["kind"]
                 else:
                     name, parts = part_of(entry, devices)
@@ -363,7 +366,9 @@ def build(devices):
                     placed[name] = placed.get(name, 0) + 1 / parts
                     d, g, s, _ = dev["pins"]
                     nets = {"d": d, "g": g, "s": s}
-                    total = fingers(dev["w"], dev["l"], parts)
+                    total = fingers(dev["w"], dev["l"])
+                    if total % parts:
+                        raise SystemExit(f"gavot_core: {name} has {total} fingers, which do not split in {parts}")
                     count = total // parts
                     width, length, dev_kind = dev["w"] / total, dev["l"], dev["kind"]
                 box, x = drawing.mos(dev_kind, x, base + (4000 if kind == "iso" else 1500), nets, width,
