@@ -31,7 +31,7 @@ signoff: setup layout
 	  signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
-sim: setup
+sim: setup layout
 	signoff sim signoff/gavot.toml $(BENCH) --corner $(CORNER)
 
 loopcut: setup

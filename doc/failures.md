@@ -52,3 +52,15 @@ At ff_cold the enable kick was still 34 mV, so the inm hold was widened to W 30 
 ## Burst residual at gain 8
 
 The burst residual at gain 8 is 4.0 % at tt and 6.2 % at ff_cold against 3 %. The residual includes the untrimmed output offset at code 16 (23 mV at tt and 37 mV at ff_cold, against a 600 mV peak), which is 2.0 to 3.9 mV input-referred in the buffer itself. The ringing part is under 1 %.
+
+## Isolated p-well junctions stop the transient, cause
+
+A single pocket (an nfet_g5v0d10v5 of W 5 and L 1 in p-well over deep n-well, its p-tap ring, and an n-well ring over the deep n-well edge tied to vdd) was drawn and extracted with `signoff extract`. Magic writes no device for the p-well to deep n-well junction. It writes the junction as a parasitic capacitance from the p-well's net to vdd (6.5 fF for this pocket), and netgen matches the pocket against a schematic that holds only the transistor.
+
+The kit's diode was then run alone in small decks through `signoff sim`, which takes its models from the kit's combined library. There the pw2dn diode is a subcircuit whose model gives a series resistance of 900e-12 Ohm, and ngspice divides it by the area. At the drawn area of 392 um2 that is about 2e-12 Ohm, a conductance of about 4e11 S between the anode and the junction. Rounding in the solver then leaves tens of uA of false current at that node. A 1 V node fed through 10 kOhm settled at 0.55 V with the diode at 392 um2, and at 1.00 V with the diode at 1e-6 um2. A 1 uA source into 1 MOhm read 0.016 V instead of 1 V. In the whole amplifier the same error keeps Newton from converging, and the transient stops with "Timestep too small". The token area of the first cut still leaves 9e-4 Ohm, which is why the glitch run then stopped at the diode's internal node.
+
+The core's schematic therefore holds no diode and no junction capacitor, exactly as Magic extracts it. The junction capacitance comes from the extracted core. Its leakage (about 1e-17 A per um2) is negligible in the standby figures.
+
+## Extracted core put 20 uA into G
+
+The first extraction of the drawn core passed LVS, but the core's own bench (core_ri at tt, G held at vmid by 10 kOhm) put G 0.199 V above vmid against -2 mV on the schematic, a net 20 uA into G. The layout script had split each device into fingers of at most 10 um, with an even count wherever a device was halved for a common centroid. The bottom Wilson's feedback device was therefore drawn with 7.5 um fingers and its two diodes with 10 um fingers. The kit's models are binned by W, so the Wilson's ratio moved. The finger count is now a function of W and L alone, every device of one size has the same finger width, and a device that fits in one finger is drawn as one. G then sat at -2.2 mV at tt, and the input offset at inm (7.6 mV) and the input resistance (228 Ohm against 222 Ohm) agreed with the schematic.
