@@ -64,3 +64,7 @@ The core's schematic therefore holds no diode and no junction capacitor, exactly
 ## Extracted core put 20 uA into G
 
 The first extraction of the drawn core passed LVS, but the core's own bench (core_ri at tt, G held at vmid by 10 kOhm) put G 0.199 V above vmid against -2 mV on the schematic, a net 20 uA into G. The layout script had split each device into fingers of at most 10 um, with an even count wherever a device was halved for a common centroid. The bottom Wilson's feedback device was therefore drawn with 7.5 um fingers and its two diodes with 10 um fingers. The kit's models are binned by W, so the Wilson's ratio moved. The finger count is now a function of W and L alone, every device of one size has the same finger width, and a device that fits in one finger is drawn as one. G then sat at -2.2 mV at tt, and the input offset at inm (7.6 mV) and the input resistance (228 Ohm against 222 Ohm) agreed with the schematic.
+
+## Disable glitch at tt on the extracted core
+
+With the drawn core in the amplifier, the glitch bench at tt (no mismatch samples) gave 30.7 mV at disable against 30 mV, where the core's schematic gave 26.4 mV in the same bench. The extracted core moves the untrimmed input offset only from -2.62 to -2.71 mV, but that crosses a trim code boundary. The tester then picks code 18 instead of 17, and the residual changes from -0.81 to +0.93 mV (from -9.8 to +4.6 mV at out before en falls). The step of about 26 mV when the clamps close, 3.7 us after en falls, adds to a positive offset, so the peak rises. At ff_cold the extracted core gave 29.99 mV at disable, as the schematic did. The cause is the disable kick itself, which leaves no room for a trim residual of up to half a step (about 7 mV at out), not a fault of the drawing. The row stays missed until the disable kick is reduced.
