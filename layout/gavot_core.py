@@ -1,7 +1,6 @@
 # Gavot core layout
 import math
 import pathlib
-import re
 import sys
 
 import klayout.db as db
@@ -312,7 +311,7 @@ def row_nets(kind, groups, devices):
     return nets | ({"vdd"} if kind == "iso" else set())
 
 
-def part_of(entry, devices):
+def part_of(entry):
     name, _, part = entry.partition("/")
     return name, (2 if part else 1)
 
@@ -331,6 +330,8 @@ def build(devices):
         base = row_y + TRACK_PITCH * (len(row_nets(kind, groups, devices)) + 1)
         x = 0
         outers = []
+
+        # draw each group with its guard ring
         for group in groups:
             first_unit = next((e for e in group if e != "dummy"), None)
             if first_unit is None:
@@ -359,7 +360,7 @@ def build(devices):
                     width, length = ref["w"] / fingers(ref["w"], ref["l"]), ref["l"]
                     dev_kind = ref["kind"]
                 else:
-                    name, parts = part_of(entry, devices)
+                    name, parts = part_of(entry)
                     dev = devices[name]
                     if dev["pins"][3] != body or dev["kind"] != ref["kind"]:
                         raise SystemExit(f"gavot_core: {name} does not share its group's well")
@@ -384,6 +385,7 @@ def build(devices):
             if kind == "iso":
                 outers.append(outer.enlarged(600, 600))
             x = outer.right + (3000 if kind in ("p", "iso") else 1000)
+        # one deep n-well under the row's pockets, with n-well dividers between them
         if kind == "iso":
             pockets = db.Region()
             for o in outers:
@@ -403,6 +405,7 @@ def build(devices):
             drawing.box("mcon", cx - CUT // 2, ty + 120, cx + CUT // 2, ty + 290)
             drawing.box("met1", cx - STUB // 2, ty + 60, cx + STUB // 2, ty + 350)
             drawing.stub(cx, ty + 350, "vdd")
+        # note the row's nets for its tracks
         row_stubs = drawing.stubs[stubs_before:]
         nets = []
         for _, _, net, _ in row_stubs:
