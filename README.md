@@ -74,14 +74,14 @@ Figures from the full run of signoff run signoff/gavot.toml on 2026-12-19 at 23:
 
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Python 3.11 with `venv`, and `signoff`, the project's sign-off command, which the project uses as installed and never changes. On a fresh machine these two commands set up the Python environment and run the tests and the sign-off:
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Python 3.11 with `venv`, a Python with KLayout's `klayout.db` module for the layout script (`$PYTHON_EXE`, or `LAYOUT_PYTHON`), and `signoff`, the project's sign-off command, which the project uses as installed and never changes. On a fresh machine these two commands set up the Python environment and run the tests and the sign-off:
 
 ```
 make setup
 make test
 ```
 
-`make test` runs pytest and then `signoff run` on each configuration in `signoff/`. While sizing, run one bench at one corner with `make sim BENCH=ac CORNER=tt`. The open items are listed in `signoff/pending`, which CI prints.
+`make test` runs pytest, draws the core into `build/layout/gavot_core.gds` with `make layout`, and then runs `signoff run` on each configuration in `signoff/`. While sizing, run one bench at one corner with `make sim BENCH=ac CORNER=tt`. The open items are listed in `signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -102,6 +102,7 @@ make test
 |---|---|---|
 | gavot_inbuf | circuits/inbuf.sp | complementary source-follower buffer with M1 and M2 in isolated p-wells, replica servo, trim resistor R_t, off clamps |
 | gavot_tia | circuits/tia.sp | turnaround and cascoded handover mirrors, ratio-2 Wilson mirrors, C_G, start-up bleeds |
+| gavot_core | circuits/core.sp, layout/gavot_core.py | the input buffer and the transimpedance stage drawn as one common-centroid cell; its extraction is what every amplifier bench simulates |
 | gavot_outstage | circuits/outstage.sp | class-AB double source follower, open-drain booster, ramped bias with a trickle, off clamps |
 | gavot_fbnet | circuits/fbnet.sp | R2, R1a, R1b and its PMOS switch |
 | gavot_trim | circuits/trim.sp | reference mirror from iref, nb and pb bias lines, 31-unit offset-binary DAC |
@@ -133,7 +134,7 @@ The benches are plain ngspice decks in `benches/`, fed through the planned sourc
 
 ## Modelling notes
 
-The isolated p-well junctions are plain capacitors to vdd, 0.25 fF per um of well edge. The kit's pwell-to-deep-nwell diode stopped the whole amplifier's transients, so its leakage is left out of the standby figures.
+In the drawn core, M1, M2, M8 and their replicas sit in p-well pockets over one deep n-well tied to vdd. Magic extracts the pocket junctions as capacitance to vdd and writes no diode, so the core's schematic holds none. The kit's pwell-to-deep-nwell diode is not used anywhere, because its series resistance scales to about 2e-12 Ohm at the drawn area and the solver then fails (see doc/failures.md). The output stage and the G hold reference, which are not drawn yet, keep their p-well junctions as estimated capacitors to vdd.
 
 signoff notes that the operating points of some main, ac, loop and step runs converged only through ngspice's transient fallback, so a node may be unsettled there. The cause has not been looked into yet.
 
