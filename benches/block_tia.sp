@@ -78,6 +78,16 @@ echo "excess_phase_40mhz_deg = $&excess_phase_40mhz_deg"
 echo "fp2_mhz = $&fp2_mhz"
 echo "gain_peak_db = $&gain_peak_db"
 
+* turnaround poles, where the diode node impedance lags by 45 degrees
+let phase_dtop = 180/pi*cph(-v(dtop_loaded))
+let phase_dbot = 180/pi*cph(-v(dbot_loaded))
+meas ac pole_dtop when phase_dtop=-45
+meas ac pole_dbot when phase_dbot=-45
+let pole_dtop_mhz = pole_dtop/1e6
+let pole_dbot_mhz = pole_dbot/1e6
+echo "pole_dtop_mhz = $&pole_dtop_mhz"
+echo "pole_dbot_mhz = $&pole_dbot_mhz"
+
 echo "block_tia: top side alone"
 alter @isource_forced[acmag] = 0
 alter @isink_forced[acmag] = 1

@@ -20,8 +20,9 @@ xm7e vss b top_cascode top_cascode sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.
 xm7f vss b top_cascode top_cascode sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xm7g vss b top_cascode top_cascode sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xm7h vss b top_cascode top_cascode sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-* R_t, 5.4 mV at A per 4 uA unit; inm follows A by gm2/(gm2+gm3), about 0.35, so 1.8 mV at inm
-xrt tup tlo vss sky130_fd_pr__res_high_po w=2.85 l=10.5
+* R_t, 1.23 kOhm: 4.1 mV at A for each 3.4 uA unit, and inm follows A by about 0.39, so 1.6 mV a code
+* The step covers 3.5 sigma of the untrimmed offset (6.5 mV) within -16 to +15 codes.
+xrt tup tlo vss sky130_fd_pr__res_high_po w=2.85 l=9.5
 * about 97 uA from pb, l=4 so its gds costs little follower gain
 xm4a tup pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=66 l=4 as=19.14 ad=19.14 ps=132.58 pd=132.58
 xm4b tup pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=66 l=4 as=19.14 ad=19.14 ps=132.58 pd=132.58
@@ -109,19 +110,20 @@ xm3h dbot b inm inm sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160
 
 * replica diamond at 1/8, one unit of each eight-unit device
 xr0 replica_top_cascode vmid replica_tlo replica_tlo sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 as=23.2 ad=23.2 ps=160.58 pd=160.58
-xrt1 replica_a replica_r1 vss sky130_fd_pr__res_high_po w=2.85 l=10.5
-xrt2 replica_r1 replica_r2 vss sky130_fd_pr__res_high_po w=2.85 l=10.5
-xrt3 replica_r2 replica_r3 vss sky130_fd_pr__res_high_po w=2.85 l=10.5
-xrt4 replica_r3 replica_r4 vss sky130_fd_pr__res_high_po w=2.85 l=10.5
-xrt5 replica_r4 replica_r5 vss sky130_fd_pr__res_high_po w=2.85 l=10.5
-xrt6 replica_r5 replica_r6 vss sky130_fd_pr__res_high_po w=2.85 l=10.5
-xrt7 replica_r6 replica_r7 vss sky130_fd_pr__res_high_po w=2.85 l=10.5
-xrt8 replica_r7 replica_tlo vss sky130_fd_pr__res_high_po w=2.85 l=10.5
+xrt1 replica_a replica_r1 vss sky130_fd_pr__res_high_po w=2.85 l=9.5
+xrt2 replica_r1 replica_r2 vss sky130_fd_pr__res_high_po w=2.85 l=9.5
+xrt3 replica_r2 replica_r3 vss sky130_fd_pr__res_high_po w=2.85 l=9.5
+xrt4 replica_r3 replica_r4 vss sky130_fd_pr__res_high_po w=2.85 l=9.5
+xrt5 replica_r4 replica_r5 vss sky130_fd_pr__res_high_po w=2.85 l=9.5
+xrt6 replica_r5 replica_r6 vss sky130_fd_pr__res_high_po w=2.85 l=9.5
+xrt7 replica_r6 replica_r7 vss sky130_fd_pr__res_high_po w=2.85 l=9.5
+xrt8 replica_r7 replica_tlo vss sky130_fd_pr__res_high_po w=2.85 l=9.5
 xr4 replica_a pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=66 l=4 as=19.14 ad=19.14 ps=132.58 pd=132.58
-* mid-scale trim share, 16 and 15 units scaled by 1/8
-* Narrow pfets run about 25 % strong here, so the widths are cut to give 4.0 and 3.75 uA.
-xr7 replica_a pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6.06 l=1 as=1.76 ad=1.76 ps=12.7 pd=12.7
-xr8 replica_tlo pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5.6 l=1 as=1.62 ad=1.62 ps=11.8 pd=11.8
+* mid-scale trim share, about 3.5 uA above the replica's R_t and 4.3 uA below it
+* Narrow pfets run about 25 % strong here. The split between the two centers the untrimmed offset
+* at code 16 on nominal devices at 27 C and 4.5 V, where the trim runs.
+xr7 replica_a pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5.29 l=1 as=1.53 ad=1.53 ps=11.16 pd=11.16
+xr8 replica_tlo pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6.36 l=1 as=1.84 ad=1.84 ps=13.3 pd=13.3
 xr1 replica_bottom_cascode vmid replica_b replica_b sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 cjr1 replica_b vdd 29.75f
 xr5 replica_b nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 as=1.45 ad=1.45 ps=10.58 pd=10.58

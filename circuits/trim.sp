@@ -17,8 +17,10 @@ xpref pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=4
 xppass pref bias_on_b pb vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpoff pb bias_on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* DAC units, 4 uA each from pb
-* w/l of 4 against the 20/1 reference; l = 2 keeps the unit mismatch near 1.5 %
+* DAC units, about 3.4 uA each from pb
+* w/l of 4 against the 20/1 reference; the longer unit runs 16 % under the ratio
+* A unit's sigma is near 4 % and only 3 % at four times the area, so the units stay small. The step at
+* the major carry then has a sigma near 0.2 LSB, and the tester interpolates between measured codes.
 * the units of each bit are separate instances, so each draws its own mismatch
 xu4a s4 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xu4b s4 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58

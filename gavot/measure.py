@@ -125,6 +125,26 @@ def trim_code(code_a, offset_a, code_b, offset_b, low=0, high=31):
     return min(max(code, low), high), slope
 
 
+def second_trim_code(first_code, first_offset, step, margin, min_step, low=0, high=31):
+    """The second code of a trim, a little beyond the code that the design step predicts.
+
+    first_offset and step are in the same unit, step being the change of the offset for one code."""
+    if not all(np.isfinite([first_offset, step])) or step == 0:
+        raise MeasurementError("the offset and the design step must be finite and the step nonzero")
+    predicted = -first_offset / step
+    direction = 1 if predicted >= 0 else -1
+    reach = max(min_step, round(abs(predicted)) + margin)
+    return min(max(first_code + direction * reach, low), high)
+
+
+def inm_current(out, inm, vmid, switch, r2, r1a, r1b):
+    """Current that the feedback network draws out of inm, from its node voltages and resistors."""
+    values = [out, inm, vmid, switch, r2, r1a, r1b]
+    if not all(np.isfinite(values)) or min(r2, r1a, r1b) <= 0:
+        raise MeasurementError("the feedback network needs finite node voltages and positive resistors")
+    return (inm - out) / r2 + (inm - vmid) / r1a + (inm - switch) / r1b
+
+
 def worst(values):
     """The value of largest magnitude, with its sign."""
     values = [float(value) for value in values]

@@ -13,9 +13,20 @@ GAIN = 8
 TRIM_TEMP = 27
 TRIM_VDD = 4.5
 FIRST_CODE = 16
-SECOND_CODE = 24
+LOWEST_CODE = 0
+HIGHEST_CODE = 31
 LIMIT_MV = 1.5
 LSB_RANGE_MV = (0.3, 3.0)
+
+# design step, input-referred, and the reach of the second code
+NOMINAL_LSB_MV = 1.6
+SECOND_CODE_MARGIN = 2
+SECOND_CODE_MIN_STEP = 4
+
+# feedback network at 27 C on the typical corner
+R2_OHM = 10.0e3
+R1A_OHM = 10.0e3
+R1B_OHM = 1.62e3
 
 
 def environment(name):
@@ -62,12 +73,25 @@ def output_offset(session, code):
     return session.value("v(out)-v(vmid)")
 
 
+def inm_current_ua(session):
+    """Current that the feedback network draws out of inm at the last operating point, in uA.
+
+    It is taken from the network's own nodes, so it holds when the core is extracted."""
+    out, inm, vmid, switch = (session.value(f"v({node})") for node in ("out", "xdut.inm", "vmid", "xdut.xfb.sw"))
+    return measure.inm_current(out, inm, vmid, switch, R2_OHM, R1A_OHM, R1B_OHM) * 1e6
+
+
 def trim(session):
     """Measure at two codes, compute the code, apply it and measure again."""
-    print(f"tester: output offset at codes {FIRST_CODE} and {SECOND_CODE}", flush=True)
+    print(f"tester: output offset at code {FIRST_CODE}", flush=True)
     first = output_offset(session, FIRST_CODE)
-    second = output_offset(session, SECOND_CODE)
-    code, slope = measure.trim_code(FIRST_CODE, first, SECOND_CODE, second)
+    # Take the slope on the side that the offset asks for and interpolate, because the step bends by
+    # about 10 % over the range and a slope from a fixed pair of codes misplaces the far codes.
+    second_at = measure.second_trim_code(FIRST_CODE, first / GAIN * 1e3, NOMINAL_LSB_MV, SECOND_CODE_MARGIN,
+                                         SECOND_CODE_MIN_STEP, LOWEST_CODE, HIGHEST_CODE)
+    print(f"tester: output offset at code {second_at}", flush=True)
+    second = output_offset(session, second_at)
+    code, slope = measure.trim_code(FIRST_CODE, first, second_at, second, LOWEST_CODE, HIGHEST_CODE)
     lsb_mv = slope / GAIN * 1e3
     if not LSB_RANGE_MV[0] <= abs(lsb_mv) <= LSB_RANGE_MV[1]:
         raise measure.MeasurementError(f"the trim step is {lsb_mv:.3g} mV, so the part is not trimming")
@@ -81,6 +105,18 @@ def offset(folder):
     deck = write_deck(folder, "pulse(5 5 0 2n 2n 1 2)")
     with Session(deck, Path(folder) / "tester.log") as session:
         found = trim(session)
+
+        # measure the reach of the trim at both end codes
+        print(f"tester: output offset at codes {LOWEST_CODE} and {HIGHEST_CODE}", flush=True)
+        lowest = output_offset(session, LOWEST_CODE)
+        highest = output_offset(session, HIGHEST_CODE)
+
+        # return to the untrimmed code for the inverting-input current
+        print(f"tester: inverting-input current at code {FIRST_CODE}", flush=True)
+        untrimmed = output_offset(session, FIRST_CODE)
+        found["inm_current_ua"] = inm_current_ua(session)
+    found["span_negative_mv"] = (untrimmed - highest) / GAIN * 1e3
+    found["span_positive_mv"] = (untrimmed - lowest) / GAIN * 1e3
     found["trimmed_ok"] = int(abs(found["vos_after_mv"]) <= LIMIT_MV)
     return found
 

@@ -163,3 +163,38 @@ def test_hd2_refuses_an_uneven_time_axis():
     time[100] += STEP / 2
     with pytest.raises(measure.MeasurementError):
         measure.hd2_dbc(time, x, START, FREQUENCY, CYCLES)
+
+
+def test_second_trim_code_lands_beyond_the_predicted_code_on_either_side():
+    # 1.6 mV a code: +8 mV asks for code 11, -8 mV for code 21, and the margin adds two codes
+    assert measure.second_trim_code(16, 8.0, 1.6, 2, 4) == 9
+    assert measure.second_trim_code(16, -8.0, 1.6, 2, 4) == 23
+
+
+def test_second_trim_code_keeps_its_least_step_and_stops_at_the_end_codes():
+    assert measure.second_trim_code(16, 0.5, 1.6, 2, 4) == 12
+    assert measure.second_trim_code(16, -0.5, 1.6, 2, 4) == 20
+    assert measure.second_trim_code(16, 40.0, 1.6, 2, 4) == 0
+    assert measure.second_trim_code(16, -40.0, 1.6, 2, 4) == 31
+
+
+@pytest.mark.parametrize("bad", [(16, float("nan"), 1.6, 2, 4), (16, 1.0, 0.0, 2, 4), (16, 1.0, float("inf"), 2, 4)])
+def test_second_trim_code_refuses_bad_inputs(bad):
+    with pytest.raises(measure.MeasurementError):
+        measure.second_trim_code(*bad)
+
+
+def test_inm_current_from_the_feedback_network():
+    # 50 mV across R2 into inm, then 10 mV above vmid on both legs at gain 8
+    assert measure.inm_current(2.30, 2.25, 2.25, 2.25, 10e3, 10e3, 1.62e3) == pytest.approx(-5e-6)
+    expected = 0.01 / 10e3 + 0.01 / 1.62e3
+    assert measure.inm_current(2.26, 2.26, 2.25, 2.25, 10e3, 10e3, 1.62e3) == pytest.approx(expected)
+    assert measure.inm_current(2.24, 2.24, 2.25, 2.25, 10e3, 10e3, 1.62e3) == pytest.approx(-expected)
+
+
+@pytest.mark.parametrize("bad", [(float("nan"), 2.25, 2.25, 2.25, 10e3, 10e3, 1.62e3),
+                                 (2.3, 2.25, 2.25, 2.25, 0.0, 10e3, 1.62e3),
+                                 (2.3, 2.25, 2.25, 2.25, 10e3, 10e3, -1.62e3)])
+def test_inm_current_refuses_bad_inputs(bad):
+    with pytest.raises(measure.MeasurementError):
+        measure.inm_current(*bad)

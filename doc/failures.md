@@ -52,3 +52,28 @@ At ff_cold the enable kick was still 34 mV, so the inm hold was widened to W 30 
 ## Burst residual at gain 8
 
 The burst residual at gain 8 is 4.0 % at tt and 6.2 % at ff_cold against 3 %. The residual includes the untrimmed output offset at code 16 (23 mV at tt and 37 mV at ff_cold, against a 600 mV peak), which is 2.0 to 3.9 mV input-referred in the buffer itself. The ringing part is under 1 %.
+
+## Offset trim yield, attempt 4
+
+The last full run left offset_trimmed at 0.87 with a sigma of 17 mV before trim, most of it an inverting-input current from the six mirrors between M2, M3 and G, all at L = 0.5 um (3.3 to 3.6 % copy sigma each). A one-mirror testbench (mirror_match and a wider sweep of the same form, 200 samples at tt, 4.5 V, 27 C) showed that the copy sigma of both g5v0d10v5 devices follows L and barely moves with W: about 1.3 % at L = 1, 0.8 % at L = 1.5 and 0.6 % at L = 2. Width therefore buys headroom, and length is limited by the mirror pole.
+
+The matched devices of each mirror were lengthened to the limit that headroom at ss_cold and a pole of 300 MHz at ss_hot allow, while cascodes, level diodes and Wilson outputs stay at L = 0.5 um. The first sizing put the top turnaround at W 60, L 1.5. It met main and phase margin, but block_tia placed the dtop pole at 292 MHz at tt with no input-buffer load on dtop. The top pfet unit is now W 70, L 1.25 (dtop pole 326 MHz at ss_hot in block_tia), at a cost of about 0.1 % of copy sigma.
+
+| mirror | matched devices | copy sigma, mirror_match, 200 samples at tt and 4.5 V | pole of the bare pair at ss_hot |
+|---|---|---|---|
+| top turnaround | pfet W 70 L 1.25 | 1.00 % | 383 MHz |
+| top handover | nfet W 30 L 2 | 0.59 % | 380 MHz |
+| top Wilson, two diode units against the feedback unit | pfet W 70 L 1.25 | 0.76 % | |
+| bottom turnaround | nfet W 70 L 1.5 | 0.85 % | 399 MHz |
+| bottom handover | pfet W 50 L 1.4 | 0.79 % | 359 MHz |
+| bottom Wilson, as on top | nfet W 70 L 1.5 | 0.68 % | |
+
+The 30-sample offset run at tt gives a sigma of 3.19 uA for the inverting-input current, against about 3.3 uA expected from the units, and 6.5 mV for the offset before trim. The plan's 2 uA needs about 0.5 % a mirror, which the pfets reach only at L = 2, where their pole drops to 260 MHz or less. The tightest headroom at ss_cold and 4.5 V is now at the Wilson outputs, 0.12 V above saturation at out = vmid - 0.6 V and 0.15 V at vmid + 0.6 V (tia_headroom).
+
+## Trim code extrapolated across a bent transfer
+
+With the mirrors resized, the same offset run passed 29 of 30 samples. Sample 3 started at +9.6 mV, and the code computed from codes 16 and 24 left it at -1.77 mV. A sweep of all 32 codes on one mismatch draw showed why: the step is about 1.88 mV near code 0 and 1.67 mV near code 31, so a slope taken between codes 16 and 24 is up to 10 % off for the codes below 16. The tester now takes its second code on the side that the offset asks for, a little beyond the code that the design step predicts, so the code is found by interpolation. R_t was shortened to bring the step to 1.6 mV, and part of the replica's mid-scale share was moved from the top to the bottom of its R_t to center the untrimmed offset (0.3 mV at tt on nominal devices). The 30-sample run then passed all 30 samples with at most 0.97 mV left after trim.
+
+## Burst residual at gain 8 after centering the trim
+
+Centering the untrimmed offset at 27 C and 4.5 V moved the offset at code 16 by about +3.5 mV input-referred at every corner. The burst bench runs at code 16 and still counts that offset, so burst_residual_g8 fell from 6.9 % to 2.94 % at ff_cold and to 0.29 % at tt, and is now 3.25 % at ss_cold and 3.71 % at ss_hot, where it was 2.13 % before the centering (burst, one run at each corner, nominal devices). The row stays open. It closes when the residual is taken against the output before the burst, which is the fix already planned for it.
