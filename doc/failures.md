@@ -70,3 +70,28 @@ The first extraction of the drawn core passed LVS, but the core's own bench (cor
 ## Disable glitch at tt on the extracted core
 
 With the drawn core in the amplifier, the glitch bench at tt (no mismatch samples) gave 30.7 mV at disable against 30 mV, where the core's schematic gave 26.4 mV in the same bench. The extracted core moves the untrimmed input offset only from -2.62 to -2.71 mV, but that crosses a trim code boundary. The tester then picks code 18 instead of 17, and the residual changes from -0.81 to +0.93 mV (from -9.8 to +4.6 mV at out before en falls). The step of about 26 mV when the clamps close, 3.7 us after en falls, adds to a positive offset, so the peak rises. At ff_cold the extracted core gave 29.99 mV at disable, as the schematic did. The cause is the disable kick itself, which leaves no room for a trim residual of up to half a step (about 7 mV at out), not a fault of the drawing. The row stays missed until the disable kick is reduced.
+
+## Offset trim yield, attempt 4
+
+The last full run left offset_trimmed at 0.87 with a sigma of 17 mV before trim, most of it an inverting-input current from the six mirrors between M2, M3 and G, all at L = 0.5 um (3.3 to 3.6 % copy sigma each). A one-mirror testbench (mirror_match and a wider sweep of the same form, 200 samples at tt, 4.5 V, 27 C) showed that the copy sigma of both g5v0d10v5 devices follows L and barely moves with W: about 1.3 % at L = 1, 0.8 % at L = 1.5 and 0.6 % at L = 2. Width therefore buys headroom, and length is limited by the mirror pole.
+
+The matched devices of each mirror were lengthened to the limit that headroom at ss_cold and a pole of 300 MHz at ss_hot allow, while cascodes, level diodes and Wilson outputs stay at L = 0.5 um. The first sizing put the top turnaround at W 60, L 1.5. It met main and phase margin, but block_tia placed the dtop pole at 292 MHz at tt with no input-buffer load on dtop. The top pfet unit is now W 70, L 1.25 (dtop pole 326 MHz at ss_hot in block_tia), at a cost of about 0.1 % of copy sigma.
+
+| mirror | matched devices | copy sigma, mirror_match, 200 samples at tt and 4.5 V | pole of the bare pair at ss_hot |
+|---|---|---|---|
+| top turnaround | pfet W 70 L 1.25 | 1.00 % | 383 MHz |
+| top handover | nfet W 30 L 2 | 0.59 % | 380 MHz |
+| top Wilson, two diode units against the feedback unit | pfet W 70 L 1.25 | 0.76 % | |
+| bottom turnaround | nfet W 70 L 1.5 | 0.85 % | 399 MHz |
+| bottom handover | pfet W 50 L 1.4 | 0.79 % | 359 MHz |
+| bottom Wilson, as on top | nfet W 70 L 1.5 | 0.68 % | |
+
+The 30-sample offset run at tt gives a sigma of 3.19 uA for the inverting-input current, against about 3.3 uA expected from the units, and 6.5 mV for the offset before trim. The plan's 2 uA needs about 0.5 % a mirror, which the pfets reach only at L = 2, where their pole drops to 260 MHz or less. The tightest headroom at ss_cold and 4.5 V is now at the Wilson outputs, 0.12 V above saturation at out = vmid - 0.6 V and 0.15 V at vmid + 0.6 V (tia_headroom).
+
+## Trim code extrapolated across a bent transfer
+
+With the mirrors resized, the same offset run passed 29 of 30 samples. Sample 3 started at +9.6 mV, and the code computed from codes 16 and 24 left it at -1.77 mV. A sweep of all 32 codes on one mismatch draw showed why: the step is about 1.88 mV near code 0 and 1.67 mV near code 31, so a slope taken between codes 16 and 24 is up to 10 % off for the codes below 16. The tester now takes its second code on the side that the offset asks for, a little beyond the code that the design step predicts, so the code is found by interpolation. R_t was shortened to bring the step to 1.6 mV, and part of the replica's mid-scale share was moved from the top to the bottom of its R_t to center the untrimmed offset (0.3 mV at tt on nominal devices). The 30-sample run then passed all 30 samples with at most 0.97 mV left after trim.
+
+## Burst residual at gain 8 after centering the trim
+
+Centering the untrimmed offset at 27 C and 4.5 V moved the offset at code 16 by about +3.5 mV input-referred at every corner. The burst bench runs at code 16 and still counts that offset, so burst_residual_g8 fell from 6.9 % to 2.94 % at ff_cold and to 0.29 % at tt, and is now 3.25 % at ss_cold and 3.71 % at ss_hot, where it was 2.13 % before the centering (burst, one run at each corner, nominal devices). The row stays open. It closes when the residual is taken against the output before the burst, which is the fix already planned for it.
