@@ -35,6 +35,9 @@ xd1 a d1q clamp nb pb vdd vss gavot_ctl_delay cw=36
 xd2 d1q d2q clamp nb pb vdd vss gavot_ctl_delay cw=28.3
 * bias keeper, about 1.2 us, so the bias goes off only after the clamps have closed
 xd3 d1q d3q bias_on_b nb pb vdd vss gavot_ctl_delay cw=22.4
+* loop keeper, about 1 us, holds the loop closed while the weak clamps take the gates off
+* and ends about 0.25 us before the bias keeper, so G and inm are held when the bias stops
+xd4 d1q d4q bias_on_b nb pb vdd vss gavot_ctl_delay cw=20.4
 
 * output stage ramp, on only while en is high and the first delay has passed
 xion a d1q on_b vdd vss gavot_ctl_nand2 wn=2 wp=2
@@ -51,22 +54,35 @@ xicb2 closing opening vdd vss gavot_ctl_inv
 xicb3 closing clamp_b vdd vss gavot_ctl_slow
 xicb4 opening clamp vdd vss gavot_ctl_slow
 
-* G hold, closed while the clamps are closed and until the second delay has passed
+* G hold, closed until the second delay has passed
 * The stage then ramps up with G held where the biased stage puts out at vmid, so the loop never
 * closes through a stage whose output gates are still on their way from the clamp rails.
-xihb d2q clamp_b hold vdd vss gavot_ctl_nand2 wn=1 wp=1
-xihb2 hold hold_b vdd vss gavot_ctl_inv
+* At disable the hold stays open until the loop keeper runs out, because the weak clamps take
+* the gates off slowly and the loop must hold out until both followers are off.
+xirel enb0 d4q release_b vdd vss gavot_ctl_nand2 wn=1 wp=1
+xirel2 release_b release vdd vss gavot_ctl_inv
+xihb d2q release held vdd vss gavot_ctl_nor2
+xihb2 held free vdd vss gavot_ctl_inv
+* slow edges, so the loop takes up the switch charge at release as it comes
+xihb3 free hold vdd vss gavot_ctl_slow
+xihb4 held hold_b vdd vss gavot_ctl_slow
 
 * bias, on from en until the clamps have closed
 xib a d3q bias_on_b vdd vss gavot_ctl_nor2
 xib2 bias_on_b bias_on vdd vss gavot_ctl_inv
 
-* inm hold to vmid while the clamps are closed
+* inm hold to vmid while the clamps are closed and G is held
 * When the bias starts or stops, nodes A and B of the input buffer do not move together and M2 or M3
 * drives inm alone for about 100 ns; out is then high impedance and would follow through R2.
-* about 40 Ohm, so the buffer's start-up current of up to 1 mA moves inm by tens of mV only
-xin inm clamp vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58
-xip inm clamp_b vmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
+* At disable it waits for the G hold, because a held inm opens the loop while the clamps work.
+xiih closing held inm_free vdd vss gavot_ctl_nand2 wn=1 wp=1
+xiih2 inm_free inm_held vdd vss gavot_ctl_inv
+xiih3 inm_free inm_hold vdd vss gavot_ctl_inv
+xiih4 inm_held inm_hold_b vdd vss gavot_ctl_inv
+* about 13 Ohm, because node A overshoots at bias start and M2 then drives several mA into inm
+* with out floating; 40 Ohm let out follow by 26 mV at ff
+xin inm inm_hold vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=90 l=0.5 as=26.1 ad=26.1 ps=180.58 pd=180.58
+xip inm inm_hold_b vmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 as=52.2 ad=52.2 ps=360.58 pd=360.58
 
 * G hold reference, vmid + Vgs_n - Vsg_p
 * Both diodes run at the current density of the output NMOS (3.2 uA/um) and of the PMOS input
@@ -91,6 +107,8 @@ cw_onb on_b vss 20f
 cw_cl clamp vss 20f
 cw_clb clamp_b vss 20f
 cw_ghold ghold vss 10f
+cw_ih inm_hold vss 20f
+cw_ihb inm_hold_b vss 20f
 cw_bo bias_on vss 20f
 cw_bob bias_on_b vss 20f
 .ends gavot_ctl

@@ -133,7 +133,7 @@ xr11 vss replica_b replica_top_cascode replica_top_cascode sky130_fd_pr__pfet_g5
 xr12 vdd replica_a replica_bottom_cascode replica_bottom_cascode sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 cjr12 replica_bottom_cascode vdd 15.75f
 * next-stage diodes at 1/8, so the drains sit at the same Vds as in the main pair
-xr9 replica_dtop replica_dtop vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.7 l=0.5 as=1.07 ad=1.07 ps=7.98 pd=7.98
+xr9 replica_dtop replica_dtop vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=7.5 l=0.5 as=2.18 ad=2.18 ps=15.58 pd=15.58
 * output current target, 0.17 mA / 8
 xr10 replica_dbot nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10.6 l=1 as=3.074 ad=3.074 ps=21.78 pd=21.78
 xr13 replica_a replica_dbot vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58

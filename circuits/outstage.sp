@@ -6,6 +6,9 @@
 * 10 uA from the nb mirror, cut by on
 xmref nref nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xmon pbias on nref vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Steer the reference to vdd when off rather than cut it, so nref never swings.
+* A cut drain fell 3.5 V at en falling, and the Cgd of xmref kicked nb and with it the input buffer.
+xmoff vdd on_b nref vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * Ramp down by letting the diode discharge the ramp capacitor
 xmpdio pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
@@ -73,6 +76,9 @@ xc3 dn vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xc4 dp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Off clamps
-xmclampn gn clamp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmclampp gp clamp_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* Weak on purpose, about 12 and 16 uA at tt against the 1 and 2.5 uA trickle, so the gates leave
+* conduction over a few hundred ns while the loop still holds out. Strong clamps cut both
+* followers in 10 ns and left out floating with the gates' charge, a 33 mV step.
+xmclampn gn clamp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmclampp gp clamp_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=10 as=0.24 ad=0.24 ps=2.26 pd=2.26
 .ends gavot_outstage

@@ -85,13 +85,22 @@ def offset(folder):
     return found
 
 
-def edges(folder, enable, stop, windows):
+def edges(folder, enable, stop, windows, quiet=None):
     """Trim at 27 C and 4.5 V, then run en as given at the corner's supply and temperature.
 
-    windows maps each figure to the time window whose peak of |out - vmid| it reports, in mV."""
+    windows maps each figure to the time window whose peak of |out - vmid| it reports, in mV.
+    quiet, a window of the enabled interval, gives drift_mv: the mean of out - vmid there less
+    the trimmed offset at 27 C and 4.5 V, in mV."""
     deck = write_deck(folder, enable)
     with Session(deck, Path(folder) / "tester.log") as session:
         found = trim(session)
+
+        # trimmed offset at the trim's temperature and supply
+        session.command(f"alterparam code={found['code']}")
+        session.command("reset")
+        session.command("op")
+        trimmed = session.value("v(out)-v(vmid)")
+
         session.command(f"alterparam vdd={float(environment('SIGNOFF_VDD'))}")
         session.command(f"alterparam code={found['code']}")
         session.command("alterparam en_start=0")
@@ -107,13 +116,16 @@ def edges(folder, enable, stop, windows):
             session.command(f"meas tran top max swing {window}")
             session.command(f"meas tran bottom min swing {window}")
             found[name] = max(abs(session.value("top")), abs(session.value("bottom"))) * 1e3
+        if quiet:
+            session.command(f"meas tran quiet avg swing {quiet}")
+            found["drift_mv"] = abs(session.value("quiet") - trimmed) * 1e3
     return found
 
 
 def glitch(folder):
     """Enable at 1 us and disable at 10 us."""
     return edges(folder, "pulse({en_start} 5 1u 2n 2n 9u 60u)", "22u",
-                 {"on_mv": "from=1u to=10u", "off_mv": "from=10u to=22u"})
+                 {"on_mv": "from=1u to=10u", "off_mv": "from=10u to=22u"}, quiet="from=9u to=9.9u")
 
 
 def reenable(folder):

@@ -52,3 +52,19 @@ At ff_cold the enable kick was still 34 mV, so the inm hold was widened to W 30 
 ## Burst residual at gain 8
 
 The burst residual at gain 8 is 4.0 % at tt and 6.2 % at ff_cold against 3 %. The residual includes the untrimmed output offset at code 16 (23 mV at tt and 37 mV at ff_cold, against a 600 mV peak), which is 2.0 to 3.9 mV input-referred in the buffer itself. The ringing part is under 1 %.
+
+## Kick at en falling
+
+The glitch bench at tt showed out falling 17 mV below its static offset within 15 ns of en falling, 26.7 mV peak in all. A probe of the inner nodes (the glitch_probe bench at tt) traced it. The ramp switch xmon cut the output stage's reference branch, so the drain of xmref fell 3.5 V in 2 ns and its Cgd pulled nb down by 6 mV. The input buffer's current regulation followed, node A fell by 7 mV, and inm fell by 2.4 mV, which the loop amplified by the gain of 8. The reference current is now steered to vdd by xmoff while the ramp is off, so nref moves by a few hundred mV only. The kick fell to under 1 mV at tt and 1.4 mV at ss_hot.
+
+## Clamp step at disable
+
+When the clamps closed, out jumped 32 mV at tt and 30 mV at ss_hot. The strong clamps turned both followers off in about 10 ns, out was left floating on the element, and the charge of the two output gates, which swing by about 3 V in opposite directions, landed on the 20 pF load. The first fix, weak long-channel clamps of 6 and 8 uA with the G hold and the inm hold still tied to the clamp line, failed at once. The held inm opened the loop while the followers still conducted, G wandered, and the booster drove out to -300 mV (glitch_probe at tt). The working form keeps G and inm free while the weak clamps, now about 12 and 16 uA, take the gates off, so the loop holds out until both followers are off. A fourth delay (xd4, about 1 us) then closes both holds about 0.25 us before the bias keeper ends. The disable edge now peaks at 8 to 15 mV over the four corners, including the static offset.
+
+## Bias start at enable
+
+At enable, node A of the input buffer rises to near vdd in about 300 ns while node B, held at vdd while off, falls slowly through its 2 pF. M2 then drives about 5 mA into inm at ff_cold, and the TIA pulls G towards vdd against the small hold switch. With the 40 Ohm inm hold, out followed by 26 mV at tt with 27 C and 31 mV at ff_cold (glitch bench). The inm hold is now about 13 Ohm (w 90 and 180), which brings the tt enable edge to 15 mV. At ff_cold the edge is still about 21 mV, from the same start-up, and the cause lies in the start order of the input buffer's off clamps.
+
+## Offset drift from the trim
+
+The probe's operating points split the drift of the static output offset from the 27 C, 4.5 V trim. At ff_cold it was -8.3 mV, half from the supply and half from temperature, and almost all of it is the input buffer's offset against its replica. Node A of the main buffer moves 2.4 mV against the replica's, mostly from M0, whose source-gate voltage differs from the replica's by 5 to 7 mV because the replica's mid-scale DAC share (xr7, xr8) was sized for the 2 uA unit and carries half of the main diamond's share per unit at the 4 uA unit. Doubling xr7 and xr8 alone moved the main currents from 0.17 to 0.10 mA and the offset by 33 mV, so the share cannot be corrected by itself. The replica's dtop diode xr9 was left at half the density of the widened turnaround diode, and is now at the same density (w 7.5), which takes 0.5 mV off the drift. The drift is now 7.8 mV at ff_cold and under 2.6 mV elsewhere (glitch bench, nominal devices).
