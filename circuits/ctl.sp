@@ -84,14 +84,23 @@ xiih4 inm_held inm_hold_b vdd vss gavot_ctl_inv
 xin inm inm_hold vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=90 l=0.5 as=26.1 ad=26.1 ps=180.58 pd=180.58
 xip inm inm_hold_b vmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 as=52.2 ad=52.2 ps=360.58 pd=360.58
 
+* G start hold to vmid, closed with the inm hold
+* At bias start node A of the input buffer overshoots and the stage drives G at up to 1 mA
+* for about 150 ns, far beyond what the small hold and its reference can take. G then jumped
+* 3 V and kicked the weakly clamped output gates. It opens while the output stage is clamped.
+xgsn g inm_hold vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xgsp g inm_hold_b vmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
+
 * G hold reference, vmid + Vgs_n - Vsg_p
-* Both diodes run at the current density of the output NMOS (3.2 uA/um) and of the PMOS input
-* follower (2.55 uA/um), so ghold is the G at which the biased stage puts out at vmid.
+* The NMOS diode runs at the current density of the output NMOS (3.2 uA/um), so ghold is near the
+* G at which the biased stage puts out at vmid. The PMOS diode is 13 % wider than the input
+* follower's density, which raises ghold by a few mV. At the matched width out sat 11 mV low
+* with G held at ss_cold, and the step at the hold release made a 21 mV enable edge.
 xghsrc ghx pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
 * isolated p-well, body at vmid
 xghn ghx ghx vmid vmid sky130_fd_pr__nfet_g5v0d10v5 w=6.25 l=0.5 as=1.81 ad=1.81 ps=13.08 pd=13.08
 cj_ghn vmid vdd 8f
-xghp ghold ghold ghx ghx sky130_fd_pr__pfet_g5v0d10v5 w=7.8 l=0.5 as=2.26 ad=2.26 ps=16.18 pd=16.18
+xghp ghold ghold ghx ghx sky130_fd_pr__pfet_g5v0d10v5 w=8.8 l=0.5 as=2.55 ad=2.55 ps=18.18 pd=18.18
 xghsnk ghold nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * G hold switch

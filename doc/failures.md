@@ -55,16 +55,22 @@ The burst residual at gain 8 is 4.0 % at tt and 6.2 % at ff_cold against 3 %. Th
 
 ## Kick at en falling
 
-The glitch bench at tt showed out falling 17 mV below its static offset within 15 ns of en falling, 26.7 mV peak in all. A probe of the inner nodes (the glitch_probe bench at tt) traced it. The ramp switch xmon cut the output stage's reference branch, so the drain of xmref fell 3.5 V in 2 ns and its Cgd pulled nb down by 6 mV. The input buffer's current regulation followed, node A fell by 7 mV, and inm fell by 2.4 mV, which the loop amplified by the gain of 8. The reference current is now steered to vdd by xmoff while the ramp is off, so nref moves by a few hundred mV only. The kick fell to under 1 mV at tt and 1.4 mV at ss_hot.
+The glitch bench at tt showed out falling 17 mV below its static offset within 15 ns of en falling, 26.7 mV peak in all. A probe of the inner nodes (the glitch_probe bench at tt) traced it. The ramp switch xmon cut the output stage's reference branch, so the drain of xmref fell 3.5 V in 2 ns and its Cgd pulled nb down by 6 mV. The input buffer's current regulation followed, node A fell by 7 mV, and inm fell by 2.4 mV, which the loop amplified by the gain of 8. The reference current is now steered to vdd by xmoff while the ramp is off, so nref moves by a few hundred mV only. The kick fell to under 1 mV (glitch_probe at tt).
 
 ## Clamp step at disable
 
-When the clamps closed, out jumped 32 mV at tt and 30 mV at ss_hot. The strong clamps turned both followers off in about 10 ns, out was left floating on the element, and the charge of the two output gates, which swing by about 3 V in opposite directions, landed on the 20 pF load. The first fix, weak long-channel clamps of 6 and 8 uA with the G hold and the inm hold still tied to the clamp line, failed at once. The held inm opened the loop while the followers still conducted, G wandered, and the booster drove out to -300 mV (glitch_probe at tt). The working form keeps G and inm free while the weak clamps, now about 12 and 16 uA, take the gates off, so the loop holds out until both followers are off. A fourth delay (xd4, about 1 us) then closes both holds about 0.25 us before the bias keeper ends. The disable edge now peaks at 8 to 15 mV over the four corners, including the static offset.
+When the clamps closed, out jumped 32 mV at tt (glitch_probe) and 30 mV at ss_hot (glitch bench). The strong clamps turned both followers off in about 10 ns, out was left floating on the element, and the charge of the two output gates, which swing by about 3 V in opposite directions, landed on the 20 pF load. The first fix, weak long-channel clamps of 6 and 8 uA with the G hold and the inm hold still tied to the clamp line, failed at once. The held inm opened the loop while the followers still conducted, G wandered, and the booster drove out to -300 mV (glitch_probe at tt). The working form keeps G and inm free while the weak clamps, now about 12 and 16 uA, take the gates off, so the loop holds out until both followers are off. A fourth delay (xd4, about 1 us) then closes both holds about 0.25 us before the bias keeper ends. The disable edge now peaks at 8 to 15 mV over the four corners, including the static offset.
 
 ## Bias start at enable
 
-At enable, node A of the input buffer rises to near vdd in about 300 ns while node B, held at vdd while off, falls slowly through its 2 pF. M2 then drives about 5 mA into inm at ff_cold, and the TIA pulls G towards vdd against the small hold switch. With the 40 Ohm inm hold, out followed by 26 mV at tt with 27 C and 31 mV at ff_cold (glitch bench). The inm hold is now about 13 Ohm (w 90 and 180), which brings the tt enable edge to 15 mV. At ff_cold the edge is still about 21 mV, from the same start-up, and the cause lies in the start order of the input buffer's off clamps.
+At enable, node A of the input buffer rises to near vdd in about 300 ns while node B, held at vdd while off, falls slowly through its 2 pF. M2 then drives about 5 mA into inm at ff_cold, and the TIA pulls G towards vdd against the small hold switch. With the 40 Ohm inm hold, out followed by 26 mV at tt with 27 C and 31 mV at ff_cold (glitch bench). The inm hold is now about 13 Ohm (w 90 and 180), which brought the tt enable edge to 15 mV, but ff_cold stayed at 21 mV. The probe at ff_cold showed why. The stage drives G with up to 1 mA for about 150 ns, G jumped from 1.2 to 4.5 V against its small hold switch, and the jump coupled into the output gates, which the weak clamps now hold only loosely. A second G switch to vmid (xgsn, xgsp) closes with the inm hold and opens while the stage is still clamped. The ff_cold enable edge fell to 13.7 mV and the ss_cold start-up kick to 3.8 mV. The start-up itself is unchanged. Node A rises through M4 in about 300 ns while the regulation's sink M9 is already off and node B is still near vdd, so a start order in the input buffer that holds A until B has come down would remove it at its source.
+
+## Hold release at enable
+
+With the bias-start kick gone, ss_cold still gave a 20.7 mV enable edge (glitch bench). The probe showed out 18.8 mV below vmid while G was held, against a static -8.1 mV, so the edge was the held level itself. The G hold reference sat 13 mV below the loop's G at ss_cold and 17 mV below at tt. The reference's PMOS diode was widened from 7.8 to 8.8 um, which raises ghold by a few mV. The enable edge is now 13.5 to 18.7 mV over the four corners (glitch bench, nominal devices), with tt the highest.
 
 ## Offset drift from the trim
 
 The probe's operating points split the drift of the static output offset from the 27 C, 4.5 V trim. At ff_cold it was -8.3 mV, half from the supply and half from temperature, and almost all of it is the input buffer's offset against its replica. Node A of the main buffer moves 2.4 mV against the replica's, mostly from M0, whose source-gate voltage differs from the replica's by 5 to 7 mV because the replica's mid-scale DAC share (xr7, xr8) was sized for the 2 uA unit and carries half of the main diamond's share per unit at the 4 uA unit. Doubling xr7 and xr8 alone moved the main currents from 0.17 to 0.10 mA and the offset by 33 mV, so the share cannot be corrected by itself. The replica's dtop diode xr9 was left at half the density of the widened turnaround diode, and is now at the same density (w 7.5), which takes 0.5 mV off the drift. The drift is now 7.8 mV at ff_cold and under 2.6 mV elsewhere (glitch bench, nominal devices).
+
+The trimmed correction drifts as well. On mismatch samples whose code lies far from 16 the drift reaches 8.1 and 9.2 mV at tt (codes 7 and 4) and 10.4 to 12.5 mV at ff_cold (codes 30, 5 and 8), against 2.6 and 7.8 mV on nominal devices (glitch bench, five samples each). At tt only the supply changes, so the DAC unit current moves by about 4 % between 4.5 and 5.0 V. The offset_drift row therefore holds on nominal devices only, and the trim DAC's supply dependence remains to be removed.
