@@ -94,7 +94,7 @@ make test
 | iref | analog input | 20 uA into the pin | bias reference |
 | en | 5 V logic | | 1 turns the amplifier on; pulled down by about 40 nA |
 | g8 | 5 V logic | | 1 selects gain 8, 0 gain 2 |
-| trim[4:0] | 5 V logic | | offset trim, offset binary, 1.0 mV input-referred per code, code 16 is no correction |
+| trim[4:0] | 5 V logic | | offset trim, offset binary, about 1.6 mV input-referred per code at 27 C and 4.5 V (the offset bench prints lsb_mv), code 16 is no correction |
 
 ## Blocks
 
@@ -111,7 +111,9 @@ make test
 
 ## Enable order
 
-With en high, the bias, servo and core start at once. The output stage stays clamped, inm is held at vmid, and G is held at a reference of vmid + Vgs_n - Vsg_p, the G at which the biased stage puts out at vmid. After 0.5 us the clamps open and a trickle of about 10 uA brings the output gates to conduction. About 2 us later the stage bias ramps up over about 1.2 us, and about 2 us after that the G hold opens and the loop closes on a fully biased stage. With en low, the ramp down starts at once with the loop closed. About 3.5 us later the clamps close, G and inm are held, and about 1.2 us after that the bias goes off. The gain and trim receivers are gated by the bias enable, so the gain and the code hold until the stage is clamped. A re-enable during the ramp down restarts the ramp at once; a re-enable after the clamps have closed runs the whole order again.
+With en high, the bias, servo and core start at once. The output stage stays clamped, inm and G are held at vmid by low-resistance switches, because node A of the input buffer rises before node B comes down and M2 then drives several mA into inm for about 150 ns. G is also held, through a small switch, at a reference of vmid + Vgs_n - Vsg_p, the G at which the biased stage puts out at vmid. After 0.5 us the clamps open together with the inm and G start holds, and a trickle of about 10 uA brings the output gates to conduction. About 2 us later the stage bias ramps up over about 1.2 us, and about 2 us after that the G hold opens with a slow edge and the loop closes on a fully biased stage.
+
+With en low, the ramp down starts at once with the loop closed. The output stage's reference current is steered to vdd rather than cut, so that nothing kicks the shared bias lines at the edge. About 3.5 us after en falls the weak clamps start to take the output gates off over a few hundred ns, while G and inm stay free and the loop holds out. About 1 us later G and inm are held, and about 0.25 us after that the bias goes off. The gain and trim receivers are gated by the bias enable, so the gain and the code hold until the stage is clamped. A re-enable during the ramp down restarts the ramp at once, and a re-enable after the clamps have closed runs the whole order again.
 
 ## Benches
 
@@ -126,10 +128,14 @@ The benches are plain ngspice decks in `benches/`, fed through the planned sourc
 | burst | HD2 and the residual of a six-cycle Hann burst at 5 MHz, 1.2 Vpp out, computed by `gavot/burst_post.py`; the residual is taken against out0, the mean of out over the 100 ns before the burst |
 | quiescent | supply power from a transient, enabled, no signal |
 | standby | vdd current with en low, with the logic pins driven and left at mid-rail |
-| offset | the tester emulation in `gavot/tester.py`: offset at gain 8 at codes 16 and 24, the computed code, and the offset after trim |
-| glitch | the same trim at 27 C and 4.5 V, then en high at 1 us and low at 10 us at the corner's supply and temperature, to 22 us |
+| offset | the tester emulation in `gavot/tester.py`: offset at gain 8 at code 16 and at a second code on the side the offset asks for, the computed code, the offset after trim, the step, the span, and the inverting-input current at code 16 |
+| glitch | the same trim at 27 C and 4.5 V, then en high at 1 us and low at 10 us at the corner's supply and temperature, to 22 us; also drift_mv, the change of the static output offset from the trim conditions to the corner's |
 | reenable | the same, with en low for 0.3 us in the middle of the disable order |
-| block_inbuf, block_tia, block_outstage | each block alone, for sizing (`signoff sim`, not used by any row) |
+| block_inbuf | the input buffer alone: the servo's phase margin and its start-up from either rail (project rows) |
+| block_tia, block_outstage | each block alone, for sizing (`signoff sim`, not used by any row) |
+| mirror_match, tia_headroom | one transimpedance mirror's copy spread over mismatch samples, and the stage's saturation margins at ss_cold (sizing, no rows; tia_headroom needs `--schematic`) |
+| glitch_probe | inner nodes and branch currents around the en edges, for finding the source of a kick (no rows) |
+| core_ri (signoff/gavot_core.toml) | the input resistance at inm of the drawn core alone, at 1 MHz |
 | devices | the one-device characterisation of nfet and pfet g5v0d10v5 |
 
 ## Modelling notes
