@@ -10,7 +10,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test pytest signoff sim loopcut layout layout-figure clean
+.PHONY: setup test pytest signoff sim late-sweep loopcut layout layout-figure clean
 
 setup: $(VENV)/done
 
@@ -33,6 +33,10 @@ signoff: setup layout
 
 sim: setup layout
 	signoff sim signoff/gavot.toml $(BENCH) --corner $(CORNER)
+
+# re-enables up to 2.5 us after the clamps close, too long for CI
+late-sweep: setup layout
+	signoff sim signoff/gavot.toml late_sweep --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/signoff/late_sweep
 
 loopcut: setup
 	$(PYTHON) -m gavot.loopcut

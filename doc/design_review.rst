@@ -33,7 +33,7 @@ Plan review
    * - The glitch budget summed to 33 mV against 30.
      - serious
      - The trim is a drop across R_t with M0's current constant; the budget was rewritten to 24 mV.
-     - Rows glitch_on and glitch_off at every corner (met, 16 to 30 mV), and the mismatch rows, open.
+     - Rows glitch_on and glitch_off at every corner, and the mismatch rows at tt and ff_cold (met, see the review of the first cut).
    * - Holding G at vmid while the stage starts puts the stage offset on out, and releasing it early leaves the loop open.
      - serious
      - G is now held at the stage's own offset, not at vmid, through the whole ramp, and released on a fully biased stage.
@@ -79,7 +79,7 @@ Each case was run in the shortest simulation that shows it.
    * - The glitch rows run without mismatch, so they pass parts whose trimmed offset and its drift use up the limit.
      - serious
      - Held as a gap in the rows.
-     - Project rows glitch_on_mismatch and glitch_off_mismatch, five fixed samples at tt, each trimmed at 27 C and 4.5 V; open.
+     - Project rows glitch_on_mismatch and glitch_off_mismatch, five fixed samples at tt and ff_cold, each trimmed at 27 C and 4.5 V (met, see the review of the first cut).
    * - The input-buffer servo can rest at zero current after enable.
      - serious
      - Both level shifters carry a fixed minimum current mirrored from nb and pb, and the servo only adds. The transimpedance stage had the same fault (its turnaround cascodes take their gates from the Wilson inputs); it now has start-up bleeds of 0.1 uA mirrored from nb and pb.
@@ -87,7 +87,7 @@ Each case was run in the shortest simulation that shows it.
    * - Re-enabling during the ramp down closes the G hold while the stage still conducts.
      - serious
      - Already handled by the enable order: the hold closes only when the first delay has run down, after the ramp, so a re-enable during the ramp restarts the ramp without closing the hold.
-     - Project row glitch_reenable (en low for 0.3 us after the disable starts) at every corner: 20 to 30 mV, just over the limit at tt, and open.
+     - Project row glitch_reenable (en low for 0.3 us after the disable starts) at every corner, met since the new disable order (see the review of the drawn core and the new disable order).
 
 Review of the changed plan
 --------------------------
@@ -105,11 +105,11 @@ The changes after the first transistor runs (off clamps in the input buffer, the
    * - Mirror mismatch gives an inverting-input current of sigma 12.7 uA, 16 mV input-referred at gain 8, so the trim span reaches only about 70 % of samples.
      - serious
      - Held (0.70 in the first run). The trim step is now 1.8 mV (span -28 to +27 mV), the mirrors have twice the area, and the input buffer's diamond is drawn as separate units with a larger servo pair. The buffer's share of the spread fell to 5.3 mV, but the total stayed at 17 mV and the yield at 0.87, after three recorded attempts.
-     - Row offset_trimmed, open.
+     - Row offset_trimmed, closed later by longer mirrors (see the review of the first cut).
    * - An inverting-input current trimmed at 27 C drifts 9 to 13 % by 85 C, 12 to 17 mV at out for a one-sigma sample.
      - serious
      - Not fixed: the mismatch itself must fall.
-     - Project rows glitch_on_mismatch and glitch_off_mismatch, open.
+     - Project rows glitch_on_mismatch and glitch_off_mismatch (met since the longer mirrors), and the drift rows (see the review of the drawn core and the new disable order).
    * - The output gates start from their clamp rails, so the first side to conduct kicks out.
      - serious
      - The clamps now open 0.5 us after en rises, while G is held, and a trickle of about 10 uA brings the gates to conduction before the ramp starts.
@@ -188,5 +188,5 @@ Own findings
      - Row glitch_off.
    * - The kit's pwell-to-deep-nwell diode stops the whole amplifier's transients.
      - minor
-     - The junctions are plain capacitors; their leakage is left out.
-     - Every transient bench.
+     - Cause found with the drawn core: the kit's diode model scales a 900e-12 Ohm series resistance by the area, so the solver fails. Magic extracts the pocket junction as capacitance only, and no schematic holds the diode.
+     - lvs of gavot_core; every transient bench on the extracted core.

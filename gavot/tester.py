@@ -17,6 +17,10 @@ LOWEST_CODE = 0
 HIGHEST_CODE = 31
 LIMIT_MV = 1.5
 LSB_RANGE_MV = (0.3, 3.0)
+LATE_FIND = 8e-6
+LATE_DELAYS_NS = (10, 300, 700)
+LATE_SWEEP_NS = (10, 300, 700, 1100, 2500)
+LATE_SETTLE = 8e-6
 
 # design step, input-referred, and the reach of the second code
 NOMINAL_LSB_MV = 1.6
@@ -45,7 +49,7 @@ def trim_header(text):
     return text
 
 
-def write_deck(folder, enable):
+def write_deck(folder, enable, params=""):
     """A deck of the amplifier at gain 8, trimmed to the code parameter, with en as given.
 
     en starts at en_start, which holds the part enabled for the trim's operating points."""
@@ -57,7 +61,7 @@ def write_deck(folder, enable):
         header,
         f".include {netlist}",
         f".include {ROOT}/circuits/gavot.sp",
-        ".param gain8=1 code=16 en_start=5",
+        f".param gain8=1 code=16 en_start=5 {params}".rstrip(),
         f".include {ROOT}/benches/fixture.sp",
         "xdut inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vdd 0 gavot",
         f"ven en_s 0 {enable}",
@@ -121,6 +125,17 @@ def offset(folder):
     return found
 
 
+def at_corner(session, code, enabled):
+    """Set the corner's supply and temperature with the trimmed code, starting enabled or not."""
+    session.command(f"alterparam vdd={float(environment('SIGNOFF_VDD'))}")
+    session.command(f"alterparam code={code}")
+    session.command(f"alterparam en_start={5 if enabled else 0}")
+    session.command("reset")
+    # reset brings back the deck's temperature, so set the corner's after it
+    session.command(f"option temp={float(environment('SIGNOFF_TEMP'))}")
+    session.command("option method=gear")
+
+
 def edges(folder, enable, stop, windows, quiet=None):
     """Trim at 27 C and 4.5 V, then run en as given at the corner's supply and temperature.
 
@@ -137,13 +152,8 @@ def edges(folder, enable, stop, windows, quiet=None):
         session.command("op")
         trimmed = session.value("v(out)-v(vmid)")
 
-        session.command(f"alterparam vdd={float(environment('SIGNOFF_VDD'))}")
-        session.command(f"alterparam code={found['code']}")
-        session.command("alterparam en_start=0")
-        session.command("reset")
-        session.command(f"option temp={float(environment('SIGNOFF_TEMP'))}")
+        at_corner(session, found["code"], enabled=False)
         print(f"tester: en as {enable}, run to {stop}", flush=True)
-        session.command("option method=gear")
         session.command(f"tran 1n {stop} 0 1n")
         session.command("linearize v(out) v(vmid) v(xdut.g) v(xdut.inm) v(xdut.on) v(xdut.clamp)")
         session.command("wrdata edges.txt v(out) v(vmid) v(xdut.g) v(xdut.inm) v(xdut.on) v(xdut.clamp)")
@@ -170,8 +180,47 @@ def reenable(folder):
                  {"reenable_mv": "from=8u to=14u"})
 
 
+def late(folder, delays_ns=LATE_DELAYS_NS):
+    """Disable from the enabled state, then enable again at fixed times after the clamps close."""
+    deck = write_deck(folder, "pwl(0 {en_start} 0.5u {en_start} 0.502u 0 {back} 0 {back+2n} 5)", "back=100u")
+    with Session(deck, Path(folder) / "tester.log") as session:
+        found = trim(session)
+
+        # find when the clamps close
+        at_corner(session, found["code"], enabled=True)
+        print("tester: en falls at 0.5 us, finding the clamp edge", flush=True)
+        session.command(f"tran 1n {LATE_FIND} 0 1n")
+        session.command("let clamp_mid = v(xdut.clamp)-v(vmid)")
+        session.command("meas tran clamp_closed when clamp_mid=0 rise=1 from=0.5u")
+        closed = session.value("clamp_closed")
+        found["clamp_closed_us"] = closed * 1e6
+
+        # re-enable after each delay
+        worst = 0.0
+        for index, delay_ns in enumerate(delays_ns):
+            back = closed + delay_ns * 1e-9
+            stop = back + LATE_SETTLE
+            session.command(f"alterparam back={back:.6g}")
+            at_corner(session, found["code"], enabled=True)
+            print(f"tester: en back {delay_ns} ns after the clamps close, run to {stop * 1e6:.3g} us", flush=True)
+            session.command(f"tran 1n {stop:.6g} 0 1n")
+            session.command("let swing = v(out)-v(vmid)")
+            session.command(f"meas tran top_{index} max swing from=0.5u to={stop:.6g}")
+            session.command(f"meas tran bottom_{index} min swing from=0.5u to={stop:.6g}")
+            peak = max(abs(session.value(f"top_{index}")), abs(session.value(f"bottom_{index}"))) * 1e3
+            found[f"late_{delay_ns}ns_mv"] = peak
+            worst = max(worst, peak)
+        found["late_reenable_mv"] = worst
+    return found
+
+
+def late_sweep(folder):
+    """The late re-enable over the whole disable order, up to after the bias has gone off."""
+    return late(folder, LATE_SWEEP_NS)
+
+
 def main():
-    procedures = {"offset": offset, "glitch": glitch, "reenable": reenable}
+    procedures = {"offset": offset, "glitch": glitch, "reenable": reenable, "late": late, "late_sweep": late_sweep}
     if len(sys.argv) != 2 or sys.argv[1] not in procedures:
         sys.exit(f"usage: python3 -m gavot.tester {'|'.join(procedures)}")
     folder = environment("SIGNOFF_DIR")
