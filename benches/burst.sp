@@ -10,14 +10,14 @@ bin in_s 0 v = {vdd/2} + {amp}*0.5*(1-cos(2*pi*{fburst/cycles}*(time-{start})))*
 
 .control
 * gain 2
-tran 0.1n 1.8u
+tran 0.25n 1.8u
 linearize v(out) v(inp) v(vmid)
 wrdata burst_g2.txt v(out) v(inp) v(vmid)
 
 * gain 8
 alterparam gain8=1
 reset
-tran 0.1n 1.8u
+tran 0.25n 1.8u
 linearize v(out) v(inp) v(vmid)
 wrdata burst_g8.txt v(out) v(inp) v(vmid)
 echo "burst_records = 2"

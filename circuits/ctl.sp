@@ -79,8 +79,8 @@ xiih closing held inm_free vdd vss gavot_ctl_nand2 wn=1 wp=1
 xiih2 inm_free inm_held vdd vss gavot_ctl_inv
 xiih3 inm_free inm_hold vdd vss gavot_ctl_inv
 xiih4 inm_held inm_hold_b vdd vss gavot_ctl_inv
-* about 13 Ohm, because node A overshoots at bias start and M2 then drives several mA into inm
-* with out floating; 40 Ohm let out follow by 26 mV at ff
+* 24 Ohm at tt and 43 Ohm at ss_hot with vmid near mid-rail, because node A overshoots at bias start
+* and M2 then drives several mA into inm with out floating; three times narrower let out follow by 26 mV at ff
 xin inm inm_hold vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=90 l=0.5 as=26.1 ad=26.1 ps=180.58 pd=180.58
 xip inm inm_hold_b vmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 as=52.2 ad=52.2 ps=360.58 pd=360.58
 

@@ -190,3 +190,79 @@ Own findings
      - minor
      - Cause found with the drawn core: the kit's diode model scales a 900e-12 Ohm series resistance by the area, so the solver fails. Magic extracts the pocket junction as capacitance only, and no schematic holds the diode.
      - lvs of gavot_core; every transient bench on the extracted core.
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole amplifier was read as a designer would, its figures were rerun on a clean clone, and a one-mirror bench with 30 mismatch samples was run beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The offset before trim had a sigma of 17 mV input-referred against 3 mV, and 4 of 30 samples failed the trim. The six mirrors between M2, M3 and G were all at L = 0.5 um, each with a copy sigma of 3.3 to 3.6 %.
+     - serious
+     - The matched devices of each mirror have the longest L that headroom at ss_cold and a 300 MHz pole allow (pfet L 1.25 and 1.4, nfet L 1.5 and 2), with 0.6 to 1.0 % copy sigma each. The inverting-input current now has a sigma of about 3.3 uA, not the plan's 2 uA, which would need L = 2 pfets with their pole near 260 MHz. The trim step is about 1.6 mV with a span of about -24 to +27 mV, and the tester takes its second code on the side the offset asks for.
+     - Row offset_trimmed (30 of 30); project row inm_current_sigma (at most 3.5 uA over 30 samples); the mirror_match and tia_headroom benches.
+   * - The gain-8 burst residual was the untrimmed output offset, not ringing, because the residual had no baseline.
+     - serious
+     - The residual is taken against out0, the mean of out over the 100 ns before the burst.
+     - Rows burst_residual_g2 and burst_residual_g8; test_residual_ignores_a_constant_offset and test_residual_sees_a_ring_on_an_offset_output.
+   * - glitch_off was 29.9 mV at ff_cold on nominal devices, with a -26.7 mV kick 15 ns after en fell and a +33 mV step when the clamps closed.
+     - serious
+     - The kick came from the output stage's reference, whose drain fell 3.5 V and coupled into nb; the reference is now steered to vdd instead of cut. The step came from strong clamps that left out floating with the gates' charge; the clamps are now weak and the loop holds out while they work, with G and inm held only after a loop-keeper delay. A G start hold and a wider inm hold take the bias-start surge.
+     - Rows glitch_on and glitch_off at every corner; glitch_on_mismatch and glitch_off_mismatch on five samples at tt, ss_hot and ff_cold; the glitch_probe bench.
+   * - The output offset at code 16 drifted from the 27 C, 4.5 V trim to the corners by more than 8 mV at out.
+     - serious
+     - The replica's drain diode follows the turnaround diode's density, and the drift on nominal devices is under 8 mV at every corner. On mismatch samples the trimmed correction and the inverting-input current still drift (see the next review).
+     - Project row offset_drift (glitch bench, every corner, nominal devices).
+   * - The p-well junctions and wire loads were ideal capacitors, which LVS refuses, and the kit's pw2dn diode had stopped the transients for a reason not found.
+     - serious
+     - Magic extracts a pocket junction as capacitance to vdd only. The diode's model scales a 900e-12 Ohm series resistance by the area, about 2e-12 Ohm at the drawn size, and the solver fails. The core's schematic holds no junction, diode or wire load, and the amplifier simulates the extracted core.
+     - lvs and drc of gavot_core; project row core_ri at every corner; every amplifier row on the extracted core.
+   * - The gain-2 response has a shoulder above its first knee, so a one-line loop model would miss its bandwidth by about 30 %.
+     - moderate
+     - Open. The model that solves the closed loop from the blocks' two-ports is not built yet, and the shoulder's source is not removed.
+     - Rows model_bw_g2 and model_bw_g8, pending; the stretch row bw_ratio.
+   * - The README gave the trim step as 1.0 mV where the circuit gave 1.8 mV.
+     - minor
+     - The pin table gives the step that the offset bench prints (about 1.6 mV at 27 C and 4.5 V).
+     - Reading the README against lsb_mv of the offset bench.
+
+Review of the drawn core and the new disable order
+--------------------------------------------------
+
+The changed plan (the drawn core, the longer mirrors, the steered output-stage reference, the weak clamps, the loop keeper, the G start hold and the wider inm hold) was given to a reviewer who had no part in it, with the specification and the plan only. The reviewer worked the cases by hand and in small decks of its own, with ideal stand-ins for the buffer and the transimpedance stage, so its figures show the size of each effect rather than the design's values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A re-enable inside the loop-keeper window, after the clamps have closed but before G and inm are held, would reopen the clamps with G free. A trimmed offset of 5 mV slews G at about 1 V/us there, and the reviewer's deck put 35 to 156 mV on out.
+     - serious
+     - Held in the design: the G hold's release is gated by en, so G, inm and the G start hold are held as soon as en rises while the clamps are closed, and the clamps open only 0.5 us later. The description given to the reviewer left that gate out.
+     - Project row glitch_reenable_late (en back 10, 300 and 700 ns after the clamps close, every corner). The longer sweep to 2.5 us runs by ``make late-sweep``.
+   * - The glitch budget does not close at ss_hot on mismatch samples: the inverting-input current drifts with temperature (a sigma of about 0.24 uA from 27 to 85 C, 8 mV at out at three sigma), and the mismatch glitch rows did not run at ss_hot.
+     - moderate
+     - The mismatch glitch rows now run at tt, ss_hot and ff_cold. The drift of each mismatch sample is held by its own row.
+     - glitch_on_mismatch and glitch_off_mismatch at ss_hot; offset_drift_mismatch.
+   * - With a 1.6 mV step, half a step plus a DNL of half a step can leave 1.6 mV, over the 1.5 mV limit.
+     - minor
+     - Not changed. The tester interpolates between two measured codes on the side the offset asks for, and the 30 samples leave at most 0.97 mV.
+     - Row offset_trimmed.
+   * - The inm hold is 24 Ohm at tt and 43 Ohm at ss_hot, not about 13 Ohm as first written, so the bias-start surge moves inm by up to about 0.1 V.
+     - minor
+     - The comment now gives the reviewer's figures. The enable edge on the extracted core stays under 30 mV at every corner, on nominal devices and on five mismatch samples.
+     - Rows glitch_on and glitch_on_mismatch.
+   * - The turn-on sequencer section of the plan still closes the G hold before the clamps, drives the inm hold from the clamp thermometer, has no G start hold output, and returns from CLAMP to OPEN without holding G first.
+     - moderate
+     - Open. The sequencer is not built yet, and its states and assertions must follow the new disable order when it is.
+     - The sequencer rows, pending.
