@@ -12,12 +12,22 @@ xnpass iref bias_on nb vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.5
 xnoff nb bias_on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * pb reference, 20 uA
-xpsink pref nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* The cascode holds the sink's drain near Vgs of xref, so pb no longer grows with the supply.
+xpsink psink_drain nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10.63 l=1 as=3.08 ad=3.08 ps=21.84 pd=21.84
+xpcas pref cascode_gate psink_drain vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xpref pref pref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xppass pref bias_on_b pb vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xpoff pb bias_on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* DAC units, about 3.4 uA each from pb
+* cascode gate, about 2.3 V
+* It is fed through a mirror of its own rather than from pb, because a cascode gate taken from
+* the line that it cascodes has a stable state with no current.
+xcsink cascode_ref nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcref cascode_ref cascode_ref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xccopy cascode_gate cascode_ref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcdiode cascode_gate cascode_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* DAC units, about 3.45 uA each from pb
 * w/l of 4 against the 20/1 reference; the longer unit runs 16 % under the ratio
 * A unit's sigma is near 4 % and only 3 % at four times the area, so the units stay small. The step at
 * the major carry then has a sigma near 0.2 LSB, and the tester interpolates between measured codes.

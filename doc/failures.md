@@ -117,3 +117,15 @@ With the bias-start kick gone, ss_cold still gave a 20.7 mV enable edge (glitch 
 The probe's operating points split the drift of the static output offset from the 27 C, 4.5 V trim. At ff_cold it was -8.3 mV, half from the supply and half from temperature, and almost all of it is the input buffer's offset against its replica. Node A of the main buffer moves 2.4 mV against the replica's, mostly from M0, whose source-gate voltage differs from the replica's by 5 to 7 mV because the replica's mid-scale DAC share (xr7, xr8) was sized for the 2 uA unit and carries half of the main diamond's share per unit at the 4 uA unit. Doubling xr7 and xr8 alone moved the main currents from 0.17 to 0.10 mA and the offset by 33 mV, so the share cannot be corrected by itself. The replica's dtop diode xr9 was left at half the density of the widened turnaround diode, and is now at the same density (w 7.5), which takes 0.5 mV off the drift. The drift is now 7.8 mV at ff_cold and under 2.6 mV elsewhere (glitch bench, nominal devices).
 
 The trimmed correction drifts as well. On mismatch samples whose code lies far from 16 the drift reaches 8.1 and 9.2 mV at tt (codes 7 and 4) and 10.4 to 12.5 mV at ff_cold (codes 30, 5 and 8), against 2.6 and 7.8 mV on nominal devices (glitch bench, five samples each). At tt only the supply changes, so the DAC unit current moves by about 4 % between 4.5 and 5.0 V. The offset_drift row therefore holds on nominal devices only, and the trim DAC's supply dependence remains to be removed.
+
+## Trim step moving with the supply
+
+The trimmed correction drifted with the supply, so samples trimmed far from code 16 exceeded the 8 mV drift row (glitch bench, five samples: 8.1 to 9.2 mV at tt and 10.4 to 12.5 mV at ff_cold). The trim_drift testbench runs gavot_trim alone with the ends of R_t held at vdd/2 + 1.2 V. At tt and 27 C the unit current rose by 2.7 % from 4.5 to 5.0 V and by 6.4 % to 5.5 V, and the pb reference by 1.5 % and 4.0 %. Temperature moved the unit by less than 0.5 % from 0 to 85 C. About 60 % of the supply dependence came from xpsink, whose drain sits at vdd − Vsg of xpref (3.3 to 4.3 V), and the rest from the units' own Vsd, which follows node A (0.84 to 1.34 V).
+
+An nfet cascode now holds the drain of xpsink near Vgs of xref, and its gate (about 2.3 V) comes from a mirror of its own. pb then moves by 0.2 % and 0.5 %, and the unit by 1.45 % and 2.9 %, from its own Vsd alone (trim_drift at tt). xpsink was widened from 10 to 10.63 um, so pb and the unit current at 27 C and 4.5 V are unchanged (3.455 uA a unit) and the trim stays centred.
+
+The trim_static testbench takes the operating point of the trimmed amplifier at several codes, at 27 C and 4.5 V and again at the corner, and gives the same drift as the glitch bench's quiet window to 0.01 mV. On the extracted core with nominal devices, the drift at codes 0 and 31, less that at code 16, fell from −7.2 and +6.7 mV to −4.5 and +4.4 mV at tt, and from −13.1 and +11.2 mV to −5.6 and +4.8 mV at ff_cold. The drift at code 16 stayed at −2.4 mV at tt and −7.9 mV at ff_cold.
+
+A second attempt gave the DAC a line of its own: 31 units of W 32, L 8 mirrored from six such units as a diode, on a cascoded sink. The unit then moved by only 0.7 % and 1.6 %, but the drift at code 16 grew to −5.2 mV at tt and −12.2 mV at ff_cold (trim_static, extracted core). The drift splits into a part that does not depend on the code and a part that grows with the number of units steered above R_t. The units set only the second part, and the replica's mid-scale share (xr7, xr8 on pb, at L = 1) sets the first. When the units stop following pb and the share does not, the two no longer cancel at code 16. The separate line was therefore dropped.
+
+The code-independent part is −6.9 mV at tt and −13.5 mV at ff_cold at code 0 (trim_static, extracted core), and trim.sp does not reach it. Giving xr7 and xr8 a length of 2 um, for a smaller supply dependence of the share, moved the untrimmed output offset to +160 mV (trim_static on the schematic), so the share must be re-sized and re-centred together with the replica's current regulation. Until then, samples trimmed to low codes at ff_cold stay above 8 mV.
