@@ -129,3 +129,5 @@ The trim_static testbench takes the operating point of the trimmed amplifier at 
 A second attempt gave the DAC a line of its own: 31 units of W 32, L 8 mirrored from six such units as a diode, on a cascoded sink. The unit then moved by only 0.7 % and 1.6 %, but the drift at code 16 grew to −5.2 mV at tt and −12.2 mV at ff_cold (trim_static, extracted core). The drift splits into a part that does not depend on the code and a part that grows with the number of units steered above R_t. The units set only the second part, and the replica's mid-scale share (xr7, xr8 on pb, at L = 1) sets the first. When the units stop following pb and the share does not, the two no longer cancel at code 16. The separate line was therefore dropped.
 
 The code-independent part is −6.9 mV at tt and −13.5 mV at ff_cold at code 0 (trim_static, extracted core), and trim.sp does not reach it. Giving xr7 and xr8 a length of 2 um, for a smaller supply dependence of the share, moved the untrimmed output offset to +160 mV (trim_static on the schematic), so the share must be re-sized and re-centred together with the replica's current regulation. Until then, samples trimmed to low codes at ff_cold stay above 8 mV.
+
+With the cascoded sink, the glitch bench on nominal devices gives a drift of 2.38 mV at tt, 1.69 mV at ss_hot, 1.28 mV at ss_cold and 7.58 mV at ff_cold, with enable and disable edges of at most 24.3 and 18.6 mV (ss_hot). On the five mismatch samples the drift at the tester's code is 1.8 to 4.0 mV at tt (codes 12 to 19), and 10.4, 12.3 and 5.5 mV at ff_cold for the first three samples (codes 13, 20 and 18, trim_static on the extracted core). At ff_cold the drift at code 16 alone is −9.0, −13.7 and −6.1 mV on those samples, so the miss there is the code-independent part, which mismatch between the buffer and its replica spreads, and not the trim step. The mismatch row for the drift is therefore not added yet.
