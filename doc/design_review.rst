@@ -211,7 +211,7 @@ The first cut of the whole amplifier was read as a designer would, its figures w
    * - The gain-8 burst residual was the untrimmed output offset, not ringing, because the residual had no baseline.
      - serious
      - The residual is taken against out0, the mean of out over the 100 ns before the burst.
-     - Rows burst_residual_g2 and burst_residual_g8; test_residual_ignores_a_constant_offset and test_residual_sees_a_ring_on_an_offset_output.
+     - Rows burst_residual_g2 and burst_residual_g8; test_residual_ignores_a_constant_offset and test_residual_sees_a_planted_20_mhz_ring with an offset.
    * - glitch_off was 29.9 mV at ff_cold on nominal devices, with a -26.7 mV kick 15 ns after en fell and a +33 mV step when the clamps closed.
      - serious
      - The kick came from the output stage's reference, whose drain fell 3.5 V and coupled into nb; the reference is now steered to vdd instead of cut. The step came from strong clamps that left out floating with the gates' charge; the clamps are now weak and the loop holds out while they work, with G and inm held only after a loop-keeper delay. A G start hold and a wider inm hold take the bias-start surge.

@@ -56,13 +56,14 @@ def test_residual_keeps_the_sign_of_the_gain():
     assert gain == pytest.approx(-8.0, rel=1e-3)
 
 
-def test_residual_sees_a_planted_20_mhz_ring():
+@pytest.mark.parametrize("offset", [0.0, -0.025])
+def test_residual_sees_a_planted_20_mhz_ring(offset):
     time, source = burst(amplitude=0.075)
     _, response = burst(delay=4e-9)
     end = START + CYCLES / FREQUENCY
     after = np.clip(time - end, 0, None)
     ring = 0.05 * AMPLITUDE * np.sin(2 * np.pi * 20e6 * after) * np.exp(-after / 100e-9) * (time > end)
-    residual, _, _ = measure.burst_residual_pct(time, source, response + ring, START, end + 300e-9)
+    residual, _, _ = measure.burst_residual_pct(time, source, response + ring + offset, START, end + 300e-9)
     assert residual == pytest.approx(5 * 0.98, rel=0.1)
 
 
@@ -73,16 +74,6 @@ def test_residual_ignores_a_constant_offset():
     shifted, gain, _ = measure.burst_residual_pct(time, source, response + 0.037, START, START + 1.5e-6)
     assert shifted == pytest.approx(clean, abs=1e-6)
     assert gain == pytest.approx(8.0, rel=1e-3)
-
-
-def test_residual_sees_a_ring_on_an_offset_output():
-    time, source = burst(amplitude=0.075)
-    _, response = burst(delay=4e-9)
-    end = START + CYCLES / FREQUENCY
-    after = np.clip(time - end, 0, None)
-    ring = 0.05 * AMPLITUDE * np.sin(2 * np.pi * 20e6 * after) * np.exp(-after / 100e-9) * (time > end)
-    residual, _, _ = measure.burst_residual_pct(time, source, response + ring - 0.025, START, end + 300e-9)
-    assert residual == pytest.approx(5 * 0.98, rel=0.1)
 
 
 def test_residual_counts_a_step_that_comes_after_the_baseline():
