@@ -11,6 +11,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ROOT / "doc" / "figures"
+SOURCE = "extracted core"
 
 
 def load(path, columns):
@@ -41,7 +42,7 @@ def closed_loop(run, corner, label):
         axes.semilogx(frequency, magnitude, label=f"gain {gain}")
     axes.set_ylim(-10, 25)
     decorate(axes, "frequency (Hz)", "out / inp (dB)", 9)
-    axes.set_title(f"Closed-loop response, {corner}, schematic, {label}", fontsize=7)
+    axes.set_title(f"Closed-loop response, {corner}, {SOURCE}, {label}", fontsize=7)
     save(figure, "closed_loop.png")
 
 
@@ -51,7 +52,7 @@ def burst(run, corner, label):
     axes.plot(time * 1e6, (out - vmid) * 1e3, label="out - vmid")
     axes.plot(time * 1e6, (inp - vmid) * 8e3, label="8 (inp - vmid)", linestyle="--")
     decorate(axes, "time (us)", "mV", 8)
-    axes.set_title(f"Hann burst at 5 MHz, gain 8, {corner}, schematic, {label}", fontsize=7)
+    axes.set_title(f"Hann burst at 5 MHz, gain 8, {corner}, {SOURCE}, {label}", fontsize=7)
     save(figure, "burst_g8.png")
 
 
@@ -64,7 +65,7 @@ def enable(run, corner, label):
     bottom.plot(time * 1e6, on / 5 + 1, label="ramp on (scaled)")
     bottom.plot(time * 1e6, clamp / 5 + 1, label="clamp (scaled)")
     decorate(bottom, "time (us)", "V", 7)
-    top.set_title(f"en high at 1 us, low at 10 us, gain 8, {corner}, schematic, {label}", fontsize=7)
+    top.set_title(f"en high at 1 us, low at 10 us, gain 8, {corner}, {SOURCE}, {label}", fontsize=7)
     save(figure, "enable.png")
 
 
