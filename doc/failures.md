@@ -133,3 +133,11 @@ A second attempt gave the DAC a line of its own: 31 units of W 32, L 8 mirrored 
 The code-independent part is −6.9 mV at tt and −13.5 mV at ff_cold at code 0 (trim_static, extracted core), and trim.sp does not reach it. Giving xr7 and xr8 a length of 2 um, for a smaller supply dependence of the share, moved the untrimmed output offset to +160 mV (trim_static on the schematic), so the share must be re-sized and re-centred together with the replica's current regulation. Until then, samples trimmed to low codes at ff_cold stay above 8 mV.
 
 With the cascoded sink, the glitch bench on nominal devices gives a drift of 2.38 mV at tt, 1.69 mV at ss_hot, 1.28 mV at ss_cold and 7.58 mV at ff_cold, with enable and disable edges of at most 24.3 and 18.6 mV (ss_hot). On the five mismatch samples the drift at the tester's code is 1.8 to 4.0 mV at tt (codes 12 to 19), and 10.4, 12.3 and 5.5 mV at ff_cold for the first three samples (codes 13, 20 and 18, trim_static on the extracted core). At ff_cold the drift at code 16 alone is −9.0, −13.7 and −6.1 mV on those samples, so the miss there is the code-independent part, which mismatch between the buffer and its replica spreads, and not the trim step. The mismatch row for the drift is therefore not added yet.
+
+## Offset drift on mismatch samples, three attempts
+
+The offset_drift_mismatch row holds the drift of the trimmed static offset to 8 mV at out on the glitch bench's five mismatch samples at tt, ss_hot and ff_cold. Three attempts are recorded above: the replica's drain diode at the turnaround diode's density ("Offset drift from the trim"), the cascoded pb sink, and a DAC line of its own ("Trim step moving with the supply"). On nominal devices the drift now meets 8 mV at every corner, but on mismatch samples at ff_cold it stays at 10 to 14 mV, because the part that does not depend on the code is the input buffer's offset against its replica, which mismatch spreads. At ss_hot the inverting-input current's own temperature drift adds to it (one sample read 11 mV at ss_hot on the extracted core). The row stays open. The next step is to re-size the replica's mid-scale share together with its current regulation, which also changes the drawn core.
+
+## Sign-off run time on the extracted core
+
+The extracted core holds about 500 transistors, one for each drawn finger, against 141 in its schematic, and the transient benches run three to four times longer on it (a glitch run takes about 6 minutes at one corner against about 1.5 minutes on the schematic). With the glitch rows on mismatch samples at three corners and the late re-enable bench, the whole sign-off no longer fits in 30 minutes on 8 cores. Merging the fingers of each device into one device in a checked extraction of the project's own, or a coarser time step in the tester's transients, are the two ways to win it back, and neither is done yet.
