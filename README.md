@@ -132,7 +132,7 @@ The benches are plain ngspice decks in `benches/`, fed through the planned sourc
 | glitch | the same trim at 27 C and 4.5 V, then en high at 1 us and low at 10 us at the corner's supply and temperature, to 22 us; also drift_mv, the change of the static output offset from the trim conditions to the corner's |
 | reenable | the same, with en low for 0.3 us in the middle of the disable order |
 | late | the same, disabling from the enabled state and enabling again 10, 300 and 700 ns after the clamps close |
-| late_sweep | the same at 10, 300, 700, 1100 and 2500 ns, by `make late-sweep` (about 20 minutes a corner, so not in CI); run at tt on the extracted core: 18.7, 17.8, 16.8, 15.9 and 13.7 mV |
+| late_sweep | the same at 10, 300, 700, 1100 and 2500 ns, by `make late-sweep` (about 20 minutes a corner, so not in CI); one `signoff sim` run at tt on the extracted core, before the pb sink was cascoded, gave 18.7, 17.8, 16.8, 15.9 and 13.7 mV |
 | block_inbuf | the input buffer alone: the servo's phase margin and its start-up from either rail (project rows) |
 | block_tia, block_outstage | each block alone, for sizing (`signoff sim`, not used by any row) |
 | mirror_match, tia_headroom | one transimpedance mirror's copy spread over mismatch samples, and the stage's saturation margins at ss_cold (sizing, no rows; tia_headroom needs `--schematic`) |
