@@ -22,7 +22,7 @@ With en high, the bias starts at once while the output stage is clamped and G an
 
 ## Offset trim
 
-The trim adds about 1.6 mV at the input for each code above 16 and removes it for each code below, from about -24 to +27 mV, at 27 C and 4.5 V. The step bends by about 10 % across the range, so the production procedure measures the output offset at gain 8 at code 16 and at a second code on the side the offset asks for, computes the code by interpolation, applies it and measures again. The offset bench prints the step (lsb_mv) and the span of each part. After trim, the offset moves with supply and temperature by the drift in the table of results. On nominal devices it stays within 8 mV at out at every corner, but on some mismatch samples at ff_cold it reaches 10 to 14 mV, which is still an open item.
+The trim adds about 1.6 mV at the input for each code above 16 and removes it for each code below, from about -24 to +27 mV, at 27 C and 4.5 V. The step bends by about 10 % across the range, so the production procedure measures the output offset at gain 8 at code 16 and at a second code on the side the offset asks for, computes the code by interpolation, applies it and measures again. The offset bench prints the step (lsb_mv) and the span of each part. After trim, the offset moves with supply and temperature by the drift in the table of results. On nominal devices it stays within 8 mV at out at every corner, but on some mismatch samples at ff_cold it reaches 10 to 12 mV, which is still an open item.
 
 ## Layout
 

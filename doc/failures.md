@@ -136,7 +136,7 @@ With the cascoded sink, the glitch bench on nominal devices gives a drift of 2.3
 
 ## Offset drift on mismatch samples, three attempts
 
-The offset_drift_mismatch row holds the drift of the trimmed static offset to 8 mV at out on the glitch bench's five mismatch samples at tt, ss_hot and ff_cold. Three attempts are recorded above: the replica's drain diode at the turnaround diode's density ("Offset drift from the trim"), the cascoded pb sink, and a DAC line of its own ("Trim step moving with the supply"). On nominal devices the drift now meets 8 mV at every corner, but on mismatch samples at ff_cold it stays at 10 to 14 mV, because the part that does not depend on the code is the input buffer's offset against its replica, which mismatch spreads. At ss_hot the inverting-input current's own temperature drift adds to it (one sample read 11 mV at ss_hot on the extracted core). The row stays open. The next step is to re-size the replica's mid-scale share together with its current regulation, which also changes the drawn core.
+The offset_drift_mismatch row holds the drift of the trimmed static offset to 8 mV at out on the glitch bench's five mismatch samples at tt, ss_hot and ff_cold. Three attempts are recorded above: the replica's drain diode at the turnaround diode's density ("Offset drift from the trim"), the cascoded pb sink, and a DAC line of its own ("Trim step moving with the supply"). On nominal devices the drift now meets 8 mV at every corner, but on mismatch samples at ff_cold it stays at 10.4 to 12.3 mV on three of five samples (trim_static, extracted core), because the part that does not depend on the code is the input buffer's offset against its replica, which mismatch spreads. At ss_hot the inverting-input current's own temperature drift adds to it (one sample read 11 mV at ss_hot on the extracted core). The row stays open. The next step is to re-size the replica's mid-scale share together with its current regulation, which also changes the drawn core.
 
 ## Sign-off run time on the extracted core
 
