@@ -6,7 +6,7 @@ Gavot drives one ultrasound transducer element, 1 kOhm in parallel with 20 pF re
 
 ![Closed-loop response at tt](figures/closed_loop.png)
 
-The bandwidth is set by R2 (10 kOhm) and the gain-node capacitance (about 1 pF), so it changes less with the gain than in a voltage-feedback amplifier. The response has a second, slower roll-off above the first knee, which is why the -3 dB point at gain 2 lies well above the loop's crossover. The ratio of the two bandwidths is 1.4 to 1.9 over the corners, above the stretch goal of 1.3.
+The bandwidth is set by R2 (10 kOhm) and the gain-node capacitance (about 1 pF), so it changes less with the gain than in a voltage-feedback amplifier. The response has a second, slower roll-off above the first knee, which is why the -3 dB point at gain 2 lies well above the loop's crossover. The ratio of the two bandwidths is 1.36 to 1.72 over the corners (ac bench, extracted core), above the stretch goal of 1.3.
 
 ## Burst response
 
