@@ -10,7 +10,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test pytest signoff sim late-sweep loopcut layout layout-figure clean
+.PHONY: setup test pytest signoff sim late-sweep crossed loopcut layout extracted layout-figure clean
 
 setup: $(VENV)/done
 
@@ -25,18 +25,24 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup extracted
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
-sim: setup layout
+sim: setup extracted
 	signoff sim signoff/gavot.toml $(BENCH) --corner $(CORNER)
 
 # re-enables up to 2.5 us after the clamps close, too long for CI
-late-sweep: setup layout
+late-sweep: setup extracted
 	signoff sim signoff/gavot.toml late_sweep --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/signoff/late_sweep
+
+# each block's shortest bench at corners that cross the locked ones, too long for CI
+CROSSED := ss_cold_high,ss_cold_rc_low,ff_hot_low,ff_hot_rc_high,sf_cold,fs_hot
+CROSSED_BENCHES := block_inbuf block_tia block_outstage trim_drift core_ri main ac loop glitch
+crossed: setup extracted
+	signoff sim -j $(JOBS) signoff/crossed/gavot_crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 --out build/signoff/crossed
 
 loopcut: setup
 	$(PYTHON) -m gavot.loopcut
@@ -44,6 +50,12 @@ loopcut: setup
 # the core's GDS follows the schematic's sizes, so it is rebuilt on every run
 layout:
 	$(LAYOUT_PYTHON) layout/gavot_core.py build/layout/gavot_core.gds
+
+# Magic's extraction, one device a finger, with parallel fingers merged so that the amplifier benches run
+# three to four times faster; signoff checks the merged netlist against the schematic and Magic's capacitance
+extracted: layout
+	signoff extract -D core_netlist= signoff/gavot_core.toml gavot_core --to build/extracted/magic
+	python3 layout/merge_fingers.py build/extracted/magic/gavot_core.spice build/extracted/gavot_core.merged.spice
 
 layout-figure: layout
 	$(LAYOUT_PYTHON) layout/render.py

@@ -1,5 +1,6 @@
 """Datasheet curves from the records of a signoff run."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -69,12 +70,40 @@ def enable(run, corner, label):
     save(figure, "enable.png")
 
 
+def offsets(run):
+    """Input offset before and after trim of each mismatch sample of the offset bench, in mV."""
+    logs = sorted((run / "offset").glob("*sample_*/command.log"))
+    if not logs:
+        raise SystemExit(f"plots: no offset samples under {run / 'offset'}")
+    found = {"vos_before_mv": [], "vos_after_mv": []}
+    for log in logs:
+        text = log.read_text()
+        for name, values in found.items():
+            match = re.search(rf"^{name} = (\S+)$", text, re.M)
+            if not match:
+                raise SystemExit(f"plots: {log} has no {name}")
+            values.append(float(match[1]))
+    return found["vos_before_mv"], found["vos_after_mv"]
+
+
+def trim(run, corner, label):
+    before, after = offsets(run)
+    figure, (left, right) = plt.subplots(1, 2, figsize=(6, 2.8), dpi=100)
+    left.hist(before, bins=np.arange(-20, 20.5, 2.0), color="tab:gray")
+    decorate(left, "input offset before trim (mV)", "samples")
+    right.hist(after, bins=np.arange(-1.5, 1.55, 0.25), color="tab:blue")
+    decorate(right, "input offset after trim (mV)", "")
+    figure.suptitle(f"Offset trim, {len(before)} mismatch samples, 27 C, 4.5 V, gain 8, {SOURCE}, {label}",
+                    fontsize=7)
+    save(figure, "trim.png")
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: python3 -m gavot.plots RUN_FOLDER 'RUN'")
     run, label = Path(sys.argv[1]), sys.argv[2]
     FIGURES.mkdir(parents=True, exist_ok=True)
-    for plot in (closed_loop, burst, enable):
+    for plot in (closed_loop, burst, enable, trim):
         plot(run, "tt", label)
         print(f"plots: {plot.__name__} written")
 

@@ -107,7 +107,7 @@ def trim(session):
 
 
 def offset(folder):
-    with trimmed(folder, "pulse(5 5 0 2n 2n 1 2)") as (session, found):
+    with trimmed_session(folder, "pulse(5 5 0 2n 2n 1 2)") as (session, found):
         # measure the reach of the trim at both end codes
         print(f"tester: output offset at codes {LOWEST_CODE} and {HIGHEST_CODE}", flush=True)
         lowest = output_offset(session, LOWEST_CODE)
@@ -135,7 +135,7 @@ def at_corner(session, code, enabled):
 
 
 @contextmanager
-def trimmed(folder, enable, params=""):
+def trimmed_session(folder, enable, params=""):
     """An ngspice session on the deck, with the part trimmed at 27 C and 4.5 V."""
     deck = write_deck(folder, enable, params)
     with Session(deck, Path(folder) / "tester.log") as session:
@@ -148,7 +148,7 @@ def edges(folder, enable, stop, windows, quiet=None):
     windows maps each figure to the time window whose peak of |out - vmid| it reports, in mV.
     quiet, a window of the enabled interval, gives drift_mv: the mean of out - vmid there less
     the trimmed offset at 27 C and 4.5 V, in mV."""
-    with trimmed(folder, enable) as (session, found):
+    with trimmed_session(folder, enable) as (session, found):
         # trimmed offset at the trim's temperature and supply
         session.command(f"alterparam code={found['code']}")
         session.command("reset")
@@ -186,7 +186,7 @@ def reenable(folder):
 def late(folder, delays_ns=LATE_DELAYS_NS):
     """Disable from the enabled state, then enable again at fixed times after the clamps close."""
     enable = "pwl(0 {en_start} 0.5u {en_start} 0.502u 0 {back} 0 {back+2n} 5)"
-    with trimmed(folder, enable, "back=100u") as (session, found):
+    with trimmed_session(folder, enable, "back=100u") as (session, found):
         # find when the clamps close
         at_corner(session, found["code"], enabled=True)
         print("tester: en falls at 0.5 us, finding the clamp edge", flush=True)

@@ -140,4 +140,10 @@ The offset_drift_mismatch row holds the drift of the trimmed static offset to 8 
 
 ## Sign-off run time on the extracted core
 
-The extracted core holds about 500 transistors, one for each drawn finger, against 141 in its schematic, and the transient benches run three to four times longer on it (a glitch run takes about 6 minutes at one corner against about 1.5 minutes on the schematic). With the glitch rows on mismatch samples at three corners and the late re-enable bench, the whole sign-off no longer fits in 30 minutes on 8 cores. Merging the fingers of each device into one device in a checked extraction of the project's own, or a coarser time step in the tester's transients, are the two ways to win it back, and neither is done yet.
+The extracted core holds about 500 transistors, one for each drawn finger, against 141 in its schematic, and the transient benches ran three to four times longer on it (a glitch run took about 6 minutes at one corner against about 1.5 minutes on the schematic). With the glitch rows on mismatch samples at three corners and the late re-enable bench, the sign-off of the amplifier took 54 minutes on 8 cores, against a goal of 30.
+
+`make extracted` now takes Magic's extraction of the drawn core and writes each group of parallel fingers (same model, width, length, gate, body and pair of source and drain nets) as one device with m copies, by layout/merge_fingers.py. Every capacitor of the extraction is kept. The device also gets mult equal to m, because the kit's mismatch terms divide by the root of l·w·mult, while m alone would give every copy the draw of a single finger. signoff checks the merged netlist against the schematic and against Magic's capacitance (pex of gavot_core.toml) and then simulates it. The 502 fingers become 81 devices. At tt the main and ac benches give the same figures to six digits as the unmerged netlist (1.54858 % gain error, 53.0217 and 31.3422 MHz), and the whole `signoff run signoff/gavot.toml` took 11 minutes 40 seconds on 8 cores. Mismatch samples draw anew on the merged netlist, so the mismatch figures moved by their sampling spread (offset_drift_mismatch from 12.3 to 8.9 mV worst).
+
+## Spread of the inverting-input current
+
+inm_current_sigma read 3.95 uA in the clean-clone run of 64b2ca7, against 3.2 to 3.3 uA before, and its 3.5 uA limit. The same design gives 3.18 uA on the schematic (`signoff sim ... offset --schematic --samples 30`), 3.24 uA on the merged extraction and 3.95 uA on Magic's netlist with one device a finger, where every finger draws its own mismatch. A sigma taken from 30 samples has a standard error of about 13 %, so the three figures agree within the spread of their draws, and the rise was a new draw, not a change of the design. The limit sits close to the true spread, so another draw of samples can exceed it. The row stands, and the sign-off reads it on the merged extraction.
