@@ -264,5 +264,103 @@ The changed plan (the drawn core, the longer mirrors, the steered output-stage r
      - Rows glitch_on and glitch_on_mismatch.
    * - The turn-on sequencer section of the plan still closes the G hold before the clamps, drives the inm hold from the clamp thermometer, has no G start hold output, and returns from CLAMP to OPEN without holding G first.
      - moderate
-     - Open. The sequencer is not built yet, and its states and assertions must follow the new disable order when it is.
+     - The sequencer's plan now follows the new disable order (Turn-on sequencer, "Order"), and the changed plan was reviewed again (below). The sequencer is not built yet.
      - The sequencer rows, pending.
+
+Review of the turn-on sequencer
+-------------------------------
+
+The sequencer section of the plan was reviewed by one reviewer who had no part in it and read only the specification, the plan and the control and output-stage netlists of the first cut. The figures come from hand arithmetic and a model of the 2 to 8 MHz band-pass, and nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The clamps kept their 60 ns edges and the G hold was released in three steps 1 us apart. A 60 ns edge keeps about 85 % of a hard step's in-band peak, so the clamp edges stay near 8 and 10 mV, and the largest hold step keeps at least 3.8 mV, against in-band rows of 3 mV.
+     - serious
+     - The clamps and the G hold are thermometers of 16 units, one unit every 2 cycles.
+     - inband_on_mv and inband_off_mv at every corner (pending, not built).
+   * - The order from OFF to ON took 194 cycles, 12.1 us at 16 MHz, against a clock rule of 6 us after en. A chip that stops clk at 6 us leaves G held for good, or the stage half ramped.
+     - serious
+     - A shorter order and a clock rule that covers the longest order.
+     - The reenable bench at 16 MHz, and the clock rule in the datasheet (pending, not built).
+   * - With vccd at 0 V both pull-downs of each level shifter are off and the latches keep their state, so bias_on at 1 draws about 1.7 mA. With vccd on and clk running, about 50 flops draw about 25 uA. The standby rows measured vdd only.
+     - serious
+     - A vccd-good detector forces bias off and every clamp and hold unit closed while vccd is low. The sequencer gates its clock in OFF, and standby sums vdd and vccd.
+     - Standby rows with vccd at 1.98 V (clk stopped and running) and at 0 V (pending, not built).
+   * - An aborted ramp-up entered TAIL, which set the hold open in one step onto a stage biased by the trickle alone, and a cycle model written from the same table agreed. The glitch bench's fixed en edges landed in RELEASE at 20 MHz, so neither a disable from ON nor a re-enable was exercised.
+     - serious
+     - The hold changes only in RELEASE and HOLD. The bench adds assertions that do not come from the table, and the benches place en edges by sequencer state at 16, 20 and 25 MHz.
+     - sequencer.failures with the logic fault, and the reenable rows (pending, not built).
+   * - Gate-level logic at transistor level in every glitch run raises each run from about 400 to 1,900 devices with 1,760 clock breakpoints, about 18 minutes a run and 36 minutes of CI.
+     - serious
+     - The corner runs take the gate-level netlist through d_cosim in Icarus. One project row runs the logic on the kit's cell SPICE at tt.
+     - CI wall time, and the transistor-logic glitch row at tt (pending, not built).
+
+Review of the changed sequencer plan
+------------------------------------
+
+After the disable order changed, the sequencer's plan (Turn-on sequencer) was given to a reviewer who had no part in it, with the specification only. The reviewer worked the orders in a small cycle model and the in-band fractions in a numerical band-pass of its own, and ran no circuit simulation. Every fix below is in the plan, and none is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - en falling in BIAS, or a one-cycle en pulse, went through CLAMP and HOLD, where the start hold was 0, so the start hold dropped for one or two cycles while the core was still starting and M2 was driving several mA into inm. Such a pulse keeps 0.9 to 1.5 times a hard step's in-band peak, and the assertions passed it.
+     - serious
+     - en falling in BIAS goes straight to STOP with the start hold kept on.
+     - The function bench with en falling in every cycle of BIAS and one-cycle pulses from OFF and STOP; the reenable row in BIAS (pending, not built).
+   * - A re-enable through CLAMP or HOLD set the start hold on leaving HOLD and cleared it again in OPEN, a one-cycle pulse that keeps about the in-band peak of a hard step and serves no purpose with the bias on.
+     - moderate
+     - The start hold rises only on entering STOP, so HOLD leaves for OPEN with the start hold off.
+     - Reenable rows in CLAMP and HOLD at 16, 20 and 25 MHz with the in-band figures (pending, not built).
+   * - en rising in the first cycle of CLAMP takes 192 cycles to reach ON, 12.0 us at 16 MHz, beyond a 12 us clock rule. The longest falling case starts in SETTLE, not RELEASE.
+     - moderate
+     - The clock rule is 13 us after the last change of en.
+     - A bench assertion that ON or OFF is reached within 208 cycles of the last change of en, at 16 MHz (pending, not built).
+   * - Clamp and hold steps come every 2 cycles, at 8 to 12.5 MHz, and a 16-unit staircase keeps 6.25 % of a hard step's in-band peak, not 4 %. The amplifier rows run at 20 MHz only.
+     - moderate
+     - The plan budgets 6 % for each thermometer. The reenable bench runs at 16 MHz as well.
+     - In-band figures at 16 MHz (pending, not built).
+   * - The controls that still move in one step (start_hold, bias_on) had no budget. A single 60 ns step at out must stay within 7 mV to keep 3 mV in band, and the in-band window was not given.
+     - moderate
+     - start_hold gets a slow edge of about 1 us in the 5 V domain, and the in-band window runs to 2 us after OFF.
+     - inband_on_mv and inband_off_mv at ss_hot (pending, not built).
+   * - The independent assertions checked order only. A table with TAIL of 0 cycles passed them, while the ramp filter still holds 18 % of the bias when the clamps start closing.
+     - moderate
+     - Dwell assertions: 20 cycles of ramp at 0 before any clamp closes, 20 cycles of full ramp before any leg opens, 10 cycles of bias before the start hold falls, no start_hold level under 10 cycles.
+     - The planted table fault (TAIL of 0 cycles) that the bench must fail (pending, not built).
+   * - rst_n low in ON changes 64 thermometer bits in one cycle and trips the one-unit assertions.
+     - minor
+     - The assertions are off while rst_n is low and for one cycle after, and the reset run checks that every output takes its OFF value within one cycle.
+     - sequencer_reset.unknown_outputs (pending, not built).
+   * - If the en flops run on the gated clock, OFF can never be left. If they run on the free clock, they and the clock gate switch in OFF, about 2.5 uA on vccd at 25 MHz (estimate).
+     - minor
+     - The two en flops and the clock gate run on the free clock, and the gate opens on a state other than OFF or on en. The clk-running standby case is measured.
+     - Standby rows (pending, not built).
+   * - The vccd-good inverter on vdd conducts whenever vccd is up, because its PMOS sees 2.5 to 3.9 V of source-gate voltage, tens of uA at small sizes.
+     - serious
+     - The detector's pull-up is starved to at most 100 nA and its trip point is checked at ss_cold and at fast, hot corners.
+     - Standby rows at vccd 1.62 and 1.98 V, 85 C and 5.5 V, and a vccd sweep (pending, not built).
+   * - With vccd at 0 V the NMOS clamp units, driven at 1.8 V straight from the flops, are open, so only the PMOS half of the clamps is forced closed.
+     - serious
+     - Each clamp leg gets a g5v0d10v5 NMOS driven by the detector.
+     - The standby row with vccd at 0 V, with the output gate voltages (pending, not built).
+   * - The level shifters were sized at vdd = 4.5 V, but the PMOS that must be overpowered is strongest at 5.5 V.
+     - moderate
+     - Sized at ss_cold with vccd = 1.62 V and vdd = 5.5 V with a factor of 2 of margin.
+     - A level-shifter bench at that corner (pending, not built).
+   * - The CPU time of the by-state reenable runs was not budgeted: each state at three clocks and five corners is about 456 us of transient a corner, about 30 minutes of CI (estimate).
+     - moderate
+     - Every state at tt and 20 MHz, and BIAS, CLAMP, HOLD and SETTLE at 16 and 25 MHz at the corners, in CI. The full matrix is a make target.
+     - Recorded CPU times (pending, not built).
+
+Cases that held: the full orders of 138 and 123 cycles, the 1.6 us thermometers, the ramp steps through the 290 ns filter (1.0 to 1.6 % of a hard step in band), the bias within 1.4 % of full when the first leg opens, a one-cycle en low in ON, en falling in RAMP_UP with the hold closed, en rising in RAMP_DOWN or TAIL after ON, en rising in STOP, the release of rst_n with the en flops reset, the detector's forced state while vccd rises, and a 40 ns clock period for the flow.
