@@ -39,7 +39,7 @@ late-sweep: setup extracted
 	signoff sim signoff/gavot.toml late_sweep --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/signoff/late_sweep
 
 # each block's shortest bench at corners that cross the locked ones, too long for CI
-CROSSED := ss_cold_high,ss_cold_rc_low,ff_hot_low,ff_hot_rc_high,sf_cold,fs_hot
+CROSSED := ss_cold_high,ss_cold_rc_low,ff_hot_low,ff_hot_rc_high,sf_cold,sf_hot,fs_cold,fs_typical,fs_hot,fs_hot_rc_high
 CROSSED_BENCHES := block_inbuf block_tia block_outstage trim_drift core_ri main ac loop glitch
 crossed: setup extracted
 	signoff sim -j $(JOBS) signoff/crossed/gavot_crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 --out build/signoff/crossed

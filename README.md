@@ -145,6 +145,25 @@ The benches are plain ngspice decks in `benches/`, fed through the planned sourc
 | core_ri (signoff/gavot_core.toml) | the input resistance at inm of the drawn core alone, at 1 MHz |
 | devices | the one-device characterisation of nfet and pfet g5v0d10v5 |
 
+## Crossed corners
+
+`make crossed` runs each block's shortest bench (block_inbuf, block_tia, block_outstage, trim_drift, core_ri) and the main, ac, loop and glitch benches once at ten corners that cross the locked ones, from signoff/crossed/gavot_crossed.toml. It is not part of CI. The run of 2026-12-20 (extracted core with merged fingers, other blocks schematic, nominal devices) gave these results, where "all met" means every row that these benches feed, and core_ri under its 300 Ohm.
+
+| corner | process, supply, temperature, passives | result |
+|---|---|---|
+| ss_cold_high | ss, 5.5 V, 0 C, high | all met |
+| ss_cold_rc_low | ss, 4.5 V, 0 C, low | all met |
+| ff_hot_low | ff, 4.5 V, 85 C, low | all met |
+| ff_hot_rc_high | ff, 4.5 V, 85 C, high | all met |
+| sf_cold | sf, 4.5 V, 0 C, high | all met (lowest bandwidth, 18.2 MHz at gain 8) |
+| sf_hot | sf, 4.5 V, 85 C, low | all met (highest gain error, 3.0 %) |
+| fs_typical | fs, 5.0 V, 27 C, typical | all met |
+| fs_cold | fs, 4.5 V, 0 C, low | offset drift 14.0 mV against 8 mV |
+| fs_hot_rc_high | fs, 4.5 V, 85 C, high | input resistance 311 Ohm against 300 Ohm, offset drift 13.7 mV |
+| fs_hot | fs, 4.5 V, 85 C, low | the input buffer's servo rails: input resistance 421 Ohm, enable and disable edges 163 and 61 mV, offset drift 60 mV, servo rows not measurable |
+
+The fast-NMOS, slow-PMOS failures are listed in signoff/pending (crossed_fs_hot), and their cause is in Design failures, "Input buffer at fast NMOS, slow PMOS and 85 C". Gain error, bandwidth and phase margin meet at all ten corners.
+
 ## Modelling notes
 
 In the drawn core, M1, M2, M8 and their replicas sit in p-well pockets over one deep n-well tied to vdd. Magic extracts the pocket junctions as capacitance to vdd and writes no diode, so the core's schematic holds none. The kit's pwell-to-deep-nwell diode is not used anywhere, because its series resistance scales to about 2e-12 Ohm at the drawn area and the solver then fails (Design failures, "Isolated p-well junctions stop the transient, cause"). The output stage and the G hold reference, which are not drawn yet, keep their p-well junctions as estimated capacitors to vdd.

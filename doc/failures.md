@@ -147,3 +147,7 @@ The extracted core holds about 500 transistors, one for each drawn finger, again
 ## Spread of the inverting-input current
 
 inm_current_sigma read 3.95 uA in the clean-clone run of 64b2ca7, against 3.2 to 3.3 uA before, and its 3.5 uA limit. The same design gives 3.18 uA on the schematic (`signoff sim ... offset --schematic --samples 30`), 3.24 uA on the merged extraction and 3.95 uA on Magic's netlist with one device a finger, where every finger draws its own mismatch. A sigma taken from 30 samples has a standard error of about 13 %, so the three figures agree within the spread of their draws, and the rise was a new draw, not a change of the design. The limit sits close to the true spread, so another draw of samples can exceed it. The row stands, and the sign-off reads it on the merged extraction.
+
+## Input buffer at fast NMOS, slow PMOS and 85 C
+
+Each block's shortest bench, and the main, ac, loop and glitch benches, were run once at corners that cross the locked ones (`make crossed`, the configuration in signoff/crossed). At fs, 85 C and 4.5 V with low resistors, the input buffer's replica servo rails at its floor (servo gate 0.27 V), M2 and M3 carry 94 uA, and the replica output stays 6.4 mV below vmid (block_inbuf). The probe of that run gives 0.928 V from vmid to the replica's node A, 0.781 V of it the source-gate voltage of the PMOS level shift and 0.147 V the drop on R_t, while the NMOS output device needs 0.934 V at 12 uA. The top level shift, a PMOS and R_t, falls further with temperature than the NMOS output device's gate voltage on that skew, and the current regulation can only take current back from the top, so nothing raises node A. The input resistance is 421 Ohm (core_ri), the enable and disable edges 163 and 61 mV and the drift 60 mV (glitch bench), while the gain error, bandwidth and phase margin still meet. With high resistors the same corner gives 311 Ohm and 13.7 mV of drift, and fs at 0 C gives 14.0 mV of drift. Every other crossed corner meets every row its benches print. A fix needs a regulation that can add top current as well as take it back, or more top current with a stronger take-back, and it changes the drawn core and the trim centring. It is not done, and the case is listed as open.
