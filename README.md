@@ -113,6 +113,7 @@ make test
 | gavot_trim | circuits/trim.sp | reference mirror from iref, nb and pb bias lines, 31-unit offset-binary DAC |
 | gavot_ctl | circuits/ctl.sp | pin receivers, en keeper and pull-down, enable order with MIM ramp delays, G hold reference and switch, inm hold switch |
 | gavot | circuits/gavot.sp | the top, which only wires the blocks |
+| gavot_shift, gavot_down, gavot_vgood | circuits/shift.sp | level shifter from vccd logic to vdd with a forced state, en down-shifter to vccd, vccd-good detector on vdd, for the turn-on sequencer and not yet wired into the top |
 
 ## Enable order
 
@@ -144,6 +145,7 @@ The benches are plain ngspice decks in `benches/`, fed through the planned sourc
 | glitch_probe | inner nodes and branch currents around the en edges, for finding the source of a kick (no rows) |
 | core_ri (signoff/gavot_core.toml) | the input resistance at inm of the drawn core alone, at 1 MHz |
 | devices | the one-device characterisation of nfet and pfet g5v0d10v5 |
+| shift | the level shifter at 25 MHz from a 1.8 V source through 50 Ohm, loaded by three gates on each output: rising and falling delay, static current of shifter, down-shifter and detector, the detector's trip on a slow vccd sweep each way, and the detector output and shifter state with vccd at 0 V and after vdd rises alone (no rows yet) |
 
 ## Crossed corners
 

@@ -57,7 +57,22 @@ From OFF to ON takes 2 + 10 + 32 + 10 + 32 + 20 + 32 = 138 cycles (6.9 us at 20 
 
 A vccd-good detector on vdd forces bias_on = 0, start_hold = 1 and every clamp and hold unit closed while vccd is below about 1 V. Its pull-up draws at most 100 nA. Because the NMOS clamp units are driven at 1.8 V straight from the flops, each clamp leg also gets a g5v0d10v5 NMOS driven by the detector, so that a missing vccd closes both halves of the clamps.
 
-The level shifters are cross-coupled g5v0d10v5 PMOS loads on vdd with g5v0d10v5 NMOS pull-downs driven from vccd. They are sized to switch within one clock cycle, with a factor of 2 of margin, at ss_cold with vccd = 1.62 V and vdd = 5.5 V, where the PMOS that must be overpowered is strongest. en reaches the 1.8 V domain through the 5 V receiver and a g5v0d10v5 inverter on vccd. The g8 and trim receivers stay as they are, gated by bias_on.
+The level shifters are cross-coupled g5v0d10v5 PMOS loads on vdd with g5v0d10v5 NMOS pull-downs driven from vccd. They are sized to switch within one clock cycle, with a factor of 2 of margin, at ss_cold with vccd = 1.62 V and vdd = 5.5 V, where the PMOS that must be overpowered is strongest. en reaches the 1.8 V domain through the 5 V receiver and two g5v0d10v5 inverters on vccd. The g8 and trim receivers stay as they are, gated by bias_on.
+
+The level shifter (gavot_shift), the en down-shifter (gavot_down) and the detector (gavot_vgood) are built as transistor schematics and measured alone by the shift bench. They are not yet wired into the amplifier.
+
+| cell | port | function |
+|---|---|---|
+| gavot_shift | in | from a sky130_fd_sc_hd output at vccd, with the complement made inside by a g5v0d10v5 inverter on vccd |
+| | out, out_b | in and its complement at vdd |
+| | enable | 5 V from good, and low opens both pull-downs |
+| | clear | 5 V from good_b where the off state is out low, otherwise tied to vss |
+| | preset | 5 V from good_b where the off state is out_b low, otherwise tied to vss |
+| gavot_down | in, out | en from the 5 V receiver, and the same at vccd for the two en flops |
+| gavot_vgood | vccd | the sensed supply, which draws only gate current |
+| | good, good_b | 5 V, with good high while vccd is above the trip |
+
+The detector's pull-up is a diode-connected PMOS and eight PMOS of 0.42 by 20 um in series, gated by vccd, so it weakens as vccd rises. A single 0.42 by 20 um NMOS gated by vccd pulls against it, and a second one joins it while good is high, which gives the trip a hysteresis of about 0.2 V. Every shifter of bias_on, start_hold, clamp and hold takes enable from good and its forced state from good_b.
 
 ## Verification
 
