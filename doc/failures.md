@@ -151,3 +151,15 @@ inm_current_sigma read 3.95 uA in the clean-clone run of 64b2ca7, against 3.2 to
 ## Input buffer at fast NMOS, slow PMOS and 85 C
 
 Each block's shortest bench, and the main, ac, loop and glitch benches, were run once at corners that cross the locked ones (`make crossed`, the configuration in signoff/crossed). At fs, 85 C and 4.5 V with low resistors, the input buffer's replica servo rails at its floor (servo gate 0.27 V), M2 and M3 carry 94 uA, and the replica output stays 6.4 mV below vmid (block_inbuf). The probe of that run gives 0.928 V from vmid to the replica's node A, 0.781 V of it the source-gate voltage of the PMOS level shift and 0.147 V the drop on R_t, while the NMOS output device needs 0.934 V at 12 uA. The top level shift, a PMOS and R_t, falls further with temperature than the NMOS output device's gate voltage on that skew, and the current regulation can only take current back from the top, so nothing raises node A. The input resistance is 421 Ohm (core_ri), the enable and disable edges 163 and 61 mV and the drift 60 mV (glitch bench), while the gain error, bandwidth and phase margin still meet. With high resistors the same corner gives 311 Ohm and 13.7 mV of drift, and fs at 0 C gives 14.0 mV of drift. Every other crossed corner meets every row its benches print. A fix needs a regulation that can add top current as well as take it back, or more top current with a stronger take-back, and it changes the drawn core and the trim centring. It is not done, and the case is listed as open.
+
+## Level shifters and the vccd-good detector
+
+These failures were met while sizing circuits/shift.sp on the shift bench.
+
+- A PMOS that shorted the detector's pull-up diode while vccd was low raised the rising trip to 1.33 to 1.48 V, only 0.14 V under 1.62 V at ss_cold and 5.5 V. The bypass was removed, and the hysteresis now comes from a second sense NMOS switched in while good is high.
+- Without the bypass, the sense node creeps up to a diode drop below vdd over tens of us with vccd at 0 V, and a 2/0.5 PMOS in the first inverter then drew 2.4 uA at tt. That PMOS now matches the diode (0.42/20), which brings it to about 1 nA.
+- ngspice reads `>` in a `let` as output redirection, so `a > b ? a : b` silently returned a, and shift_rise_ns read 1.93 ns instead of 2.28 ns. The bench uses `gt`, and its measurement tests catch the case.
+- Values from `let` and `meas` are lost at the next `tran`, so the bench carries them across runs with `set`.
+- The down-shifter switches before its 5 V input reaches vdd/2 (about −0.1 ns of delay), so a `from=` window skipped the edge. It is now measured on the first edges.
+- With only a clear device, the shifter's input pull-down fought the forced output between the NMOS threshold and the detector's trip while vccd rose, 61 uA at the peak and 5.2 uA on average per shifter over a 100 us ramp. A series NMOS driven by good now opens both pull-downs while vccd is low, which leaves about 2 nA on average and 3.3 uA at the peak of the trip edge.
+- The output stage's NMOS clamp is 0.42/20 today. Driven at 1.6 V, as the sequencer's NMOS clamp units would be, a device of that size gives about 0.5 uA at ss_cold, below the 1 uA trickle on the output NMOS gate, against about 12 uA with a 5 V gate. The NMOS clamp units need new sizes when the sequencer is wired in.
