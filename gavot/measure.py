@@ -1,7 +1,9 @@
 """Burst, harmonic and offset measurements."""
 
 import numpy as np
-from scipy import optimize
+from scipy import optimize, signal
+
+BAND_HZ = (2e6, 8e6)
 
 
 class MeasurementError(ValueError):
@@ -164,3 +166,25 @@ def worst(values):
     if not values or not all(np.isfinite(values)):
         raise MeasurementError("no finite values to choose from")
     return max(values, key=abs)
+
+
+def inband(time, values, step=1e-9, band=BAND_HZ):
+    """values through a fourth-order Butterworth band-pass, on a uniform grid of `step`, from rest at the start."""
+    grid, (resampled,) = uniform(np.asarray(time, dtype=float), [np.asarray(values, dtype=float)], step)
+    grid, (resampled,) = _check(grid, resampled)
+    if band[1] >= 0.5 / step or band[0] <= 0 or band[0] >= band[1]:
+        raise MeasurementError(f"a band of {band[0]:g} to {band[1]:g} Hz can't be taken at a step of {step:g} s")
+    sections = signal.butter(2, band, btype="bandpass", fs=1 / step, output="sos")
+
+    # start from the record's first value, so a constant offset gives no edge
+    return grid, signal.sosfilt(sections, resampled - resampled[0])
+
+
+def inband_peak(time, values, start, stop, step=1e-9, band=BAND_HZ):
+    """Peak of |values| in band over the window [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError(f"the window {start:g} to {stop:g} s lies outside the record")
+    grid, filtered = inband(time, values, step, band)
+    inside = (grid >= start) & (grid <= stop)
+    return float(np.max(np.abs(filtered[inside])))

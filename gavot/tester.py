@@ -142,12 +142,13 @@ def trimmed_session(folder, enable, params=""):
         yield session, trim(session)
 
 
-def edges(folder, enable, stop, windows, quiet=None):
+def edges(folder, enable, stop, windows, quiet=None, bands=None):
     """Trim at 27 C and 4.5 V, then run en as given at the corner's supply and temperature.
 
     windows maps each figure to the time window whose peak of |out - vmid| it reports, in mV.
     quiet, a window of the enabled interval, gives drift_mv: the mean of out - vmid there less
-    the trimmed offset at 27 C and 4.5 V, in mV."""
+    the trimmed offset at 27 C and 4.5 V, in mV. bands maps each figure to the (start, stop) window
+    whose peak of out - vmid through the 2 to 8 MHz band-pass it reports, in mV."""
     with trimmed_session(folder, enable) as (session, found):
         # trimmed offset at the trim's temperature and supply
         session.command(f"alterparam code={found['code']}")
@@ -168,13 +169,20 @@ def edges(folder, enable, stop, windows, quiet=None):
         if quiet:
             session.command(f"meas tran quiet avg swing {quiet}")
             found["drift_mv"] = abs(session.value("quiet") - trimmed) * 1e3
+
+    # in-band peaks from the written record
+    if bands:
+        time, (out, vmid, *_) = measure.read_columns(Path(folder) / "edges.txt", 6)
+        for name, (start, stop) in bands.items():
+            found[name] = measure.inband_peak(time, out - vmid, start, stop) * 1e3
     return found
 
 
 def glitch(folder):
     """Enable at 1 us and disable at 10 us."""
     return edges(folder, "pulse({en_start} 5 1u 2n 2n 9u 60u)", "22u",
-                 {"on_mv": "from=1u to=10u", "off_mv": "from=10u to=22u"}, quiet="from=9u to=9.9u")
+                 {"on_mv": "from=1u to=10u", "off_mv": "from=10u to=22u"}, quiet="from=9u to=9.9u",
+                 bands={"inband_on_mv": (1e-6, 10e-6), "inband_off_mv": (10e-6, 21.9e-6)})
 
 
 def reenable(folder):

@@ -223,3 +223,61 @@ def test_inm_current_from_the_feedback_network():
 def test_inm_current_refuses_bad_inputs(bad):
     with pytest.raises(measure.MeasurementError):
         measure.inm_current(*bad)
+
+
+# In-band peak, 2 to 8 MHz
+BAND_TIME = np.arange(0, 20e-6, 0.5e-9)
+BAND_END = 19.9e-6
+
+
+def edge(height, rise, at=5e-6):
+    return height * np.clip((BAND_TIME - at) / rise, 0, 1) if rise else np.where(BAND_TIME > at, height, 0.0)
+
+
+@pytest.mark.parametrize("frequency, gain", [(4e6, 1.0), (2e6, 0.7071), (8e6, 0.7071)])
+def test_inband_passes_the_band_with_its_edges_at_3_db(frequency, gain):
+    tone = np.sin(2 * np.pi * frequency * BAND_TIME)
+    assert measure.inband_peak(BAND_TIME, tone, 10e-6, BAND_END) == pytest.approx(gain, abs=0.01)
+
+
+@pytest.mark.parametrize("frequency", [0.5e6, 30e6])
+def test_inband_stops_tones_outside_the_band(frequency):
+    tone = np.sin(2 * np.pi * frequency * BAND_TIME)
+    assert measure.inband_peak(BAND_TIME, tone, 10e-6, BAND_END) < 0.05
+
+
+def test_inband_peak_follows_the_step_and_not_its_sign():
+    small = measure.inband_peak(BAND_TIME, edge(0.01, 0), 4e-6, BAND_END)
+    large = measure.inband_peak(BAND_TIME, edge(0.02, 0), 4e-6, BAND_END)
+    falling = measure.inband_peak(BAND_TIME, edge(-0.02, 0), 4e-6, BAND_END)
+    assert large == pytest.approx(2 * small, rel=1e-6)
+    assert falling == pytest.approx(large, rel=1e-6)
+
+
+@pytest.mark.parametrize("rise, kept", [(60e-9, 0.85), (1.6e-6, 0.04)])
+def test_inband_keeps_a_share_of_a_hard_step_that_falls_with_the_edge_time(rise, kept):
+    hard = measure.inband_peak(BAND_TIME, edge(1.0, 0), 4e-6, BAND_END)
+    slow = measure.inband_peak(BAND_TIME, edge(1.0, rise), 4e-6, BAND_END)
+    assert slow / hard == pytest.approx(kept, abs=0.02)
+
+
+def test_inband_ignores_a_constant_offset():
+    assert measure.inband_peak(BAND_TIME, np.full_like(BAND_TIME, 0.3), 1e-6, BAND_END) < 1e-9
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-6, 5e-6), (5e-6, 25e-6), (8e-6, 6e-6)])
+def test_inband_window_outside_the_record_fails(start, stop):
+    with pytest.raises(measure.MeasurementError):
+        measure.inband_peak(BAND_TIME, edge(1.0, 0), start, stop)
+
+
+def test_inband_record_with_a_gap_in_its_values_fails():
+    values = edge(1.0, 0)
+    values[100] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.inband_peak(BAND_TIME, values, 4e-6, BAND_END)
+
+
+def test_inband_band_above_the_grid_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.inband_peak(BAND_TIME, edge(1.0, 0), 4e-6, BAND_END, step=100e-9)
