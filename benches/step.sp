@@ -10,6 +10,7 @@ vin in_s 0 dc {vdd/2-half} pulse({vdd/2-half} {vdd/2+half} 200n 1n 1n 500n 2u)
 .control
 * gain 2
 tran 0.2n 1.2u
+wrdata step_g2.txt v(out) v(inp) v(vmid)
 meas tran low_a2 avg v(out) from=150n to=200n
 meas tran high2 avg v(out) from=650n to=700n
 meas tran peak2 max v(out) from=200n to=700n
@@ -26,6 +27,7 @@ set step2 = "$&step2"
 alterparam gain8=1
 reset
 tran 0.2n 1.2u
+wrdata step_g8.txt v(out) v(inp) v(vmid)
 meas tran low_a8 avg v(out) from=150n to=200n
 meas tran high8 avg v(out) from=650n to=700n
 meas tran peak8 max v(out) from=200n to=700n

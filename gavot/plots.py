@@ -10,9 +10,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from gavot import measure  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ROOT / "doc" / "figures"
 SOURCE = "extracted core"
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 
 def load(path, columns):
@@ -37,14 +40,25 @@ def save(figure, name):
 
 
 def closed_loop(run, corner, label):
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for gain, style in ((2, "-"), (8, "--")):
+        for name in CORNERS:
+            frequency, (magnitude,) = load(run / "ac" / name / f"ac_g{gain}.txt", 1)
+            axes.semilogx(frequency, magnitude, style, linewidth=1, label=f"gain {gain}, {name}")
+    axes.set_ylim(-10, 25)
+    decorate(axes, "frequency (Hz)", "out / inp (dB)", 6)
+    axes.set_title(f"Closed-loop response, every corner, {SOURCE}, {label}", fontsize=7)
+    save(figure, "closed_loop.png")
+
+
+def step(run, corner, label):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for gain in (2, 8):
-        frequency, (magnitude,) = load(run / "ac" / corner / f"ac_g{gain}.txt", 1)
-        axes.semilogx(frequency, magnitude, label=f"gain {gain}")
-    axes.set_ylim(-10, 25)
-    decorate(axes, "frequency (Hz)", "out / inp (dB)", 9)
-    axes.set_title(f"Closed-loop response, {corner}, {SOURCE}, {label}", fontsize=7)
-    save(figure, "closed_loop.png")
+        time, (out, inp, vmid) = load(run / "step" / corner / f"step_g{gain}.txt", 3)
+        axes.plot(time * 1e9, (out - vmid) * 1e3, label=f"out - vmid, gain {gain}")
+    decorate(axes, "time (ns)", "mV", 8)
+    axes.set_title(f"0.5 V output step, {corner}, {SOURCE}, {label}", fontsize=7)
+    save(figure, "step.png")
 
 
 def burst(run, corner, label):
@@ -59,9 +73,12 @@ def burst(run, corner, label):
 
 def enable(run, corner, label):
     time, (out, vmid, gain_node, inm, on, clamp) = load(run / "glitch" / corner / "edges.txt", 6)
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), dpi=100, sharex=True)
+    grid, filtered = measure.inband(time, out - vmid)
+    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(5, 5.2), dpi=100, sharex=True)
     top.plot(time * 1e6, (out - vmid) * 1e3)
     decorate(top, "", "out - vmid (mV)")
+    middle.plot(grid * 1e6, filtered * 1e3, color="tab:red")
+    decorate(middle, "", "2 to 8 MHz (mV)")
     bottom.plot(time * 1e6, gain_node, label="G")
     bottom.plot(time * 1e6, on / 5 + 1, label="ramp on (scaled)")
     bottom.plot(time * 1e6, clamp / 5 + 1, label="clamp (scaled)")
@@ -103,7 +120,7 @@ def main():
         sys.exit("usage: python3 -m gavot.plots RUN_FOLDER 'RUN'")
     run, label = Path(sys.argv[1]), sys.argv[2]
     FIGURES.mkdir(parents=True, exist_ok=True)
-    for plot in (closed_loop, burst, enable, trim):
+    for plot in (closed_loop, step, burst, enable, trim):
         plot(run, "tt", label)
         print(f"plots: {plot.__name__} written")
 

@@ -135,7 +135,7 @@ The benches are plain ngspice decks in `benches/`, fed through the planned sourc
 | quiescent | supply power from a transient, enabled, no signal |
 | standby | vdd current with en low, with the logic pins driven and left at mid-rail |
 | offset | the tester emulation in `gavot/tester.py`: offset at gain 8 at code 16 and at a second code on the side the offset asks for, the computed code, the offset after trim, the step, the span, and the inverting-input current at code 16 |
-| glitch | the same trim at 27 C and 4.5 V, then en high at 1 us and low at 10 us at the corner's supply and temperature, to 22 us; also drift_mv, the change of the static output offset from the trim conditions to the corner's |
+| glitch | the same trim at 27 C and 4.5 V, then en high at 1 us and low at 10 us at the corner's supply and temperature, to 22 us; also drift_mv, the change of the static output offset from the trim conditions to the corner's, and inband_on_mv and inband_off_mv, the peak of out - vmid through a fourth-order Butterworth band-pass of 2 to 8 MHz at each edge (no rows until the sequencer is in) |
 | reenable | the same, with en low for 0.3 us in the middle of the disable order |
 | late | the same, disabling from the enabled state and enabling again 10, 300 and 700 ns after the clamps close |
 | late_sweep | the same at 10, 300, 700, 1100 and 2500 ns, by `make late-sweep` (about 20 minutes a corner on the unmerged extraction, so not in CI); one `signoff sim` run at tt on the extracted core, before the pb sink was cascoded, gave 18.7, 17.8, 16.8, 15.9 and 13.7 mV |
