@@ -10,7 +10,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test pytest signoff sim late-sweep crossed loopcut layout extracted layout-figure clean
+.PHONY: setup test pytest signoff sim late-sweep crossed loopcut layout extracted layout-figure sequencer sequencer-flow clean
 
 setup: $(VENV)/done
 
@@ -43,6 +43,15 @@ CROSSED := ss_cold_high,ss_cold_rc_low,ff_hot_low,ff_hot_rc_high,sf_cold,fs_hot
 CROSSED_BENCHES := block_inbuf block_tia block_outstage trim_drift core_ri main ac loop glitch
 crossed: setup extracted
 	signoff sim -j $(JOBS) signoff/crossed/gavot_crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 --out build/signoff/crossed
+
+# the sequencer's function and reset testbenches in Icarus
+sequencer:
+	python3 -m gavot.sequencer bench
+	python3 -m gavot.sequencer reset
+
+# the sequencer through the stock OpenROAD flow, in build/sequencer_flow
+sequencer-flow:
+	python3 -m gavot.flow build/sequencer_flow
 
 loopcut: setup
 	$(PYTHON) -m gavot.loopcut

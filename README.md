@@ -144,6 +144,9 @@ The benches are plain ngspice decks in `benches/`, fed through the planned sourc
 | glitch_probe | inner nodes and branch currents around the en edges, for finding the source of a kick (no rows) |
 | core_ri (signoff/gavot_core.toml) | the input resistance at inm of the drawn core alone, at 1 MHz |
 | devices | the one-device characterisation of nfet and pfet g5v0d10v5 |
+| sequencer | the turn-on sequencer's self-checking testbench in Icarus (`benches/sequencer/`, run by `gavot/sequencer.py`): failed checks against its cycle model, the order assertions and the coverage of every state |
+| sequencer_reset | output bits of the sequencer left unknown one cycle after rst_n falls, and bits at a wrong level, which fail the run |
+| sequencer_flow | the sequencer through the stock OpenROAD flow on sky130hd (`flow/gavot_seq/`, run by `gavot/flow.py`, about 5 minutes): worst setup and hold slack at the slow and fast corners with a 5 % derate, and routing violations |
 
 ## Modelling notes
 

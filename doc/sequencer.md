@@ -4,7 +4,7 @@ The turn-on sequencer replaces the current-starved MIM delays of gavot_ctl with 
 
 The sequencer follows the analog order of the first cut. At enable, inm and G are held at vmid by the start hold while the bias, the servo and the core start, and the start hold is released while the output stage is still clamped. G stays held through the G hold until the stage bias has ramped up. At disable, the stage bias ramps down first with the loop closed, then the clamps close while G and inm stay free, and only then are G and inm held and the bias turned off.
 
-This document is the plan for the logic and its level shifters. It is not built yet.
+This document is the plan for the logic and its level shifters. The logic is built and run as described under "Logic as built". The level shifters, the vccd-good detector and the amplifier runs are not built yet.
 
 ## Ports
 
@@ -43,7 +43,7 @@ Cycles are of a 20 MHz clock.
 Mode changes never skip a step:
 
 - en falling in BIAS goes straight to STOP, with the start hold kept on.
-- en falling in OPEN or TRICKLE goes to CLAMP, which closes only what is open. HOLD then finds every leg closed and leaves at once.
+- en falling in OPEN or TRICKLE goes to CLAMP, which closes only what is open. HOLD then finds every leg closed and leaves at once, but for STOP only once the start hold has been off for 10 cycles. The wait only delays a disable that arrives in the first four cycles of OPEN, where the start hold would otherwise rise again after 4 to 9 cycles.
 - en falling in RAMP_UP ramps down from the unit reached, with G still held.
 - en falling in SETTLE or RELEASE lets the release finish and then ramps down, so the stage always ramps down with the loop closed.
 - en rising in RAMP_DOWN or TAIL ramps up again from the unit reached, with the hold as it was. RELEASE then opens whatever legs are still closed.
@@ -52,6 +52,21 @@ Mode changes never skip a step:
 - rst_n = 0 forces OFF at once. It is meant for chip power-up and is not covered by the glitch rows.
 
 From OFF to ON takes 2 + 10 + 32 + 10 + 32 + 20 + 32 = 138 cycles (6.9 us at 20 MHz, 8.6 us at 16 MHz), and from ON to OFF 2 + 32 + 20 + 32 + 32 + 5 = 123 cycles. The longest order is en rising early in CLAMP, which takes 2 + 32 + 32 + 32 + 10 + 32 + 20 + 32 = 192 cycles, 12.0 us at 16 MHz. Keep clk running for 13 us after the last change of en. With clk stopped the state freezes. In OFF the sequencer gates the clock of its state flops, and only the two flops of en and the clock gate see the running clock.
+
+## Logic as built
+
+The sequencer is rtl/gavot_seq.sv. A 1 on clamp or hold closes that unit, so OFF holds every bit of both at 1, and unit 0 is the first to move either way. Opening shifts a 0 in at unit 0 and closing shifts a 1 back in at unit 15, so a thermometer that reverses halfway still changes one unit a step.
+
+The table leaves the cycle timing open. The RTL and the testbench's model follow these rules:
+
+- The first clock edge that samples a change of en_1v8 is edge 0. The second en flop holds it after edge 1, and the order acts on it at edge 2, so ON is entered at edge 138 and OFF at edge 123.
+- bias_on and start_hold change at the edge that enters a state. A thermometer moves at the end of the first cycle of each of its steps. A clamp or hold state leaves one cycle after its last unit moves, while RAMP_UP and RAMP_DOWN leave with their last unit.
+- A step that is due at an edge is taken even when en changes the state at that edge, so the first clamp unit always opens one cycle after start_hold falls.
+- A disable that arrives in SETTLE or RELEASE spends one cycle in ON before RAMP_DOWN.
+
+The state, the dwell count and every output run on a clock gated by the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1). Its enable is 1 in every state but OFF, and in OFF while the synchronised en is 1, so only the two en flops and the gate see the free-running clock in OFF. Every flop is cleared or set by rst_n without a clock, so the outputs take their OFF values at once. The routed block holds 81 flops, the clock gate and about 300 other logic cells. To simulate the RTL, compile it with the kit's functional cell models (primitives.v and sky130_fd_sc_hd.v with FUNCTIONAL defined and UNIT_DELAY empty), as the testbenches do.
+
+The flow script runs the stock OpenROAD flow on sky130hd at a 40 ns clock. It times the slow corner on the kit's ss_100C_1v60 Liberty and the fast one on ff_n40C_1v95, the views nearest to vccd of 1.62 and 1.98 V, whose temperatures lie outside 0 to 85 C. The constraints derate every delay by 5 % (0.95 early, 1.05 late), add 0.25 ns of setup uncertainty and ask for 0.05 ns of hold margin. en_1v8 and rst_n are false paths, because en goes through the two en flops and rst_n only sets the power-up state. The outputs carry an 8 ns output delay and 20 fF each. The core is sized for 35 % utilisation (a die of about 110 um square). The slack of each corner comes from the flow's own timing of the routed design with its extracted parasitics, and the routing violations from the detailed router's count, checked against its DRC report.
 
 ## 5 V side
 
@@ -73,3 +88,21 @@ The level shifters are cross-coupled g5v0d10v5 PMOS loads on vdd with g5v0d10v5 
 | mode changes | the reenable bench places its en edges by sequencer state at 20 MHz at every corner, and at 16 and 25 MHz in BIAS, CLAMP, HOLD and SETTLE; the full matrix of states and clocks is a make target | reenable rows, inband rows at 16 MHz |
 | standby | vdd and vccd summed, with vccd at 1.98 V and clk stopped, with clk running, and with vccd at 0 V; vccd swept from 0 to 1.98 V | standby rows |
 | CPU time | a 20-cycle slice of each run is timed before the rows are written | recorded in the failures notes |
+
+## Testbenches and results
+
+The function testbench (benches/sequencer) compares the RTL every cycle with a cycle model written from the table and rules above, and checks the assertions of the Verification table on the outputs alone. The model counts units, while the RTL shifts bits. At each clock (16, 20 and 25 MHz) the testbench changes en at every delay from 1 to 200 cycles after a rising and a falling edge, places a one-cycle pulse against the running order at every such delay in both directions, and then applies 300 random en changes 1 to 260 cycles apart. Every change lands 10 to 40 % or 60 to 90 % into a cycle, clear of both edges. The seeds are named in the testbench. Each clock also checks the model's totals of 138 and 123 cycles. A state or a cycle of BIAS in which no change of en arrives counts as a failed check, as does a run that does not settle. The dwell counts of the assertions start long at reset, because reset is chip power-up and the ramp filter has settled by then.
+
+The reset testbench asserts rst_n at random points off the clock edges, 90 times anywhere in random en traffic, 60 times in ON, 60 times in RAMP_UP and 30 times with the clock stopped, and once at power-up with every flop unknown. One cycle later it counts output bits that are unknown and bits at a wrong level. It then releases rst_n and checks that the order reaches ON again within 208 cycles. The assertions run alongside it.
+
+A compile error, a missing file or cell model, the testbench's cycle limit, a failing simulator or a missing result line fails the run rather than printing a figure.
+
+| run | command | figures | time |
+|---|---|---|---|
+| function | `signoff sim signoff/gavot.toml sequencer` | failures = 0 over 691,938 cycles, en changes arriving in all 13 states and all 10 cycles of BIAS, longest order 191 cycles after the last change of en | about 1 minute |
+| reset | `signoff sim signoff/gavot.toml sequencer_reset` | unknown_outputs = 0, wrong_outputs = 0 | about 6 s |
+| flow | `signoff sim signoff/gavot.toml sequencer_flow` | setup slack 28.13 ns (slow) and 30.51 ns (fast), hold slack 0.647 ns (slow) and 0.193 ns (fast), 0 routing violations | about 5 minutes |
+| planted fault | the function testbench on a copy patched with TAIL of 0 cycles | failures = 248,777, among them 22,430 of the assertion that the clamps close only after 20 cycles of ramp at 0 | about 1 minute |
+
+The fault was run on a patched copy by hand, not through the faults check of `signoff run`, which also reruns the circuit fault. The flow's routed netlist (6_final.v), compiled with the same cell models and a UNIT_DELAY of #0.1, was also run by hand through both testbenches and gave 0 failed checks and 0 unknown or wrong output bits. That run is not part of CI. `make sequencer` runs both testbenches and `make sequencer-flow` the flow, into build/.
+
