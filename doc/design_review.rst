@@ -295,7 +295,7 @@ The sequencer section of the plan was reviewed by one reviewer who had no part i
    * - An aborted ramp-up entered TAIL, which set the hold open in one step onto a stage biased by the trickle alone, and a cycle model written from the same table agreed. The glitch bench's fixed en edges landed in RELEASE at 20 MHz, so neither a disable from ON nor a re-enable was exercised.
      - serious
      - The hold changes only in RELEASE and HOLD. The bench adds assertions that do not come from the table, and the benches place en edges by sequencer state at 16, 20 and 25 MHz.
-     - sequencer.failures with the logic fault, and the reenable rows (pending, not built).
+     - sequencer.failures (0 over about 692,000 cycles at 16, 20 and 25 MHz) with the logic fault sequencer_tail_zero, which the bench catches. The reenable rows by sequencer state are pending, not built.
    * - Gate-level logic at transistor level in every glitch run raises each run from about 400 to 1,900 devices with 1,760 clock breakpoints, about 18 minutes a run and 36 minutes of CI.
      - serious
      - The corner runs take the gate-level netlist through d_cosim in Icarus. One project row runs the logic on the kit's cell SPICE at tt.
@@ -317,15 +317,15 @@ After the disable order changed, the sequencer's plan (Turn-on sequencer) was gi
    * - en falling in BIAS, or a one-cycle en pulse, went through CLAMP and HOLD, where the start hold was 0, so the start hold dropped for one or two cycles while the core was still starting and M2 was driving several mA into inm. Such a pulse keeps 0.9 to 1.5 times a hard step's in-band peak, and the assertions passed it.
      - serious
      - en falling in BIAS goes straight to STOP with the start hold kept on.
-     - The function bench with en falling in every cycle of BIAS and one-cycle pulses from OFF and STOP; the reenable row in BIAS (pending, not built).
+     - sequencer.failures, whose bench changes en in every cycle of BIAS and sends one-cycle pulses from OFF and STOP. The reenable row in BIAS is pending, not built.
    * - A re-enable through CLAMP or HOLD set the start hold on leaving HOLD and cleared it again in OPEN, a one-cycle pulse that keeps about the in-band peak of a hard step and serves no purpose with the bias on.
      - moderate
      - The start hold rises only on entering STOP, so HOLD leaves for OPEN with the start hold off.
-     - Reenable rows in CLAMP and HOLD at 16, 20 and 25 MHz with the in-band figures (pending, not built).
+     - sequencer.failures for the logic. The reenable rows in CLAMP and HOLD with the in-band figures are pending, not built.
    * - en rising in the first cycle of CLAMP takes 192 cycles to reach ON, 12.0 us at 16 MHz, beyond a 12 us clock rule. The longest falling case starts in SETTLE, not RELEASE.
      - moderate
      - The clock rule is 13 us after the last change of en.
-     - A bench assertion that ON or OFF is reached within 208 cycles of the last change of en, at 16 MHz (pending, not built).
+     - sequencer.failures, whose assertion holds ON or OFF within 208 cycles of the last change of en (longest seen: 191 cycles).
    * - Clamp and hold steps come every 2 cycles, at 8 to 12.5 MHz, and a 16-unit staircase keeps 6.25 % of a hard step's in-band peak, not 4 %. The amplifier rows run at 20 MHz only.
      - moderate
      - The plan budgets 6 % for each thermometer. The reenable bench runs at 16 MHz as well.
@@ -337,11 +337,11 @@ After the disable order changed, the sequencer's plan (Turn-on sequencer) was gi
    * - The independent assertions checked order only. A table with TAIL of 0 cycles passed them, while the ramp filter still holds 18 % of the bias when the clamps start closing.
      - moderate
      - Dwell assertions: 20 cycles of ramp at 0 before any clamp closes, 20 cycles of full ramp before any leg opens, 10 cycles of bias before the start hold falls, no start_hold level under 10 cycles.
-     - The planted table fault (TAIL of 0 cycles) that the bench must fail (pending, not built).
+     - The logic fault sequencer_tail_zero (TAIL of 0 cycles), which the bench catches through the dwell assertion on the clamps.
    * - rst_n low in ON changes 64 thermometer bits in one cycle and trips the one-unit assertions.
      - minor
      - The assertions are off while rst_n is low and for one cycle after, and the reset run checks that every output takes its OFF value within one cycle.
-     - sequencer_reset.unknown_outputs (pending, not built).
+     - sequencer_reset.unknown_outputs (0 over 240 resets, 60 of them in ON and 60 in RAMP_UP).
    * - If the en flops run on the gated clock, OFF can never be left. If they run on the free clock, they and the clock gate switch in OFF, about 2.5 uA on vccd at 25 MHz (estimate).
      - minor
      - The two en flops and the clock gate run on the free clock, and the gate opens on a state other than OFF or on en. The clk-running standby case is measured.
@@ -364,3 +364,25 @@ After the disable order changed, the sequencer's plan (Turn-on sequencer) was gi
      - Recorded CPU times (pending, not built).
 
 Cases that held: the full orders of 138 and 123 cycles, the 1.6 us thermometers, the ramp steps through the 290 ns filter (1.0 to 1.6 % of a hard step in band), the bias within 1.4 % of full when the first leg opens, a one-cycle en low in ON, en falling in RAMP_UP with the hold closed, en rising in RAMP_DOWN or TAIL after ON, en rising in STOP, the release of rst_n with the en flops reset, the detector's forced state while vccd rises, and a 40 ns clock period for the flow.
+
+Findings of the sequencer's testbench
+-------------------------------------
+
+The function bench and its cycle model, written from the changed plan, found two places where the plan contradicted its own assertions. Both rules are now in the plan (Turn-on sequencer, "Order" and "Logic as built"), in the RTL and in the model. Neither changes a block or a pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - en falling in the first four cycles of OPEN went through an empty HOLD to STOP, so the start hold came back after 4, 5, 8 or 9 cycles, against the assertion that no start_hold level lasts less than 10 cycles (22 failures over the three clocks).
+     - moderate
+     - HOLD leaves for STOP only once the start hold has been off for 10 cycles. Only a disable in those first four cycles is slowed, by up to 6 cycles.
+     - sequencer.failures.
+   * - A change of en at the edge of the first clamp step skipped that step, so the first clamp unit did not open one cycle after the start hold fell.
+     - minor
+     - A step that is due at an edge is always taken, even when en changes the state at that edge.
+     - sequencer.failures.
