@@ -163,3 +163,13 @@ These failures were met while sizing circuits/shift.sp on the shift bench.
 - The down-shifter switches before its 5 V input reaches vdd/2 (about −0.1 ns of delay), so a `from=` window skipped the edge. It is now measured on the first edges.
 - With only a clear device, the shifter's input pull-down fought the forced output between the NMOS threshold and the detector's trip while vccd rose, 61 uA at the peak and 5.2 uA on average per shifter over a 100 us ramp. A series NMOS driven by good now opens both pull-downs while vccd is low, which leaves about 2 nA on average and 3.3 uA at the peak of the trip edge.
 - The output stage's NMOS clamp is 0.42/20 today. Driven at 1.6 V, as the sequencer's NMOS clamp units would be, a device of that size gives about 0.5 uA at ss_cold, below the 1 uA trickle on the output NMOS gate, against about 12 uA with a 5 V gate. The NMOS clamp units need new sizes when the sequencer is wired in.
+
+## Turn-on sequencer logic
+
+These were met while building rtl/gavot_seq.sv, its benches and its flow.
+
+- The plan let the start hold come back after 4 to 9 cycles when en fell early in OPEN, against its own assertion of at least 10 cycles a level. HOLD now waits until the start hold has been off for 10 cycles.
+- A change of en at the edge of the first clamp step skipped the step. A step that is due is now always taken.
+- In the bench, an en change at mid-cycle raced the sampling edge and gave false failures of the completion check, a one-cycle pulse between two samples was missed until en changes were counted as events, and the model let the hold-leg count go negative in the new HOLD wait (the comparison with the RTL caught it). This Icarus mishandles arrays held inside a class, so the coverage counts live in the bench module.
+- In the flow, a clock uncertainty of 0.25 ns that applied to hold as well, with a hold margin of 0.2 ns, made the clock-tree repair insert 117 hold buffers. With the uncertainty on setup only and a 0.05 ns hold margin, none were needed.
+- This OpenROAD's report_worst_slack refuses -corner, so the slack of each corner is read from report_checks -scenes.
