@@ -150,7 +150,7 @@ inm_current_sigma read 3.95 uA in the clean-clone run of 64b2ca7, against 3.2 to
 
 ## Input buffer at fast NMOS, slow PMOS and 85 C
 
-Each block's shortest bench, and the main, ac, loop and glitch benches, were run once at corners that cross the locked ones (`make crossed`, the configuration in signoff/crossed). At fs, 85 C and 4.5 V with low resistors, the input buffer's replica servo rails at its floor (servo gate 0.27 V), M2 and M3 carry 94 uA, and the replica output stays 6.4 mV below vmid (block_inbuf). The probe of that run gives 0.928 V from vmid to the replica's node A, 0.781 V of it the source-gate voltage of the PMOS level shift and 0.147 V the drop on R_t, while the NMOS output device needs 0.934 V at 12 uA. The top level shift, a PMOS and R_t, falls further with temperature than the NMOS output device's gate voltage on that skew, and the current regulation can only take current back from the top, so nothing raises node A. The input resistance is 421 Ohm (core_ri), the enable and disable edges 163 and 61 mV and the drift 60 mV (glitch bench), while the gain error, bandwidth and phase margin still meet. With high resistors the same corner gives 311 Ohm and 13.7 mV of drift, and fs at 0 C gives 14.0 mV of drift. Every other crossed corner meets every row its benches print. A fix needs a regulation that can add top current as well as take it back, or more top current with a stronger take-back, and it changes the drawn core and the trim centring. It is not done, and the case is listed as open.
+Each block's shortest bench, and the main, ac, loop and glitch benches, were run once at corners that cross the locked ones (`make crossed`, the configuration in signoff/crossed). At fs, 85 C and 4.5 V with low resistors, the input buffer's replica servo rails at its floor (servo gate 0.27 V), M2 and M3 carry 94 uA, and the replica output stays 6.4 mV below vmid (block_inbuf). The probe of that run gives 0.928 V from vmid to the replica's node A, 0.781 V of it the source-gate voltage of the PMOS level shift and 0.147 V the drop on R_t, while the NMOS output device needs 0.934 V at 12 uA. The top level shift, a PMOS and R_t, falls further with temperature than the NMOS output device's gate voltage on that skew, and the current regulation can only take current back from the top, so nothing raises node A. The input resistance is 421 Ohm (core_ri), the enable and disable edges 163 and 61 mV and the drift 60 mV (glitch bench), while the gain error, bandwidth and phase margin still meet. With high resistors the same corner gives 311 Ohm and 13.7 mV of drift, and fs at 0 C gives 14.0 mV of drift. Every other crossed corner meets every row its benches print. A fix needs a regulation that can add top current as well as take it back, or more top current with a stronger take-back, and it changes the drawn core and the trim centring. A first attempt widened the top current sources xm4 and the replica's xr4 from 66 to 105 um (about 155 uA instead of 97 uA), so that the regulation always has current to take back. At fs and 85 C the servo then stayed in range (gate 0.82 V), M2 and M3 carried 172 uA, the input resistance was 270 Ohm and the drift 3.4 mV, and the other corners moved little in the input buffer's bench. But the amplifier lost bandwidth to the larger devices on node A (gain 8 at sf_cold fell from 18.2 to 15.9 MHz, 21.5 MHz at ss_cold among the locked corners), and with the regulation's slow loop the extra current now overshoots node A when the bias starts: the enable edge grew to 931 mV at fs and 85 C, 646 mV with high resistors, and 66 mV at ff, 85 C and 4.5 V, where it had met (`make crossed`, 2026-12-20). The input buffer's start-up bench no longer converged at fs, 85 C with high resistors. The change was taken back. A fix must make the regulation fast enough at bias start, or start the top current low and raise it with the regulation. The case stays listed as open.
 
 ## Level shifters and the vccd-good detector
 
