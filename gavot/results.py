@@ -1,4 +1,4 @@
-"""Write the README's table of results from a signoff run's values."""
+"""Write the table of results in the README and the datasheet from a signoff run's values."""
 
 import csv
 import sys
@@ -85,17 +85,23 @@ def table(values_csv, core_csv, run):
     return "\n".join(lines + ["", END])
 
 
+def rewrite(path, text):
+    """Put the table between the markers of one document."""
+    document = path.read_text()
+    if START not in document or END not in document:
+        sys.exit(f"results: {path.name} has no results markers")
+    head, rest = document.split(START, 1)
+    tail = rest.split(END, 1)[1]
+    path.write_text(head + text + tail)
+    print(f"results: {path.relative_to(ROOT)} table rewritten")
+
+
 def main():
     if len(sys.argv) != 4:
         sys.exit("usage: python3 -m gavot.results VALUES_CSV CORE_VALUES_CSV 'RUN'")
-    readme = ROOT / "README.md"
-    text = readme.read_text()
-    if START not in text or END not in text:
-        sys.exit("results: README.md has no results markers")
-    head, rest = text.split(START, 1)
-    tail = rest.split(END, 1)[1]
-    readme.write_text(head + table(sys.argv[1], sys.argv[2], sys.argv[3]) + tail)
-    print("results: README.md table rewritten")
+    text = table(sys.argv[1], sys.argv[2], sys.argv[3])
+    for path in (ROOT / "README.md", ROOT / "doc" / "datasheet.md"):
+        rewrite(path, text)
 
 
 if __name__ == "__main__":

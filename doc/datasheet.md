@@ -1,35 +1,73 @@
 # Gavot datasheet
 
-Gavot drives one ultrasound transducer element, 1 kOhm in parallel with 20 pF returned to vmid, at a gain of 2 or 8 from a single 4.5 to 5.5 V supply. You set the gain with g8, trim the offset once at test with trim[4:0], and turn the amplifier on and off with en. The limits and the measured worst cases are in the table of results in the README. Every figure here comes from the signoff run named in that table, with the drawn core (input buffer and transimpedance stage) extracted from its layout and the other blocks as transistor schematics. The plots are written by `python3 -m gavot.plots` from the records of that run at tt, and the layout picture by `make layout-figure`.
+Gavot drives one ultrasound transducer element, 1 kOhm in parallel with 20 pF returned to vmid, at a gain of 2 or 8 from a single 4.5 to 5.5 V supply over 0 to 85 C. It is a current-feedback amplifier, so R2 and the gain-node capacitance set its bandwidth, and the bandwidth stays above 15 MHz at both gains. You set the gain with g8, trim the offset once at test with trim[4:0], and turn the amplifier on and off with en.
 
-## Closed-loop response
+Every figure in this datasheet comes from the signoff run named in the table of results, with the drawn core (input buffer and transimpedance stage) extracted from its layout and the other blocks as transistor schematics, unless it says otherwise. The plots are written by `python3 -m gavot.plots` from the records of that run, and the layout picture by `make layout-figure`.
 
-![Closed-loop response at tt](figures/closed_loop.png)
+## Pins
 
-The bandwidth is set by R2 (10 kOhm) and the gain-node capacitance (about 1 pF), so it changes less with the gain than in a voltage-feedback amplifier. The response has a second, slower roll-off above the first knee, which is why the -3 dB point at gain 2 lies well above the loop's crossover. The ratio of the two bandwidths is 1.36 to 1.72 over the corners (ac bench, extracted core), above the stretch goal of 1.3.
+| pin | kind | range | function |
+|---|---|---|---|
+| vdd, vss | supply | 4.5 to 5.5 V, 0 V | |
+| vmid | analog input | vdd/2 | return of R1 and of the element, servo reference; drive it from a low impedance (the benches use 0.5 Ohm) |
+| inp | analog input | vmid +- 0.3 V | non-inverting input |
+| out | analog output | vmid +- 0.6 V at 4.5 V | drives the element |
+| iref | analog input | 20 uA into the pin | bias reference |
+| en | 5 V logic | | 1 turns the amplifier on; pulled down by about 40 nA |
+| g8 | 5 V logic | | 1 selects gain 8, 0 gain 2 |
+| trim[4:0] | 5 V logic | | offset trim, offset binary, about 1.6 mV input-referred per code at 27 C and 4.5 V, code 16 is no correction |
 
-## Burst response
+g8 and trim[4:0] are read only while the bias is on, so a pin left floating draws no current with en low, and the gain and code hold until the output stage is clamped at disable.
 
-![Hann burst at gain 8](figures/burst_g8.png)
+## Operation
 
-A six-cycle Hann burst at 5 MHz and 1.2 Vpp out shows an HD2 of -66 dBc or better at 4.5 V over the corners. The residual is the departure of out from its level before the burst plus the fitted, scaled and delayed input, and it stays under 1 % of the peak output at both gains and every corner, so the output settles cleanly after the burst. The static offset is not part of it.
+Drive inp about vmid. The output follows at 1 + R2/R1, with R2 = 10 kOhm and R1 = 10 kOhm at gain 2 or 1.43 kOhm at gain 8.
 
-## Enable and disable
+With en high, the bias, the input buffer's servo and the core start at once, while the output stage is clamped and inm and G are held at vmid. The clamps open 0.5 us later and a trickle brings the output gates to conduction. About 2 us after that the stage bias ramps up over about 1.2 us, and about 2 us later G is released with a slow edge, so the loop closes only on a fully biased stage. The amplifier is ready about 5 us after en rises.
+
+With en low, the stage bias ramps down with the loop closed. About 3.5 us after en falls, weak clamps take the output gates off over a few hundred ns while the loop still holds out, and about 1 us later G and inm are held and the bias goes off. You can raise en again at any point of this order. A re-enable during the ramp down restarts the ramp at once, and one after the clamps have closed runs the whole order again.
 
 ![Enable and disable at gain 8](figures/enable.png)
 
-With en high, the bias starts at once while the output stage is clamped and G and inm are held at vmid. The clamps open 0.5 us later, the stage bias ramps up about 2 us after that, and G is released with a slow edge about 2 us after the ramp starts, so the loop closes only on a fully biased stage. The whole order takes about 5 us. With en low, the ramp down runs with the loop closed. About 3.5 us after en falls, weak clamps take the output gates off over a few hundred ns while the loop still holds out, and about 1 us later G and inm are held and the bias goes off. You can raise en again at any point of the disable order. The peak glitch at each edge, on nominal devices and on five mismatch samples at tt, ss_hot and ff_cold, is in the table of results.
+The plot shows out − vmid at each edge, the same through a fourth-order Butterworth band-pass of 2 to 8 MHz (the in-band part, which the glitch bench prints as inband_on_mv and inband_off_mv), and the gain node with the ramp and clamp lines. The delays of this order come from current-starved MIM capacitors, so they move with process, supply and temperature. A turn-on sequencer clocked at 20 MHz, whose logic is built and verified (see "Turn-on sequencer" below), is to replace them. It brings pins vccd, clk and rst_n, which the macro does not have yet.
 
 ## Offset trim
 
-The trim adds about 1.6 mV at the input for each code above 16 and removes it for each code below, from about -24 to +27 mV, at 27 C and 4.5 V. The step bends by about 10 % across the range, so the production procedure measures the output offset at gain 8 at code 16 and at a second code on the side the offset asks for, computes the code by interpolation, applies it and measures again. The offset bench prints the step (lsb_mv) and the span of each part. After trim, the offset moves with supply and temperature by the drift in the table of results. On nominal devices it stays within 8 mV at out at every corner, but on some mismatch samples at ff_cold it reaches 10 to 12 mV, which is still an open item.
+The trim adds about 1.6 mV at the input for each code above 16 and removes it for each code below, from about −24 to +27 mV, at 27 C and 4.5 V. The step bends by about 10 % across the range, so the production procedure measures the output offset at gain 8 at code 16 and at a second code on the side the offset asks for, computes the code by interpolation, applies it and measures again. The offset bench runs this procedure on 30 fixed mismatch samples and prints the input offset of each before and after trim.
+
+![Offset trim histograms](figures/trim.png)
+
+After trim, the offset moves with supply and temperature by the drift in the table of results. On nominal devices it stays within 8 mV at out at every corner, while on some mismatch samples at ff_cold it exceeds 8 mV, which is an open item.
+
+## Results
+
+<!-- results: generated by python3 -m gavot.results; do not edit by hand -->
+<!-- end of results -->
+
+## Closed-loop response
+
+![Closed-loop response at every corner](figures/closed_loop.png)
+
+The bandwidth changes less with the gain than in a voltage-feedback amplifier. The response has a second, slower roll-off above the first knee, which is why the −3 dB point at gain 2 lies well above the loop's crossover, and why the ratio of the two bandwidths stays above the stretch goal of 1.3.
+
+## Step and burst
+
+![Output step at tt](figures/step.png)
+
+![Hann burst at gain 8](figures/burst_g8.png)
+
+A six-cycle Hann burst at 5 MHz and 1.2 Vpp out shows the HD2 of the table of results at 4.5 V. The residual is the departure of out from its level before the burst plus the fitted, scaled and delayed input, and it stays under 1 % of the peak output at both gains and every corner, so the output settles cleanly after the burst. The static offset is not part of it. The curves of HD2 against amplitude and frequency and the noise density come from the model, which is not built yet.
 
 ## Layout
 
 ![The drawn core](figures/gavot_core_layout.png)
 
-The input buffer and the transimpedance stage with C_G are drawn as one cell, gavot_core, by `layout/gavot_core.py`. Matched groups are interdigitated about a common centroid with dummies and guard rings, and M1, M2, their cascodes and replicas sit in p-well pockets over one deep n-well tied to vdd. The cell passes KLayout's and Magic's DRC and netgen's LVS, and its capacitance-only extraction is what every amplifier bench simulates.
+The input buffer and the transimpedance stage with C_G are drawn as one cell, gavot_core, by `layout/gavot_core.py`. Matched groups are interdigitated about a common centroid with dummies and guard rings, and M1, M2, their cascodes and replicas sit in p-well pockets over one deep n-well tied to vdd. The cell passes KLayout's and Magic's DRC and netgen's LVS. Its capacitance-only extraction, with the parallel fingers of each device merged, is what every amplifier bench simulates.
 
 ## Supply
 
-The quiescent power is about 18 mW at 5.0 V and typical process. With en low the supply current is below 20 nA at 85 C and 5.5 V, with the logic pins driven or left at mid-rail.
+The quiescent power at 5.0 V and typical process, and the supply current with en low at 85 C and 5.5 V, with the logic pins driven or left at mid-rail, are in the table of results.
+
+## Turn-on sequencer
+
+The sequencer's logic (rtl/gavot_seq.sv) passes its self-checking testbench, its reset test and the stock OpenROAD flow on sky130hd at a 40 ns clock, and its level shifters and vccd-good detector are built as transistor schematics. It is not yet wired into the amplifier. Once it is, keep clk running for 13 us after the last change of en, because the longest order takes 192 cycles, 12.0 us at 16 MHz. The plan, the order and the results of its benches are in the document Turn-on sequencer.
