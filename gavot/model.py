@@ -87,7 +87,10 @@ class Rational:
         numerator = np.polymul([self.slope, self.constant], np.poly(poles))
         for k, residue in enumerate(self.residues):
             numerator = np.polyadd(numerator, residue * np.poly(np.delete(poles, k)))
-        numerator = np.trim_zeros(np.real_if_close(numerator), "f")
+        # drop leading terms that are rounding, not roots
+        numerator = np.real_if_close(numerator)
+        while numerator.size > 1 and abs(numerator[0]) < 1e-9 * np.max(np.abs(numerator)):
+            numerator = numerator[1:]
         return np.roots(numerator) * FIT_SCALE_HZ if numerator.size > 1 else np.array([])
 
     def describe(self):

@@ -54,6 +54,11 @@ def run(name, source, folder, expected, params=None, done=None):
         raise SimulationError(f"{name}: {failed[0] if failed else f'ngspice returned {result.returncode}'}")
     if done and done not in log:
         raise SimulationError(f"{name}: the run stopped before '{done}'")
+    return printed_values(name, log, expected)
+
+
+def printed_values(name, log, expected):
+    """The name = number lines of a log, each expected one present."""
     values = {}
     for line in log.splitlines():
         match = VALUE.match(line)
