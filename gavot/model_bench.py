@@ -1,5 +1,6 @@
 """Model bench: block runs, the fitted model and the transistors at one corner."""
 
+import copy
 import os
 import re
 import subprocess
@@ -22,6 +23,42 @@ FIT_CHECK = 0.02
 STAGE_OUT_LIMIT_V = 1e-3
 
 NOISE_SPOT_HZ = 5e6
+
+
+def drop_feedforward(fitted):
+    fitted.core.feedforward = model.Rational.fixed(0.0)
+
+
+def drop_core_reverse(fitted):
+    fitted.core.reverse = model.Rational.fixed(0.0)
+
+
+def drop_stage_input(fitted):
+    fitted.stage.input = model.Rational.fixed(0.0)
+
+
+def drop_stage_reverse(fitted):
+    fitted.stage.reverse = model.Rational.fixed(0.0)
+
+
+def drop_control(fitted):
+    fitted.shunts.control.clear()
+
+
+def drop_wires(fitted):
+    fitted.shunts.wires.clear()
+
+
+def drop_network_shunts(fitted):
+    for network in fitted.networks.values():
+        network.leg = model.Rational.fixed(1 / network.r1)
+        network.shunt = model.Rational.fixed(0.0)
+
+
+# paths that the closed loop holds besides the one-line formula's
+PATHS = {"feedforward": drop_feedforward, "core_reverse": drop_core_reverse, "stage_input": drop_stage_input,
+         "stage_reverse": drop_stage_reverse, "control": drop_control, "wires": drop_wires,
+         "network_shunts": drop_network_shunts}
 
 
 def environment(name):
@@ -105,8 +142,9 @@ def figures(folder):
     transistor = run("ac", ROOT / "benches/ac.sp", folder, ["bw_g2_mhz", "bw_g8_mhz"])
 
     found = {}
+    bandwidths = {}
     for gain in GAINS:
-        bandwidth = fitted.bandwidth(gain) / 1e6
+        bandwidth = bandwidths[gain] = fitted.bandwidth(gain) / 1e6
         table = tabulated.bandwidth(gain) / 1e6
         if abs(bandwidth - table) > FIT_CHECK * table:
             raise model.ModelError(f"the fits move the gain-{gain} bandwidth from {table:.4g} to {bandwidth:.4g} MHz")
@@ -117,6 +155,13 @@ def figures(folder):
         found[f"tabulated_bw_g{gain}_mhz"] = table
         found[f"one_line_bw_g{gain}_mhz"] = model.one_line_bandwidth(fitted, gain) / 1e6
 
+    # leave out each path in turn
+    for name, drop in PATHS.items():
+        reduced = copy.deepcopy(fitted)
+        drop(reduced)
+        for gain in GAINS:
+            found[f"without_{name}_g{gain}_pct"] = (reduced.bandwidth(gain) / 1e6 / bandwidths[gain] - 1) * 100
+
     # parameters at DC and 1 MHz
     core, stage = fitted.core, fitted.stage
     found["ri_ohm"] = model.at(core.ri, 1e6).real
@@ -124,6 +169,7 @@ def figures(folder):
     found["rg_mohm"] = core.rg / 1e6
     found["ratio"] = model.at(core.ratio, 1e6).real
     found["stage_gain"] = model.at(stage.gain, 1e6).real
+    found["loaded_stage_gain"] = abs(model.at(stage.loaded_gain, 1e6))
     found["zout_ohm"] = model.at(stage.zout, 1e6).real
     found["r2_ohm"] = fitted.networks[8].r2
     for gain in GAINS:
