@@ -10,7 +10,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test pytest signoff sim late-sweep loopcut layout layout-figure clean
+.PHONY: setup test pytest signoff sim late-sweep model-sweeps loopcut layout layout-figure clean
 
 setup: $(VENV)/done
 
@@ -37,6 +37,11 @@ sim: setup layout
 # re-enables up to 2.5 us after the clamps close, too long for CI
 late-sweep: setup layout
 	signoff sim signoff/gavot.toml late_sweep --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/signoff/late_sweep
+
+# HD2 and noise sweeps of the model at every corner, recorded with any failures in doc/model_sweeps.md
+model-sweeps: setup layout
+	-signoff sim -j 2 signoff/gavot.toml model_sweeps --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/signoff/model_sweeps
+	$(PYTHON) -m gavot.model_sweeps record build/signoff/model_sweeps doc/model_sweeps.md
 
 loopcut: setup
 	$(PYTHON) -m gavot.loopcut

@@ -401,6 +401,28 @@ class Model:
         frequency = np.logspace(5, np.log10(FIT_TOP_HZ), int(points_per_decade * decades) + 1)
         return minus_3db(frequency, self.response(frequency, gain))
 
+    def second_harmonic(self, gain, frequency, vpp, stage_term=None):
+        """HD2 of out in dBc for vpp at frequency, each second-order term carried to out by the loop at 2f.
+
+        A term k x^2 of a fundamental phasor X has the phasor k X^2 / 2 at 2f. The stage's k is its
+        static one unless stage_term gives one measured at this point."""
+        static = self.static
+        stage_term = static["stage_second"] if stage_term is None else stage_term
+        matrix, drive = self.nodal([frequency, 2 * frequency], gain)
+        unit = np.linalg.solve(matrix[0], drive[0])
+        inp = vpp / 2 / abs(unit[OUT])
+        nodes = unit * inp
+        error = (at(self.core.buffer_gain, frequency) * inp - nodes[INM]) / at(self.core.ri, frequency)
+
+        # put each term where it arises: in series with the buffer's source, into G, in series with the stage
+        series = static["buffer_second"] * inp**2 / 2 + static["ri_second"] * error**2 / 2
+        ri, ratio, zout = (at(function, 2 * frequency) for function in (self.core.ri, self.core.ratio, self.stage.zout))
+        harmonic = np.array([series / ri,
+                             ratio * series / ri + static["ratio_second"] * error**2 / 2,
+                             stage_term * nodes[G] ** 2 / 2 / zout])
+        second = np.linalg.solve(matrix[1], harmonic)[OUT]
+        return 20 * np.log10(abs(second) / (vpp / 2))
+
     def output_offset(self, gain):
         """out - vmid with inp at vmid, from the buffer's offset and the core's current at G."""
         network = self.networks[gain]
@@ -429,13 +451,14 @@ class Model:
         total += 4 * BOLTZMANN * kelvin * np.einsum("ni,nij,nj->n", pair.conj(), conductance, pair).real
         return total
 
-    def band_noise(self, gain, band=NOISE_BAND_HZ):
-        """rms output noise over the band in V, trapezoids on the noise record's grid."""
+    def band_noise(self, gain, band=NOISE_BAND_HZ, points=200):
+        """rms output noise over the band in V, with the density interpolated on log scales."""
         frequency = self.noise.frequency
-        inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
-        if inside.sum() < 2:
+        if band[0] < frequency[0] or band[1] > frequency[-1]:
             raise ModelError("the noise record does not cover the band")
-        return float(np.sqrt(np.trapezoid(self.output_noise(gain)[inside], frequency[inside])))
+        grid = np.geomspace(band[0], band[1], points)
+        density = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(self.output_noise(gain))))
+        return float(np.sqrt(np.trapezoid(density, grid)))
 
 
 def minus_3db(frequency, response):
@@ -655,10 +678,10 @@ def static_from_runs(folder, g_hold):
     ri = polynomial(current[draw], core["v(inm)"][draw])
     _, curve = read_record(folder / "stage_static.txt", ["v(g)", "v(out)"], False)
     stage = polynomial(curve["v(g)"] - g_hold, curve["v(out)"])
-    return {"buffer_a1": buffer[1], "buffer_a2_per_v": buffer[2] / buffer[1],
-            "ratio_dc": ratio[1], "ratio_a2_per_ma": ratio[2] / ratio[1] * 1e-3,
-            "ri_dc_ohm": -ri[1], "ri_a2_per_ma": ri[2] / ri[1] * 1e-3,
-            "stage_a1": stage[1], "stage_a2_per_v": stage[2] / stage[1]}
+    return {"buffer_a1": buffer[1], "buffer_a2_per_v": buffer[2] / buffer[1], "buffer_second": buffer[2],
+            "ratio_dc": ratio[1], "ratio_a2_per_ma": ratio[2] / ratio[1] * 1e-3, "ratio_second": ratio[2],
+            "ri_dc_ohm": -ri[1], "ri_a2_per_ma": ri[2] / ri[1] * 1e-3, "ri_second": ri[2],
+            "stage_a1": stage[1], "stage_a2_per_v": stage[2] / stage[1], "stage_second": stage[2]}
 
 
 def from_runs(folder, values, wires, temperature, fitted=True):

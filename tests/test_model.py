@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gavot import model, model_bench
+from gavot import model, model_bench, model_sweeps
 from gavot.model import Core, FeedbackNetwork, Model, ModelError, Noise, OutputStage, Rational
 from gavot.ngspice import SimulationError
 
@@ -102,13 +102,14 @@ def test_noise_at_low_frequency_adds_up():
     assert example.output_noise(8)[0] == pytest.approx(expected, rel=1e-3)
 
 
-def test_band_noise_of_a_flat_density():
+@pytest.mark.parametrize("slope", [0.0, 1.0])
+def test_band_noise_integrates_power_laws(slope):
     frequency = np.logspace(5, 8, 31)
     example = ideal_model()
     example.noise = Noise(frequency, np.zeros(31), np.zeros(31), np.zeros(31), 27.0)
-    density = example.output_noise(2)
-    inside = (frequency >= 2e6) & (frequency <= 8e6)
-    assert example.band_noise(2) == pytest.approx(np.sqrt(np.trapezoid(density[inside], frequency[inside])))
+    example.output_noise = lambda gain: 1e-14 * (frequency / 1e6) ** slope
+    expected = 1e-14 * 6e6 if slope == 0 else 1e-14 * (8e6**2 - 2e6**2) / 2e6
+    assert example.band_noise(2) == pytest.approx(np.sqrt(expected), rel=1e-4)
     with pytest.raises(ModelError):
         example.band_noise(2, band=(150e6, 200e6))
 
@@ -302,7 +303,7 @@ def pole(hz):
 
 
 def synthetic_blocks():
-    """Admittance matrices of a core (inp, inm, G), a stage (G, out), both networks (out, inm) and the control (G, inm)."""
+    """Admittance matrices of the core, the stage, both networks and the control, port by port."""
     a, ri, ratio = 0.99 * pole(200e6), 250 / pole(300e6), 2 * pole(250e6)
     node, feedforward, reverse = 1 / 23e6 + S * 1.08e-12, S * 0.1e-12 * pole(100e6), S * 10e-15
     core = np.zeros((GRID.size, 3, 3), dtype=complex)
@@ -338,8 +339,10 @@ def drive_runs(admittance):
 
 def write_complex(path, names, columns):
     header = " ".join(["frequency"] + [name for name in names for _ in range(2)])
-    rows = [" ".join([f"{GRID[n]:.12e}"] + [f"{part:.12e}" for column in columns for part in (column[n].real, column[n].imag)])
-            for n in range(GRID.size)]
+    rows = []
+    for n in range(GRID.size):
+        parts = [part for column in columns for part in (column[n].real, column[n].imag)]
+        rows.append(" ".join(f"{value:.12e}" for value in [GRID[n]] + parts))
     path.write_text("\n".join([header] + rows) + "\n")
 
 
@@ -405,3 +408,54 @@ def test_model_from_block_records_solves_their_network(tmp_path, fitted, toleran
         assert np.max(np.abs(found / expected - 1)) < tolerance
     assert built.core.cg == pytest.approx(1.08e-12, rel=1e-3)
     assert built.networks[8].r1 == pytest.approx(10e3 / 7, rel=1e-6)
+
+
+# Second harmonic
+
+def with_static(example, **terms):
+    example.static = {"buffer_second": 0.0, "ri_second": 0.0, "ratio_second": 0.0, "stage_second": 0.0} | terms
+    return example
+
+
+@pytest.mark.parametrize("frequency", [1e6, 5e6, 20e6])
+def test_stage_harmonic_is_suppressed_by_the_loop_at_twice_the_frequency(frequency):
+    # y^2 term k of an ideal stage at out, over 1 + T(2f) with T = 1 / (s tau): HD2 = k Vp / 2 |s tau / (1 + s tau)|
+    example = with_static(ideal_model(), stage_second=0.05)
+    s = 2j * np.pi * 2 * frequency * loop_time_constant(8)
+    expected = 0.05 * 0.6 / 2 * abs(s / (1 + s))
+    assert example.second_harmonic(8, frequency, 1.2) == pytest.approx(20 * np.log10(expected), abs=0.02)
+
+
+def test_buffer_harmonic_is_outside_the_loop():
+    # a2 inp^2 / 2 at the input, with inp = Vp / G, reaches out with the closed-loop gain
+    example = with_static(ideal_model(), buffer_second=0.02)
+    expected = 0.02 * (0.6 / 8) / 2
+    assert example.second_harmonic(8, 1e4, 1.2) == pytest.approx(20 * np.log10(expected), abs=0.02)
+
+
+def test_harmonic_doubles_with_amplitude():
+    example = with_static(ideal_model(), stage_second=0.05, ratio_second=300.0)
+    low, high = example.second_harmonic(8, 5e6, 0.6), example.second_harmonic(8, 5e6, 1.2)
+    assert high - low == pytest.approx(20 * np.log10(2), abs=0.01)
+
+
+# Sweeps and their record
+
+@pytest.mark.parametrize("phase", [0.0, 1.0, -2.5])
+def test_phasor_of_a_tone_and_of_its_square(phase):
+    frequency, step = 5e6, 1 / 5e6 / 200
+    time = np.arange(800) * step
+    tone = 0.3 * np.cos(2 * np.pi * frequency * time + phase) + 2.5
+    expected = 0.3 * np.exp(1j * phase)
+    assert abs(model_sweeps.phasor(tone, frequency, step) - expected) < 1e-12
+    assert abs(model_sweeps.phasor((tone - 2.5) ** 2, 2 * frequency, step) - expected**2 / 2) < 1e-12
+
+
+def test_record_lists_every_corner_with_its_failure():
+    text = model_sweeps.record_text(CASES.parent / "model_sweeps_run")
+    assert "| tt | recorded |" in text
+    assert "| ss_hot | failed: model_sweeps: model_core: printed no core_offset_v |" in text
+    assert "| ss_cold | not run |" in text and "| ff_cold | not run |" in text
+    assert "| 1.2 Vpp | -88.8 | -78.8 | -68.8 | -58.8 |" in text
+    assert "| tt | 8 | 200 | 180 | 160 | 150 | 140 | 700 |" in text
+    assert "### ss_hot" not in text

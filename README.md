@@ -139,6 +139,7 @@ The benches are plain ngspice decks in `benches/`, fed through the planned sourc
 | late | the same, disabling from the enabled state and enabling again 10, 300 and 700 ns after the clamps close |
 | late_sweep | the same at 10, 300, 700, 1100 and 2500 ns, by `make late-sweep` (about 20 minutes a corner, so not in CI); one `signoff sim` run at tt on the extracted core, before the pb sink was cascoded, gave 18.7, 17.8, 16.8, 15.9 and 13.7 mV |
 | model | the model fitted to block runs at the corner (`benches/model_stage.sp`, `model_core.sp`, `model_loads.sp`) against the ac bench's transistor run: the bandwidth error at both gains, each path's share and the model's parameters, described in doc/model.md |
+| model_sweeps | HD2 against output amplitude and frequency at gain 8 and the output noise, from the model at every corner, by `make model-sweeps` (about 2.5 minutes a corner, so not in CI), recorded in doc/model_sweeps.md |
 | block_inbuf | the input buffer alone: the servo's phase margin and its start-up from either rail (project rows) |
 | block_tia, block_outstage | each block alone, for sizing (`signoff sim`, not used by any row) |
 | mirror_match, tia_headroom | one transimpedance mirror's copy spread over mismatch samples, and the stage's saturation margins at ss_cold (sizing, no rows; tia_headroom needs `--schematic`) |

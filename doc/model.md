@@ -2,17 +2,6 @@
 
 The model holds the amplifier as three nodes, inm, G and out, joined by the fitted two-ports of its blocks, and solves the closed loop from their nodal equations. Every response in it comes from block runs at the corner that it describes, with the drawn core taken from its extraction, so you rebuild the model at each corner rather than scaling one. The model bench (`python3 -m gavot.model_bench`, bench `model` in `signoff/gavot.toml`) runs the blocks, fits the model and compares its closed-loop bandwidth at both gains with a transistor run of the whole amplifier.
 
-## Results
-
-These figures come from one `signoff sim signoff/gavot.toml model --corner tt,ss_hot,ss_cold,ff_cold` run of this bench, with Magic's extraction of the core and the other blocks as transistor schematics. The transistor bandwidths are the ac bench's, and the specification allows the model 15 %.
-
-| corner | model, gain 2 | transistors, gain 2 | error | model, gain 8 | transistors, gain 8 | error |
-|---|---|---|---|---|---|---|
-| tt | 53.55 MHz | 53.02 MHz | 1.0 % | 31.98 MHz | 31.34 MHz | 2.0 % |
-| ss_hot | 37.07 MHz | 36.77 MHz | 0.8 % | 23.98 MHz | 23.66 MHz | 1.4 % |
-| ss_cold | 31.64 MHz | 31.54 MHz | 0.3 % | 23.29 MHz | 23.22 MHz | 0.3 % |
-| ff_cold | 77.81 MHz | 77.18 MHz | 0.8 % | 46.15 MHz | 44.86 MHz | 2.9 % |
-
 ## Blocks and their equations
 
 The input buffer and the transimpedance stage (gavot_core) are seen from inm and G. At inm the buffer is a source a(s) inp behind Ri(s), so the error current i_e = (a inp - inm) / Ri leaves inm. The stage puts ratio(s) i_e into G, whose own admittance Y_G(s) is 1/R_G + s C_G at low frequency, so the transimpedance is Z_t(s) = ratio(s) / Y_G(s). The ratio is 2 at low frequency, and its fitted poles are the non-dominant poles of the turnaround and Wilson mirrors. Apart from i_e, the core draws feedforward(s) inp from G and reverse(s) v_G from inm.
@@ -47,6 +36,17 @@ Each response is fitted by vector fitting, with its poles kept in the left half 
 
 `model.json` in the bench's run folder holds each fitted response with its poles, zeros and misfit, and the static coefficients.
 
+## Results
+
+These figures come from one `signoff sim signoff/gavot.toml model --corner tt,ss_hot,ss_cold,ff_cold` run of this bench, with Magic's extraction of the core and the other blocks as transistor schematics. The transistor bandwidths are the ac bench's, and the specification allows the model 15 %.
+
+| corner | model, gain 2 | transistors, gain 2 | error | model, gain 8 | transistors, gain 8 | error |
+|---|---|---|---|---|---|---|
+| tt | 53.55 MHz | 53.02 MHz | 1.0 % | 31.98 MHz | 31.34 MHz | 2.0 % |
+| ss_hot | 37.07 MHz | 36.77 MHz | 0.8 % | 23.98 MHz | 23.66 MHz | 1.4 % |
+| ss_cold | 31.64 MHz | 31.54 MHz | 0.3 % | 23.29 MHz | 23.22 MHz | 0.3 % |
+| ff_cold | 77.81 MHz | 77.18 MHz | 0.8 % | 46.15 MHz | 44.86 MHz | 2.9 % |
+
 ## Paths that matter
 
 The bench prints the change of each bandwidth when one path is left out of the model (without_NAME_gN_pct). Every path below moves a bandwidth by more than 1 % at tt, so the model keeps them all.
@@ -65,11 +65,15 @@ The one-line formula, ratio / (2 pi C_G (R2 + G Ri)), gives 28.2 and 24.7 MHz at
 
 ## Offset, static coefficients and noise
 
-The output offset (offset_gN_mv) is G (V_os - Ri I_G / ratio) - R2 I_G / ratio, from the buffer's open-circuit offset V_os and the current I_G that the core draws from G at zero error current. At tt it gives -0.29 and 2.62 mV at gains 2 and 8, against -0.30 and 2.52 mV from an operating point of the whole amplifier. These are nominal devices at code 16; the trim and its spread are the offset bench's.
+The output offset (offset_gN_mv) is G (V_os - Ri I_G / ratio) - R2 I_G / ratio, from the buffer's open-circuit offset V_os and the current I_G that the core draws from G at zero error current. At tt it gives -0.29 and 2.62 mV at gains 2 and 8, against -0.32 and 2.52 mV from an operating point of the whole amplifier. These are nominal devices at code 16; the trim and its spread are the offset bench's.
 
-The static coefficients are the second-order terms of the buffer (v_inm in v_inp), the transimpedance stage (the current into G in the error current) and the stage into 1 kOhm (v_out in v_G), each as a2/a1 (buffer_a2_per_v, ratio_a2_per_ma, stage_a2_per_v). They are meant for the HD2 sweep, which is not built yet.
+The static coefficients are the second-order terms of the buffer (v_inm in v_inp), the transimpedance stage (the current into G in the error current) and the stage into 1 kOhm (v_out in v_G), each printed as a2/a1 (buffer_a2_per_v, ratio_a2_per_ma, stage_a2_per_v). The stage's static term badly underestimates its distortion into the element, because at 5 MHz most of the stage's current goes into the 20 pF: at tt the stage alone into the element reads -57.5 dBc at 1.2 Vpp (the block_outstage bench) against about -89 dBc from its static curve. The HD2 sweep therefore takes the stage's term from transients.
 
-The noise figures are an estimate. The buffer's voltage noise in series with inp is the core's G noise with inm shorted less that with inm open, divided by the transfer from inp to G, and the core's noise with inm open is taken as a current into G. These two are treated as uncorrelated. The stage's noise is its short-circuit current at out, and the feedback network adds its thermal currents. The element's and the source's noise are left out. The bench prints the output density at 5 MHz (noise_gN_nv, nV/rtHz) and the rms over 2 to 8 MHz (noise_band_gN_uv). No transistor-level .noise run of the whole amplifier has been compared with it.
+The noise figures are an estimate. The buffer's voltage noise in series with inp is the core's G noise with inm shorted less that with inm open, divided by the transfer from inp to G, and the core's noise with inm open is taken as a current into G. These two are treated as uncorrelated. The stage's noise is its short-circuit current at out, and the feedback network adds its thermal currents. The element's and the source's noise are left out. The bench prints the output density at 5 MHz (noise_gN_nv, nV/rtHz) and the rms over 2 to 8 MHz (noise_band_gN_uv). At tt the model gives 166 and 302 nV/rtHz at gains 2 and 8, and one transistor-level .noise run of the whole amplifier at each gain, with the element and the 50 Ohm source, gave 166 and 302 nV/rtHz. Note that the bias paths hold fully-on NMOS switches (the trim cell's nb pass device and the stage's reference switch), whose thermal noise the kit makes negative, so both may read low.
+
+## Sweeps
+
+`make model-sweeps` runs the bench model_sweeps at every corner and writes doc/model_sweeps.md, which records a failed corner as well. At each corner it fits the model as the model bench does, then runs a transient of the output stage into the element at each output amplitude (0.2 to 2 Vpp) and frequency (1 to 10 MHz) of the sweep. The second harmonic at out is referred back through the element and Z_o to a source k v_G^2 in series with the stage, and the model carries that source, with the static terms of the buffer and the transimpedance stage, to out through the loop at twice the frequency. A term k x^2 of a fundamental phasor X gives k X^2 / 2 at 2f, so the terms add with their phases. The record also holds the output noise density at 1 to 10 MHz and its rms over 2 to 8 MHz at both gains. At ss_hot and 4.5 V, the condition of the specification's HD2 row, the sweep gives -62.6 dBc at 1.2 Vpp and 5 MHz, while the burst bench on the transistors reads -66.7 dBc in the table of results, about -64 dBc as a steady tone. A sweep takes about 2.5 minutes a corner. The trim yield over model samples is not built.
 
 ## Running it
 
