@@ -33,12 +33,8 @@ echo "model_core: operating point"
 op
 let core_offset_v = v(inm) - v(inp)
 let core_g_current_a = -i(vg)
-let inp_low = v(inp) - 0.3
-let inp_high = v(inp) + 0.3
 echo "core_offset_v = $&core_offset_v"
 echo "core_g_current_a = $&core_g_current_a"
-set inp_low = "$&inp_low"
-set inp_high = "$&inp_high"
 
 echo "model_core: ac from inp, inm and G"
 set ports = ( v(inp) i(vinp) v(inm) i(vinm) v(g) i(vg) )
