@@ -10,7 +10,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test pytest signoff sim late-sweep crossed loopcut layout extracted layout-figure sequencer sequencer-flow clean
+.PHONY: setup test pytest signoff sim late-sweep crossed model-sweeps loopcut layout extracted layout-figure sequencer sequencer-flow clean
 
 setup: $(VENV)/done
 
@@ -52,6 +52,11 @@ sequencer:
 # the sequencer through the stock OpenROAD flow, in build/sequencer_flow
 sequencer-flow:
 	python3 -m gavot.flow build/sequencer_flow
+
+# HD2 and noise sweeps of the model at every corner, recorded with any failures in doc/model_sweeps.md
+model-sweeps: setup extracted
+	-signoff sim -j 2 signoff/gavot.toml model_sweeps --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/signoff/model_sweeps
+	$(PYTHON) -m gavot.model_sweeps record build/signoff/model_sweeps doc/model_sweeps.md
 
 loopcut: setup
 	$(PYTHON) -m gavot.loopcut
