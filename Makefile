@@ -10,7 +10,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test pytest signoff sim late-sweep crossed model-sweeps loopcut layout extracted layout-figure sequencer sequencer-flow clean
+.PHONY: setup test pytest signoff sim late-sweep crossed model-sweeps trim-yield loopcut layout extracted layout-figure sequencer sequencer-flow clean
 
 setup: $(VENV)/done
 
@@ -52,6 +52,11 @@ sequencer:
 # the sequencer through the stock OpenROAD flow, in build/sequencer_flow
 sequencer-flow:
 	python3 -m gavot.flow build/sequencer_flow
+
+# trim yield over model samples, from a fresh run of the offset bench's 30 mismatch samples
+trim-yield: setup extracted
+	signoff sim -j $(JOBS) signoff/gavot.toml offset --corner tt --out build/signoff/trim_yield
+	$(PYTHON) -m gavot.trim_yield record build/signoff/trim_yield/spec doc/trim_yield.md
 
 # HD2 and noise sweeps of the model at every corner, recorded with any failures in doc/model_sweeps.md
 model-sweeps: setup extracted

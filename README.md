@@ -140,6 +140,7 @@ The benches are plain ngspice decks in `benches/`, fed through the planned sourc
 | late | the same, disabling from the enabled state and enabling again 10, 300 and 700 ns after the clamps close |
 | late_sweep | the same at 10, 300, 700, 1100 and 2500 ns, by `make late-sweep` (about 20 minutes a corner on the unmerged extraction, so not in CI); one `signoff sim` run at tt on the extracted core, before the pb sink was cascoded, gave 18.7, 17.8, 16.8, 15.9 and 13.7 mV |
 | model | the model fitted to block runs at the corner (`benches/model_stage.sp`, `model_core.sp`, `model_loads.sp`) against the ac bench's transistor run: the bandwidth error at both gains, each path's share and the model's parameters, described in the document Gavot model |
+| trim_yield | the share of model samples within 1.5 mV after the production trim, drawn from the spreads of the offset bench's 30 samples, by `make trim-yield`, recorded in the document Gavot trim yield |
 | model_sweeps | HD2 against output amplitude and frequency at gain 8 and the output noise, from the model at every corner, by `make model-sweeps` (about 2.5 minutes a corner, so not in CI), recorded with any failures in the document Gavot model sweeps |
 | block_inbuf | the input buffer alone: the servo's phase margin and its start-up from either rail (project rows) |
 | block_tia, block_outstage | each block alone, for sizing (`signoff sim`, not used by any row) |
@@ -151,6 +152,17 @@ The benches are plain ngspice decks in `benches/`, fed through the planned sourc
 | sequencer | the turn-on sequencer's self-checking testbench in Icarus (`benches/sequencer/`, run by `gavot/sequencer.py`): failed checks against its cycle model, the order assertions and the coverage of every state |
 | sequencer_reset | output bits of the sequencer left unknown one cycle after rst_n falls, and bits at a wrong level, which fail the run |
 | sequencer_flow | the sequencer through the stock OpenROAD flow on sky130hd (`flow/gavot_seq/`, run by `gavot/flow.py`, about 5 minutes): worst setup and hold slack at the slow and fast corners with a 5 % derate, and routing violations |
+
+## Planted faults
+
+Each fault is a patch in tests/faults that signoff applies to a copy of the project, and its row must then fail.
+
+| fault | slip | caught by | what it moves |
+|---|---|---|---|
+| top_wilson_ratio_one | the top Wilson mirror loses one output and one diode unit, in the schematic and the layout script | main | out sits low and clips (58 to 98 % gain error in the fault-only run of 2026-12-20) |
+| r2_half_length | R2 drawn at half its length | main | `signoff sim signoff/gavot.toml model main --corner tt` on a patched copy, 2026-12-20: gain error 43.3 %, and the model's bandwidth 105.8 MHz at gain 2 and 86.1 MHz at gain 8, against 53.6 and 32.0 MHz on the clean copy |
+| core_wilson_output_drain | one top Wilson output unit's drain drawn to its source net in the layout script | lvs of gavot_core | |
+| sequencer_tail_zero | TAIL of 0 cycles in the sequencer's RTL | sequencer_bench | 248,777 failed checks, among them the dwell assertion of the clamps |
 
 ## Crossed corners
 
