@@ -1,5 +1,6 @@
 """Datasheet curves from the records of a signoff run."""
 
+import json
 import re
 import sys
 from pathlib import Path
@@ -115,9 +116,47 @@ def trim(run, corner, label):
     save(figure, "trim.png")
 
 
+def sweeps(run, label):
+    """HD2 and output noise from the model sweeps at every corner."""
+    records = {}
+    for name in CORNERS:
+        path = run / "model_sweeps" / name / "sweeps.json"
+        if not path.exists():
+            raise SystemExit(f"plots: {path} is missing")
+        records[name] = json.loads(path.read_text())
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 3), dpi=100, sharey=True)
+    for name, record in records.items():
+        hd2 = record["hd2_dbc"]
+        amplitudes = sorted(hd2["5e+06"], key=float)
+        left.plot([float(a) for a in amplitudes], [hd2["5e+06"][a] for a in amplitudes], "o-", label=name)
+        frequencies = sorted(hd2, key=float)
+        right.plot([float(f) / 1e6 for f in frequencies], [hd2[f]["1.2"] for f in frequencies], "o-", label=name)
+    decorate(left, "out at 5 MHz (Vpp)", "HD2 (dBc)", 7)
+    decorate(right, "frequency at 1.2 Vpp (MHz)", "")
+    figure.suptitle(f"HD2 at gain 8, steady tone, model, {label}", fontsize=7)
+    save(figure, "hd2_model.png")
+
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for name, record in records.items():
+        for gain, style in (("2", "-"), ("8", "--")):
+            density = record["noise"][gain]["density_nv"]
+            frequencies = sorted(density, key=float)
+            axes.plot([float(f) / 1e6 for f in frequencies], [density[f] for f in frequencies], style,
+                      label=f"gain {gain}, {name}")
+    decorate(axes, "frequency (MHz)", "output noise (nV/rtHz)", 6)
+    axes.set_title(f"Output noise density, model from .noise (an estimate), {label}", fontsize=7)
+    save(figure, "noise_model.png")
+
+
 def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "sweeps":
+        FIGURES.mkdir(parents=True, exist_ok=True)
+        sweeps(Path(sys.argv[2]), sys.argv[3])
+        print("plots: sweeps written")
+        return
     if len(sys.argv) != 3:
-        sys.exit("usage: python3 -m gavot.plots RUN_FOLDER 'RUN'")
+        sys.exit("usage: python3 -m gavot.plots RUN_FOLDER 'RUN' | sweeps SWEEPS_FOLDER 'RUN'")
     run, label = Path(sys.argv[1]), sys.argv[2]
     FIGURES.mkdir(parents=True, exist_ok=True)
     for plot in (closed_loop, step, burst, enable, trim):

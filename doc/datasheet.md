@@ -56,7 +56,17 @@ The bandwidth changes less with the gain than in a voltage-feedback amplifier. T
 
 ![Hann burst at gain 8](figures/burst_g8.png)
 
-A six-cycle Hann burst at 5 MHz and 1.2 Vpp out shows the HD2 of the table of results at 4.5 V. The residual is the departure of out from its level before the burst plus the fitted, scaled and delayed input, and it stays under 1 % of the peak output at both gains and every corner, so the output settles cleanly after the burst. The static offset is not part of it. The curves of HD2 against amplitude and frequency and the noise density come from the model, which is not built yet.
+A six-cycle Hann burst at 5 MHz and 1.2 Vpp out shows the HD2 of the table of results at 4.5 V. The residual is the departure of out from its level before the burst plus the fitted, scaled and delayed input, and it stays under 1 % of the peak output at both gains and every corner, so the output settles cleanly after the burst. The static offset is not part of it.
+
+## Linearity and noise from the model
+
+![HD2 against amplitude and frequency, model](figures/hd2_model.png)
+
+These curves come from the model (document Gavot model), fitted at each corner to block runs with the drawn core extracted, and not from a run of the whole amplifier. They were written by `make model-sweeps` at 4c62ee5, before the extraction's fingers were merged, and the numbers are in the document Gavot model sweeps. Each point is a steady tone at gain 8, with the stage's second-harmonic source taken from a transient of the output stage into the element and suppressed by the loop gain at twice the frequency. At ss_hot, 1.2 Vpp and 5 MHz the model reads −62.6 dBc as a steady tone, while the burst bench on the transistors reads about 2.5 dB lower for a Hann burst, as a burst should.
+
+![Output noise density, model](figures/noise_model.png)
+
+The noise density is an estimate from .noise of the blocks, carried to out by the model. ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Layout
 
