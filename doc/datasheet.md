@@ -62,7 +62,7 @@ A six-cycle Hann burst at 5 MHz and 1.2 Vpp out shows the HD2 of the table of re
 
 ![HD2 against amplitude and frequency, model](figures/hd2_model.png)
 
-These curves come from the model (document Gavot model), fitted at each corner to block runs with the drawn core extracted, and not from a run of the whole amplifier. They were written by `make model-sweeps` at 4c62ee5, before the extraction's fingers were merged, and the numbers are in the document Gavot model sweeps. Each point is a steady tone at gain 8, with the stage's second-harmonic source taken from a transient of the output stage into the element and suppressed by the loop gain at twice the frequency. At ss_hot, 1.2 Vpp and 5 MHz the model reads −62.6 dBc as a steady tone, while the burst bench on the transistors reads about 2.5 dB lower for a Hann burst, as a burst should.
+These curves come from the model (document Gavot model), fitted at each corner to block runs with the drawn core extracted, and not from a run of the whole amplifier. They were written by `make model-sweeps` at 4c62ee5, before the extraction's fingers were merged, and the numbers are in the document Gavot model sweeps. Each point is a steady tone at gain 8, with the stage's second-harmonic source taken from a transient of the output stage into the element and suppressed by the loop gain at twice the frequency. At ss_hot, 1.2 Vpp and 5 MHz the model reads −62.6 dBc as a steady tone. The burst bench on the transistors read −66.7 dBc there for a Hann burst (the CI run of 64b2ca7), which is about −64 dBc as a steady tone, because a Hann burst reads about 2.5 dB below a tone, so the model is about 1.5 dB pessimistic at that point.
 
 ![Output noise density, model](figures/noise_model.png)
 
