@@ -1,15 +1,13 @@
 """Model bench: block runs, the fitted model and the transistors at one corner."""
 
 import copy
-import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from gavot import model
+from gavot import model, ngspice
 from gavot.ngspice import FAILURE, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -62,10 +60,7 @@ PATHS = {"feedforward": drop_feedforward, "core_reverse": drop_core_reverse, "st
 
 
 def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"model: {name} is not set; run this through signoff")
-    return value
+    return ngspice.environment(name, "model")
 
 
 def deck_text(source, header, netlist, params):
@@ -188,13 +183,7 @@ def figures(folder):
 
 
 def main():
-    folder = environment("SIGNOFF_DIR")
-    try:
-        found = figures(folder)
-    except (SimulationError, model.ModelError) as error:
-        sys.exit(f"model: {error}")
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    ngspice.report("model", figures, (SimulationError, model.ModelError))
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gavot import model, model_bench
+from gavot import model, model_bench, ngspice
 from gavot.ngspice import Session, SimulationError
 
 ROOT = model_bench.ROOT
@@ -177,13 +177,7 @@ def main():
         return
     if len(sys.argv) != 1:
         sys.exit("usage: python3 -m gavot.model_sweeps [record RUN_FOLDER OUTPUT]")
-    folder = model_bench.environment("SIGNOFF_DIR")
-    try:
-        found = sweep(folder)
-    except (SimulationError, model.ModelError) as error:
-        sys.exit(f"model_sweeps: {error}")
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    ngspice.report("model_sweeps", sweep, (SimulationError, model.ModelError))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 """An ngspice session driven line by line through its pipe mode."""
 
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 MARK = "__gavot_done__"
@@ -64,3 +66,22 @@ class Session:
 
     def __exit__(self, *exc):
         self.close()
+
+
+def environment(name, tool):
+    """A variable that signoff sets for a command bench."""
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"{tool}: {name} is not set; run this through signoff")
+    return value
+
+
+def report(tool, procedure, errors):
+    """Run a bench procedure in signoff's run folder and print its figures, or stop on a failed run."""
+    folder = environment("SIGNOFF_DIR", tool)
+    try:
+        found = procedure(folder)
+    except errors as error:
+        sys.exit(f"{tool}: {error}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")

@@ -1,12 +1,11 @@
 """Production trim of the offset, and the enable glitch of a trimmed part."""
 
-import os
 import re
 import sys
 from contextlib import contextmanager
 from pathlib import Path
 
-from gavot import measure
+from gavot import measure, ngspice
 from gavot.ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,10 +34,7 @@ R1B_OHM = 1.62e3
 
 
 def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"tester: {name} is not set; run this through signoff")
-    return value
+    return ngspice.environment(name, "tester")
 
 
 def trim_header(text):
@@ -232,13 +228,7 @@ def main():
     procedures = {"offset": offset, "glitch": glitch, "reenable": reenable, "late": late, "late_sweep": late_sweep}
     if len(sys.argv) != 2 or sys.argv[1] not in procedures:
         sys.exit(f"usage: python3 -m gavot.tester {'|'.join(procedures)}")
-    folder = environment("SIGNOFF_DIR")
-    try:
-        found = procedures[sys.argv[1]](folder)
-    except (SimulationError, measure.MeasurementError) as error:
-        sys.exit(f"tester: {error}")
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
+    ngspice.report("tester", procedures[sys.argv[1]], (SimulationError, measure.MeasurementError))
 
 
 if __name__ == "__main__":

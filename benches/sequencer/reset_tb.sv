@@ -28,27 +28,8 @@ module reset_tb;
   int          target_misses = 0;
   int          resets_by_target[4];
 
-  gavot_seq dut (
-    .clk        (clk),
-    .rst_n      (rst_n),
-    .en_1v8     (en),
-    .bias_on    (bias_on),
-    .start_hold (start_hold),
-    .clamp      (clamp),
-    .hold       (hold),
-    .ramp       (ramp)
-  );
-
-  sequencer_checks checks (
-    .clk        (clk),
-    .rst_n      (rst_n),
-    .en         (en),
-    .bias_on    (bias_on),
-    .start_hold (start_hold),
-    .clamp      (clamp),
-    .hold       (hold),
-    .ramp       (ramp)
-  );
+  gavot_seq dut (.en_1v8(en), .*);
+  sequencer_checks checks (.*);
 
   always begin
     #(period / 2.0);

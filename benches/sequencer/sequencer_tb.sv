@@ -39,27 +39,8 @@ module sequencer_tb;
 
   sequencer_model model;
 
-  gavot_seq dut (
-    .clk        (clk),
-    .rst_n      (rst_n),
-    .en_1v8     (en),
-    .bias_on    (bias_on),
-    .start_hold (start_hold),
-    .clamp      (clamp),
-    .hold       (hold),
-    .ramp       (ramp)
-  );
-
-  sequencer_checks checks (
-    .clk        (clk),
-    .rst_n      (rst_n),
-    .en         (en),
-    .bias_on    (bias_on),
-    .start_hold (start_hold),
-    .clamp      (clamp),
-    .hold       (hold),
-    .ramp       (ramp)
-  );
+  gavot_seq dut (.en_1v8(en), .*);
+  sequencer_checks checks (.*);
 
   always #(half_period) clk = ~clk;
 
