@@ -46,8 +46,15 @@ def read_values(values_csv):
     return measured
 
 
+FIGURE_SOURCES = {"model.": "model, against the extracted core", "sequencer.": "RTL in Icarus",
+                  "sequencer_reset.": "RTL in Icarus", "sequencer_flow.": "OpenROAD flow on sky130hd"}
+
+
 def source(row, netlist, run_folder):
     """What the figure was simulated on, from the netlists that the run used."""
+    for prefix, name in FIGURE_SOURCES.items():
+        if row["figure"].startswith(prefix):
+            return name
     drawn = run_folder is not None and (run_folder / "netlists" / "gavot_core.spice").exists()
     if drawn and netlist == "schematic" and not row["figure"].startswith(BLOCK_BENCHES):
         return DRAWN
