@@ -79,7 +79,7 @@ Figures from the .ci/run of commit 69a36cb on a clean clone on 2026-12-20 (21 mi
 
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Python 3.11 with `venv`, a Python with KLayout's `klayout.db` module for the layout script (`$PYTHON_EXE`, or `LAYOUT_PYTHON`), and `signoff`, the project's sign-off command, which the project uses as installed and never changes. On a fresh machine these two commands set up the Python environment and run the tests and the sign-off:
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Python 3.11 with `venv`, a Python with KLayout's `klayout.db` module for the layout script (`$PYTHON_EXE`, or `LAYOUT_PYTHON`), Icarus Verilog, Yosys and OpenROAD with its flow scripts under `$FLOW_HOME` for the sequencer's benches and flow, and `signoff`, the project's sign-off command, which the project uses as installed and never changes. On a fresh machine these two commands set up the Python environment and run the tests and the sign-off:
 
 ```
 make setup
