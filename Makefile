@@ -10,7 +10,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test pytest signoff sim late-sweep crossed model-sweeps trim-yield loopcut layout extracted layout-figure sequencer sequencer-flow clean
+.PHONY: setup test pytest signoff sim late-sweep crossed model-sweeps trim-yield loopcut layout extracted layout-figure sequencer sequencer-flow cosim clean
 
 setup: $(VENV)/done
 
@@ -25,13 +25,13 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup extracted
+signoff: setup extracted cosim
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
-sim: setup extracted
+sim: setup extracted cosim
 	signoff sim signoff/gavot.toml $(BENCH) --corner $(CORNER)
 
 # re-enables up to 2.5 us after the clamps close, too long for CI
@@ -52,6 +52,23 @@ sequencer:
 # the sequencer through the stock OpenROAD flow, in build/sequencer_flow
 sequencer-flow:
 	python3 -m gavot.flow build/sequencer_flow
+
+# the sequencer's gate-level netlist over the kit's sky130_fd_sc_hd Liberty, compiled for ngspice's d_cosim
+CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+COSIM_PROGRAM := build/cosim/gavot_seq.vvp
+COSIM_NETLIST := build/cosim/gavot_seq_gates.v
+
+cosim: $(COSIM_PROGRAM)
+
+$(COSIM_NETLIST): rtl/gavot_seq.sv flow/cosim/synth.tcl
+	@mkdir -p $(@D)
+	LIBERTY=$(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib NETLIST=$@ RTL=$< \
+	  yosys -q -c flow/cosim/synth.tcl -l build/cosim/synth.log
+
+# compile with the kit's functional cell models
+$(COSIM_PROGRAM): $(COSIM_NETLIST) flow/cosim/timescale.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s gavot_seq -o $@ \
+	  flow/cosim/timescale.v $(COSIM_NETLIST) $(CELL_LIBRARY)/verilog/primitives.v $(CELL_LIBRARY)/verilog/sky130_fd_sc_hd.v
 
 # trim yield over model samples, from a fresh run of the offset bench's 30 mismatch samples
 trim-yield: setup extracted
