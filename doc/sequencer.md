@@ -89,6 +89,25 @@ The level shifter (gavot_shift), the en down-shifter (gavot_down) and the detect
 
 The detector's pull-up is a diode-connected PMOS and eight PMOS of 0.42 by 20 um in series, gated by vccd, so it weakens as vccd rises. A single 0.42 by 20 um NMOS gated by vccd pulls against it, and a second one joins it while good is high, which gives the trip a hysteresis of about 0.2 V. Every shifter of bias_on, start_hold, clamp and hold takes enable from good and its forced state from good_b.
 
+## Co-simulation with the level shifters
+
+gavot_sequencer (circuits/seq.sp) wraps the gate-level netlist in ngspice's d_cosim with the en down-shifter, the vccd-good detector and a gavot_shift on every line that goes to 5 V. It is not yet in the amplifier. `make cosim` synthesises rtl/gavot_seq.sv with Yosys over the kit's tt_025C_1v80 Liberty and compiles the netlist with Icarus into build/cosim/gavot_seq.vvp, which the deck's model seq_logic names through $ROOT. Run `make cosim` before the bench, because signoff builds nothing.
+
+| port | level | function |
+|---|---|---|
+| clk, rst_n | vccd | to the logic through adc bridges at half of vccd |
+| en | vdd | from the 5 V receiver, through gavot_down |
+| bias_on, bias_on_b, start_hold, start_hold_b | vdd | shifted, both polarities |
+| hold0 to hold15 | vdd | shifted, high closes a G hold leg |
+| clamp_b0 to clamp_b15 | vdd | shifted complement of clamp, low closes a PMOS clamp unit |
+| clamp_n0 to clamp_n15 | vccd | clamp from the logic, high closes an NMOS clamp unit |
+| ramp0 to ramp31 | vccd | ramp from the logic |
+| good, good_b | vdd | from gavot_vgood, for the detector-driven clamp devices |
+
+The dac bridges give 0 or 1, and a behavioural source scales each line by vccd, so the 1.8 V lines fall with vccd. The logic itself draws nothing from vccd in this bench, so the vccd current covers the shifters' input inverters and the down-shifter alone. The subcircuit stays below about 100 ports, because ngspice 45 disconnects nodes named like a parameter (vccd, vdd) inside a larger subcircuit.
+
+The bench (benches/seq_cosim.sp, `signoff sim signoff/gavot.toml seq_cosim --corner tt`) raises en at 1 us, lowers it at 11 us, raises it again at 19.5 us and takes vccd to 0 V at 27 us while in ON. It prints the delay of each step of both orders from en at mid-rail in ns and cycles, the worst 5 V levels over 2 us of ON, of OFF and of the forced state, and the mean vccd current over the ON and OFF windows. Both files are written by `python3 -m gavot.seq_netlist`.
+
 ## Verification
 
 | what | how | figure |
