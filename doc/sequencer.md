@@ -108,6 +108,22 @@ The dac bridges give 0 or 1, and a behavioural source scales each line by vccd, 
 
 The bench (benches/seq_cosim.sp, `signoff sim signoff/gavot.toml seq_cosim --corner tt`) raises en at 1 us, lowers it at 11 us, raises it again at 19.5 us and takes vccd to 0 V at 27 us while in ON. It prints the delay of each step of both orders from en at mid-rail in ns and cycles, the worst 5 V levels over 2 us of ON, of OFF and of the forced state, and the mean vccd current over the ON and OFF windows. Both files are written by `python3 -m gavot.seq_netlist`.
 
+The runs of the first cut gave these figures. Cycles are counted from en at mid-rail, which lands half a cycle before the next clock edge, so the order's edges 137 (last hold leg) and 123 (bias_on off) read about 137.56 and 123.55.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| en to bias_on (cycles) | 2.58 | 2.60 | 2.59 | 2.57 |
+| en to first and last clamp unit open (cycles) | 13.58, 43.58 | 13.59, 43.59 | 13.59, 43.59 | 13.57, 43.57 |
+| en to last ramp unit on (cycles) | 86.53 | 86.54 | 86.54 | 86.54 |
+| en to last hold leg open (cycles) | 137.56 | 137.57 | 137.56 | 137.56 |
+| en to last ramp unit off (cycles) | 34.54 | 34.53 | 34.53 | 34.54 |
+| en to first and last clamp unit closed (cycles) | 55.55, 85.54 | 55.55, 85.55 | 55.55, 85.55 | 55.55, 85.55 |
+| en to last hold leg closed (cycles) | 117.57 | 117.58 | 117.58 | 117.56 |
+| en to bias_on off (cycles) | 123.55 | 123.56 | 123.56 | 123.55 |
+| lowest high and highest low 5 V level, ON, OFF and forced (V) | 5.00, below 0.1 uV | 4.50, below 0.2 uV | 4.50, below 0.1 uV | 5.50, below 0.1 uV |
+| vccd current in ON and OFF (nA) | 0.15, 0.07 | 0.74, 0.10 | 0.06, 0.06 | 0.12, 0.07 |
+| CPU time (minutes) | 10.0 | 10.1 | 8.1 | 8.0 |
+
 ## Verification
 
 | what | how | figure |
