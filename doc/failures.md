@@ -173,3 +173,13 @@ These were met while building rtl/gavot_seq.sv, its benches and its flow.
 - In the bench, an en change at mid-cycle raced the sampling edge and gave false failures of the completion check, a one-cycle pulse between two samples was missed until en changes were counted as events, and the model let the hold-leg count go negative in the new HOLD wait (the comparison with the RTL caught it). This Icarus mishandles arrays held inside a class, so the coverage counts live in the bench module.
 - In the flow, a clock uncertainty of 0.25 ns that applied to hold as well, with a hold margin of 0.2 ns, made the clock-tree repair insert 117 hold buffers. With the uncertainty on setup only and a 0.05 ns hold margin, none were needed.
 - This OpenROAD's report_worst_slack refuses -corner, so the slack of each corner is read from report_checks -scenes.
+
+## The sequencer's gate-level netlist in ngspice
+
+These were met while putting the gate-level netlist of the sequencer into ngspice through d_cosim, with its level shifters, on the seq_cosim bench.
+
+- signoff replaces $ROOT in a deck but not in a cell's schematic file, so the d_cosim model in circuits/seq.sp pointed at a path that did not exist. Icarus reported that it could not open its input, ngspice only warned and ran on with a logic block that had no ports. The model line now sits in the deck, and a missing compiled netlist fails the run through its failed measures.
+- In ngspice 45, inside a subcircuit of about 100 ports or more, a node named like a parameter (vccd, vdd) becomes a separate floating node, which left the down-shifter and the detector unpowered with no error. A small deck showed 99 ports working and 102 failing, whatever the ports were named. The subcircuit now brings out one polarity of hold and clamp, 92 ports, and a test keeps the count under 95.
+- signoff refused the cell until its schematic also listed circuits/shift.sp, which holds gavot_down.
+- Yosys's `splitnets -ports` put clamp[0] first, against the most-significant-first order that d_cosim expects. It was removed.
+- The logic runs in Icarus and its 1.8 V lines come from the bridges, so the bench's vccd current holds only the shifters' input inverters and the down-shifter, not the logic. The standby rows with vccd need the logic's own share, from the kit's cells or their Liberty.

@@ -55,7 +55,7 @@ From OFF to ON takes 2 + 10 + 32 + 10 + 32 + 20 + 32 = 138 cycles (6.9 us at 20 
 
 ## Logic as built
 
-The sequencer is rtl/gavot_seq.sv. A 1 on clamp or hold closes that unit, so OFF holds every bit of both at 1, and unit 0 is the first to move either way. Opening shifts a 0 in at unit 0 and closing shifts a 1 back in at unit 15, so a thermometer that reverses halfway still changes one unit a step.
+The sequencer is rtl/gavot_seq.sv. A 1 on clamp or hold closes that unit, so OFF holds every bit of both at 1. Opening shifts a 0 in at unit 0, so unit 0 opens first, and closing shifts a 1 back in at unit 15, which moves the boundary back down, so the last unit opened is the first to close and a thermometer that reverses halfway still changes one unit a step.
 
 The table leaves the cycle timing open. The RTL and the testbench's model follow these rules:
 
