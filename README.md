@@ -114,6 +114,7 @@ make test
 | gavot_ctl | circuits/ctl.sp | pin receivers, en keeper and pull-down, enable order with MIM ramp delays, G hold reference and switch, inm hold switch |
 | gavot | circuits/gavot.sp | the top, which only wires the blocks |
 | gavot_shift, gavot_down, gavot_vgood | circuits/shift.sp | level shifter from vccd logic to vdd with a forced state, en down-shifter to vccd, vccd-good detector on vdd, for the turn-on sequencer and not yet wired into the top |
+| gavot_sequencer | circuits/seq.sp, written by `gavot/seq_netlist.py` | the sequencer's gate-level netlist through d_cosim with its bridges at vccd, the en down-shifter, the vccd-good detector and a level shifter for each 5 V line, not yet wired into the top |
 
 ## Enable order
 
@@ -152,6 +153,7 @@ The benches are plain ngspice decks in `benches/`, fed through the planned sourc
 | sequencer | the turn-on sequencer's self-checking testbench in Icarus (`benches/sequencer/`, run by `gavot/sequencer.py`): failed checks against its cycle model, the order assertions and the coverage of every state |
 | sequencer_reset | output bits of the sequencer left unknown one cycle after rst_n falls, and bits at a wrong level, which fail the run |
 | sequencer_flow | the sequencer through the stock OpenROAD flow on sky130hd (`flow/gavot_seq/`, run by `gavot/flow.py`, about 5 minutes): worst setup and hold slack at the slow and fast corners with a 5 % derate, and routing violations |
+| seq_cosim | the gate-level netlist that Yosys makes from the RTL (`make cosim`), run through d_cosim with its level shifters: the time of each step of both orders in cycles against the plan's 138 and 123, the 5 V levels in ON, in OFF and with vccd at 0 V (no rows yet) |
 
 ## Planted faults
 
