@@ -12,7 +12,7 @@ FIGURES = (
     [f"{name}_{unit}" for name, *_ in seq_netlist.ENABLE_EVENTS + seq_netlist.DISABLE_EVENTS for unit in ("ns", "cycles")]
     + ["on_order_error_cycles", "off_order_error_cycles"]
     + [f"{state}_{level}" for state in ("on", "off", "forced") for level in ("high_min_v", "low_max_v")]
-    + ["on_vccd_ua", "off_vccd_ua"]
+    + ["on_vccd_na", "off_vccd_na"]
 )
 
 # known event delays from en at mid-rail, in ns
@@ -161,11 +161,11 @@ def test_order_delays_and_cycles(tmp_path):
 
 def test_vccd_current_by_window_in_both_orders(tmp_path):
     figures, _ = run(tmp_path, stand_in(vccd_current_ua=(3.0, 1.0)))
-    assert figures["on_vccd_ua"] == pytest.approx(3.0, rel=0.02)
-    assert figures["off_vccd_ua"] == pytest.approx(1.0, rel=0.02)
+    assert figures["on_vccd_na"] == pytest.approx(3000.0, rel=0.02)
+    assert figures["off_vccd_na"] == pytest.approx(1000.0, rel=0.02)
     figures, _ = run(tmp_path, stand_in(vccd_current_ua=(1.0, 3.0)))
-    assert figures["on_vccd_ua"] == pytest.approx(1.0, rel=0.02)
-    assert figures["off_vccd_ua"] == pytest.approx(3.0, rel=0.02)
+    assert figures["on_vccd_na"] == pytest.approx(1000.0, rel=0.02)
+    assert figures["off_vccd_na"] == pytest.approx(3000.0, rel=0.02)
 
 
 def test_levels_at_the_rails(tmp_path):

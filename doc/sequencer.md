@@ -156,3 +156,11 @@ A compile error, a missing file or cell model, the testbench's cycle limit, a fa
 
 The fault was run on a patched copy by hand, not through the faults check of `signoff run`, which also reruns the circuit fault. The flow's routed netlist (6_final.v), compiled with the same cell models and a UNIT_DELAY of #0.1, was also run by hand through both testbenches and gave 0 failed checks and 0 unknown or wrong output bits. That run is not part of CI. `make sequencer` runs both testbenches and `make sequencer-flow` the flow, into build/.
 
+## Wiring into the amplifier
+
+The sequencer is not yet in the amplifier. These steps remain, in this order:
+
+- The top gets pins vccd, clk and rst_n, and benches/fixture.sp drives them (vccd from the corner's parameter, clk at 20 MHz from a 1.8 V source with 1 ns edges through 50 Ohm).
+- gavot_ctl loses its MIM delays and takes bias_on, start_hold and the hold legs from gavot_sequencer, and gavot_outstage takes the clamp and ramp units. The NMOS clamp units need new sizes, because the present 0.42/20 clamp passes only about 0.5 uA at ss_cold with a 1.6 V gate, below the 1 uA trickle.
+- An operating point with d_cosim starts with the logic in OFF, so the ac, loop, main and step benches cannot reach ON through it. They will take the analog part of the top with its control lines held at their ON levels, while the glitch, reenable, late and standby benches take the whole top with the logic.
+- The in-band rows (at most 3 mV), the transistor-logic glitch row at tt, the reenable bench by sequencer state at 16, 20 and 25 MHz and the standby rows with vccd come with that step. The logic's own vccd current needs the kit's cells, or their Liberty, because the bridges draw nothing.
