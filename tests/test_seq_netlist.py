@@ -1,10 +1,9 @@
 """The sequencer subcircuit and its co-simulation bench, and the bench's measurements on stand-ins."""
 
 import re
-import shutil
-import subprocess
 
 import pytest
+import standin
 
 from gavot import seq_netlist
 
@@ -110,39 +109,14 @@ def stand_in(enable=ENABLE_DELAYS, disable=DISABLE_DELAYS, dips=None, vccd_curre
 
 def stand_in_deck(circuit):
     """The bench without its includes, sequencer, model and loads, with circuit in their place."""
-    kept = []
-    inside = False
-    for line in seq_netlist.bench().split("\n"):
-        word = line.split()[0].lower() if line.split() else ""
-        if word == ".subckt":
-            inside = True
-        skipped = word.startswith(("x", ".include", ".model")) or (word == "+" and not kept[-1].startswith(("save", "+")))
-        if not inside and not skipped:
-            kept.append(line)
-        if word == ".ends":
-            inside = False
-    kept = [line.replace("tran 0.1n", "tran 1n") for line in kept]
-    control = next(index for index, line in enumerate(kept) if line.startswith(".control"))
-    return "\n".join(kept[:control] + [circuit] + kept[control:]) + "\n"
+    def skipped(word, kept):
+        return word.startswith(("x", ".include", ".model")) or (word == "+" and not kept[-1].startswith(("save", "+")))
+    lines = standin.splice(seq_netlist.bench().split("\n"), circuit, skipped)
+    return "\n".join(line.replace("tran 0.1n", "tran 1n") for line in lines) + "\n"
 
 
 def run(tmp_path, circuit):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not installed"
-    deck = tmp_path / "seq_cosim_stand_in.sp"
-    deck.write_text(stand_in_deck(circuit))
-    print(f"running ngspice on {deck.name}")
-    result = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    output = result.stdout + result.stderr
-    figures = {}
-    for name in FIGURES:
-        match = re.search(rf"^{name} = (\S*)\s*$", output, re.MULTILINE)
-        assert match, f"{name} not printed\n{output[-3000:]}"
-        try:
-            figures[name] = float(match.group(1))
-        except ValueError:
-            figures[name] = None
-    return figures, output
+    return standin.run(tmp_path, "seq_cosim_stand_in.sp", stand_in_deck(circuit), FIGURES)
 
 
 def test_order_delays_and_cycles(tmp_path):

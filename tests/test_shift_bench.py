@@ -1,11 +1,10 @@
 """The level-shifter bench's measurements, run on ideal stand-ins with known answers."""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+import standin
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "shift.sp"
@@ -62,39 +61,14 @@ big vdd_good 0 i = (v(vccd) > 1.8 ? {good_198}n : {good_162}n)
 
 def stand_in_deck(circuit):
     """The bench with its blocks, loads and include replaced by circuit."""
-    lines = BENCH.read_text().split("\n")
-    kept = []
-    inside_subckt = False
-    for line in lines:
-        word = line.split()[0].lower() if line.split() else ""
-        if word == ".subckt":
-            inside_subckt = True
-        if not inside_subckt and not word.startswith(("x", ".include")) and word != "cdn":
-            kept.append(line)
-        if word == ".ends":
-            inside_subckt = False
-    control = next(index for index, line in enumerate(kept) if line.startswith(".control"))
-    return "\n".join(kept[:control] + [circuit] + kept[control:]) + "\n"
+    lines = standin.splice(BENCH.read_text().split("\n"), circuit,
+                           lambda word, kept: word.startswith(("x", ".include")) or word == "cdn")
+    return "\n".join(lines) + "\n"
 
 
 def run(tmp_path, circuit):
     """Run the stand-in deck and return {figure: value or None}, and ngspice's output."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not installed"
-    deck = tmp_path / "shift_stand_in.sp"
-    deck.write_text(stand_in_deck(circuit))
-    print(f"running ngspice on {deck.name}")
-    result = subprocess.run([ngspice, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    output = result.stdout + result.stderr
-    figures = {}
-    for name in FIGURES:
-        match = re.search(rf"^{name} = (\S*)\s*$", output, re.MULTILINE)
-        assert match, f"{name} not printed"
-        try:
-            figures[name] = float(match.group(1))
-        except ValueError:
-            figures[name] = None
-    return figures, output
+    return standin.run(tmp_path, "shift_stand_in.sp", stand_in_deck(circuit), FIGURES)
 
 
 @pytest.mark.parametrize("outputs", [OUTPUTS, OUTPUTS_SWAPPED], ids=["out_first", "out_b_first"])
