@@ -10,7 +10,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test pytest signoff sim late-sweep crossed model-sweeps trim-yield loopcut layout extracted layout-figure sequencer sequencer-flow cosim clean
+.PHONY: setup test pytest signoff sim crossed model-sweeps trim-yield loopcut layout extracted layout-figure sequencer sequencer-flow cosim clean
 
 setup: $(VENV)/done
 
@@ -25,7 +25,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup extracted
+signoff: setup extracted cosim
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run -j $(JOBS) $$config || exit 1; \
@@ -33,10 +33,6 @@ signoff: setup extracted
 
 sim: setup extracted cosim
 	signoff sim signoff/gavot.toml $(BENCH) --corner $(CORNER)
-
-# re-enables up to 2.5 us after the clamps close, too long for CI
-late-sweep: setup extracted
-	signoff sim signoff/gavot.toml late_sweep --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/signoff/late_sweep
 
 # each block's shortest bench at corners that cross the locked ones, too long for CI
 CROSSED := ss_cold_high,ss_cold_rc_low,ff_hot_low,ff_hot_rc_high,sf_cold,sf_hot,fs_cold,fs_typical,fs_hot,fs_hot_rc_high

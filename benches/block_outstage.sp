@@ -29,16 +29,16 @@ itest 0 out dc 0 ac 0
 * The stage is ramped down at 2 us, clamped at 7 us, and released and ramped up
 * at 8 us. The dc sources in series force the disabled state for the last
 * operating point.
-von onpwl 0 pwl(0 {vdd} 2u {vdd} 2.002u 0 8u 0 8.002u {vdd})
-vonoff on onpwl dc 0
-vonb onbpwl 0 pwl(0 0 2u 0 2.002u {vdd} 8u {vdd} 8.002u 0)
-vonboff on_b onbpwl dc 0
-vclamp clamppwl 0 pwl(0 0 7u 0 7.002u {vdd} 8u {vdd} 8.002u 0)
-vclampoff clamp clamppwl dc 0
-vclampb clampbpwl 0 pwl(0 {vdd} 7u {vdd} 7.002u 0 8u 0 8.002u {vdd})
-vclampboff clamp_b clampbpwl dc 0
+* Every ramp unit moves together on ramp, and every clamp unit on clamp_n.
+von onpwl 0 pwl(0 {vccd} 2u {vccd} 2.002u 0 8u 0 8.002u {vccd})
+vonoff ramp onpwl dc 0
+vclamp clamppwl 0 pwl(0 0 7u 0 7.002u {vccd} 8u {vccd} 8.002u 0)
+vclampoff clamp_n clamppwl dc 0
+vgood good 0 {vdd}
+vgoodb good_b 0 0
 
-xdut g out nb pb on on_b clamp clamp_b vdd 0 gavot_outstage
+xdut g out nb pb ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp
++ clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n good good_b good good_b vdd 0 gavot_outstage
 
 .control
 set num_threads=1
@@ -57,6 +57,8 @@ end
 op
 let vddv = v(vdd)
 set vddtxt = "$&vddv"
+let vccdv = v(onpwl)
+set vccdtxt = "$&vccdv"
 let gset = v(gdc)
 let offset_v = v(out) - v(g)
 let iq_ma = -i(vdd) * 1000
@@ -200,10 +202,8 @@ echo "out_glitch_mv = $&out_glitch_mv"
 echo "step: disabled operating point"
 alter rnboff = 1
 alter rpboff = 1
-alter vonoff dc = -$vddtxt
-alter vonboff dc = $vddtxt
-alter vclampoff dc = $vddtxt
-alter vclampboff dc = -$vddtxt
+alter vonoff dc = -$vccdtxt
+alter vclampoff dc = $vccdtxt
 save all
 op
 let off_idd_na = -i(vdd) * 1e9

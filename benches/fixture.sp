@@ -5,6 +5,15 @@ vdd vdd 0 {vdd}
 vmid_src vmid_s 0 {vdd/2}
 rmid vmid_s vmid 0.5
 
+* logic supply, and clk at 20 MHz and rst_n from 1.8 V sources with 1 ns edges through 50 Ohm
+* rst_n is low for the first 100 ns, as at chip power-up.
+vccd vccd_s 0 {vccd}
+rvccd vccd_s vccd 0.5
+vclk clk_s 0 pulse(0 1.8 25n 1n 1n 24n 50n)
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 100n 0 101n 1.8)
+rrst rst_s rst_n 50
+
 * reference, 20 uA with 10 MOhm beside it
 iref 0 iref 20u
 rref iref 0 10meg

@@ -3,7 +3,8 @@ Gavot loop gain by double injection at three output levels
 .param gain8=0 code=16
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/loop_cut.sp
-xdut inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vdd 0 inm inmf gavot_loopcut
+.include $ROOT/benches/seq_held.sp
+xdut inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vccd clk rst_n vdd 0 inm inmf gavot_loopcut
 ven en_s 0 pulse(5 5 0 2n 2n 1 2)
 vin in_s 0 dc {vdd/2}
 

@@ -3,7 +3,8 @@ Gavot closed-loop gain at 1 MHz, 1.2 Vpp out
 .param gain8=0 code=16 amp={0.6/(2+6*gain8)}
 .include $ROOT/benches/fixture.sp
 .include $ROOT/circuits/gavot.sp
-xdut inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vdd 0 gavot
+.include $ROOT/benches/seq_held.sp
+xdut inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vccd clk rst_n vdd 0 gavot
 ven en_s 0 pulse(5 5 0 2n 2n 1 2)
 vin in_s 0 dc {vdd/2} sin({vdd/2} {amp} 1meg)
 

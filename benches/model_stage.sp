@@ -8,12 +8,15 @@ vdd vdd 0 {vdd}
 vmid vmid 0 {vdd/2}
 von von 0 {vdd}
 voff voff 0 0
+von18 von18 0 {vccd}
 iref 0 iref 20u
 rref iref 0 10meg
 xtrim iref von voff von voff voff voff voff voff von von von von tup tlo nb pb vdd 0 gavot_trim
 
 * stage, with the element's 1 kOhm for the static curve only
-xstage g out nb pb von voff voff von vdd 0 gavot_outstage
+* every ramp unit on and every clamp unit open
+xstage g out nb pb von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18
++ voff voff voff voff voff voff voff voff voff voff voff voff voff voff voff voff von voff von voff vdd 0 gavot_outstage
 vg g 0 dc {vdd/2-0.2} ac 0
 cout out out_drive 1u
 vout out_drive 0 dc 0 ac 0

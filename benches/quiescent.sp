@@ -3,7 +3,8 @@ Gavot quiescent power
 .param gain8=0 code=16
 .include $ROOT/benches/fixture.sp
 .include $ROOT/circuits/gavot.sp
-xdut inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vdd 0 gavot
+.include $ROOT/benches/seq_held.sp
+xdut inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vccd clk rst_n vdd 0 gavot
 ven en_s 0 pulse(5 5 0 2n 2n 1 2)
 vin in_s 0 dc {vdd/2}
 

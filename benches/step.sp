@@ -3,7 +3,8 @@ Gavot step response, 0.5 V at out
 .param gain8=0 code=16 half={0.25/(2+6*gain8)}
 .include $ROOT/benches/fixture.sp
 .include $ROOT/circuits/gavot.sp
-xdut inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vdd 0 gavot
+.include $ROOT/benches/seq_held.sp
+xdut inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vccd clk rst_n vdd 0 gavot
 ven en_s 0 pulse(5 5 0 2n 2n 1 2)
 vin in_s 0 dc {vdd/2-half} pulse({vdd/2-half} {vdd/2+half} 200n 1n 1n 500n 2u)
 

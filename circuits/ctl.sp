@@ -1,10 +1,11 @@
 * Gavot pin receivers and enable order
-.subckt gavot_ctl en g8 t4 t3 t2 t1 t0 g inm vmid nref nb pb bias_on bias_on_b on on_b clamp clamp_b
-+ g8_b tq4 tq3 tq2 tq1 tq0 tqb4 tqb3 tqb2 tqb1 tqb0 vdd vss
+.subckt gavot_ctl en g8 t4 t3 t2 t1 t0 g inm vmid nref nb pb bias_on bias_on_b g8_b tq4 tq3 tq2 tq1
++ tq0 tqb4 tqb3 tqb2 tqb1 tqb0 en_rx seq_bias seq_bias_b seq_start seq_start_b hold0 hold1 hold2
++ hold3 hold4 hold5 hold6 hold7 hold8 hold9 hold10 hold11 hold12 hold13 hold14 hold15 vdd vss
 
 * en receiver
 xien en enb0 vdd vss gavot_ctl_inv
-xia enb0 a vdd vss gavot_ctl_inv
+xia enb0 en_rx vdd vss gavot_ctl_inv
 * keeper, weak enough that 1 kOhm from the pin wins with 20 mV to spare
 xkeep en enb0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * pull-down of about 40 nA, 1/480 of the reference
@@ -25,66 +26,24 @@ xiq2 tqb2 tq2 vdd vss gavot_ctl_inv
 xiq1 tqb1 tq1 vdd vss gavot_ctl_inv
 xiq0 tqb0 tq0 vdd vss gavot_ctl_inv
 
-* first delay, about 2 us
-* 2 uA into 2.6 pF, so the ramp starts about 2 us after the clamps open
-* and the clamps close about 3.5 us after en falls, well after the 1.2 us ramp down
-xd1 a d1q clamp nb pb vdd vss gavot_ctl_delay cw=36
-* second delay, about 2 us, holds G through the ramp up
-* The first two delays are reset whenever the clamps are closed, so a re-enable after the clamps
-* closed runs the whole order again: gates to conduction, ramp, then release of G.
-xd2 d1q d2q clamp nb pb vdd vss gavot_ctl_delay cw=28.3
-* bias keeper, about 1.2 us, so the bias goes off only after the clamps have closed
-xd3 d1q d3q bias_on_b nb pb vdd vss gavot_ctl_delay cw=22.4
-* loop keeper, about 1 us, holds the loop closed while the weak clamps take the gates off
-* and ends about 0.25 us before the bias keeper, so G and inm are held when the bias stops
-xd4 d1q d4q bias_on_b nb pb vdd vss gavot_ctl_delay cw=20.4
+* bias enable buffers
+* The level shifter's latch has only a 0.42 um pull-up, so the core, trim and receivers hang on inverters.
+xib1 seq_bias_b bias_on vdd vss gavot_ctl_inv
+xib2 seq_bias bias_on_b vdd vss gavot_ctl_inv
 
-* output stage ramp, on only while en is high and the first delay has passed
-xion a d1q on_b vdd vss gavot_ctl_nand2 wn=2 wp=2
-xion2 on_b on vdd vss gavot_ctl_inv
+* start hold buffers
+xish1 seq_start_b inm_hold vdd vss gavot_ctl_inv
+xish2 seq_start inm_hold_b vdd vss gavot_ctl_inv
 
-* clamps, open from 0.5 us after en rises until the first delay has run down
-* The trickle then brings the output gates to conduction while G is held, after the core's
-* start-up has settled, and the ramp starts from gates that are already at their bias.
-xd0 a d0q bias_on_b nb pb vdd vss gavot_ctl_delay cw=18
-xicb d0q d1q closing vdd vss gavot_ctl_nor2
-* slow edges of about 60 ns, so the two clamps take the trickle away gradually and together
-* Each clamp line has its own slow inverter from a fast pair, so neither lags the other.
-xicb2 closing opening vdd vss gavot_ctl_inv
-xicb3 closing clamp_b vdd vss gavot_ctl_slow
-xicb4 opening clamp vdd vss gavot_ctl_slow
-
-* G hold, closed until the second delay has passed
-* The stage then ramps up with G held where the biased stage puts out at vmid, so the loop never
-* closes through a stage whose output gates are still on their way from the clamp rails.
-* At disable the hold stays open until the loop keeper runs out, because the weak clamps take
-* the gates off slowly and the loop must hold out until both followers are off.
-xirel enb0 d4q release_b vdd vss gavot_ctl_nand2 wn=1 wp=1
-xirel2 release_b release vdd vss gavot_ctl_inv
-xihb d2q release held vdd vss gavot_ctl_nor2
-xihb2 held free vdd vss gavot_ctl_inv
-* slow edges, so the loop takes up the switch charge at release as it comes
-xihb3 free hold vdd vss gavot_ctl_slow
-xihb4 held hold_b vdd vss gavot_ctl_slow
-
-* bias, on from en until the clamps have closed
-xib a d3q bias_on_b vdd vss gavot_ctl_nor2
-xib2 bias_on_b bias_on vdd vss gavot_ctl_inv
-
-* inm hold to vmid while the clamps are closed and G is held
+* inm hold to vmid while the start hold is on
 * When the bias starts or stops, nodes A and B of the input buffer do not move together and M2 or M3
 * drives inm alone for about 100 ns; out is then high impedance and would follow through R2.
-* At disable it waits for the G hold, because a held inm opens the loop while the clamps work.
-xiih closing held inm_free vdd vss gavot_ctl_nand2 wn=1 wp=1
-xiih2 inm_free inm_held vdd vss gavot_ctl_inv
-xiih3 inm_free inm_hold vdd vss gavot_ctl_inv
-xiih4 inm_held inm_hold_b vdd vss gavot_ctl_inv
 * 24 Ohm at tt and 43 Ohm at ss_hot with vmid near mid-rail, because node A overshoots at bias start
 * and M2 then drives several mA into inm with out floating; three times narrower let out follow by 26 mV at ff
 xin inm inm_hold vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=90 l=0.5 as=26.1 ad=26.1 ps=180.58 pd=180.58
 xip inm inm_hold_b vmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 as=52.2 ad=52.2 ps=360.58 pd=360.58
 
-* G start hold to vmid, closed with the inm hold
+* G start hold to vmid, with the inm hold
 * At bias start node A of the input buffer overshoots and the stage drives G at up to 1 mA
 * for about 150 ns, far beyond what the small hold and its reference can take. G then jumped
 * 3 V and kicked the weakly clamped output gates. It opens while the output stage is clamped.
@@ -103,18 +62,46 @@ cj_ghn vmid vdd 8f
 xghp ghold ghold ghx ghx sky130_fd_pr__pfet_g5v0d10v5 w=8.8 l=0.5 as=2.55 ad=2.55 ps=18.18 pd=18.18
 xghsnk ghold nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
-* G hold switch
-* small, so its charge at release moves 1 pF of gain node by a few mV only
-xhn g hold ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xhp g hold_b ghold vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* G hold legs, one per hold line, the first opened first
+* Leg k in series with R2 k (k + 1) / 16, so the loop takes back an equal share of the held
+* error at each opening step. The resistor sits on the G side, so the switch charge goes into ghold,
+* and it is narrow to keep its capacitance off the gain node. G stays within about a volt of
+* mid-rail, so an NMOS switch with a 5 V gate conducts without a PMOS beside it.
+xhn0 g hold0 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xhr1 g gleg1 vss sky130_fd_pr__res_high_po w=0.35 l=1.36
+xhn1 gleg1 hold1 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhr2 g gleg2 vss sky130_fd_pr__res_high_po w=0.35 l=4.08
+xhn2 gleg2 hold2 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhr3 g gleg3 vss sky130_fd_pr__res_high_po w=0.35 l=8.15
+xhn3 gleg3 hold3 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhr4 g gleg4 vss sky130_fd_pr__res_high_po w=0.35 l=13.59
+xhn4 gleg4 hold4 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhr5 g gleg5 vss sky130_fd_pr__res_high_po w=0.35 l=20.38
+xhn5 gleg5 hold5 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhr6 g gleg6 vss sky130_fd_pr__res_high_po w=0.35 l=28.53
+xhn6 gleg6 hold6 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhr7 g gleg7 vss sky130_fd_pr__res_high_po w=0.35 l=38.04
+xhn7 gleg7 hold7 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhr8 g gleg8 vss sky130_fd_pr__res_high_po w=0.35 l=48.91
+xhn8 gleg8 hold8 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhr9 g gleg9 vss sky130_fd_pr__res_high_po w=0.35 l=61.14
+xhn9 gleg9 hold9 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhr10 g gleg10 vss sky130_fd_pr__res_high_po w=0.35 l=74.73
+xhn10 gleg10 hold10 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhr11 g gleg11 vss sky130_fd_pr__res_high_po w=0.35 l=89.67
+xhn11 gleg11 hold11 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhr12 g gleg12 vss sky130_fd_pr__res_high_po w=0.35 l=105.98
+xhn12 gleg12 hold12 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhr13 g gleg13 vss sky130_fd_pr__res_high_po w=0.35 l=123.64
+xhn13 gleg13 hold13 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhr14 g gleg14 vss sky130_fd_pr__res_high_po w=0.35 l=142.66
+xhn14 gleg14 hold14 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xhr15 g gleg15 vss sky130_fd_pr__res_high_po w=0.35 l=163.04
+xhn15 gleg15 hold15 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * wire loads
-cw_a a vss 10f
+cw_enrx en_rx vss 10f
 cw_g8b g8_b vss 20f
-cw_on on vss 20f
-cw_onb on_b vss 20f
-cw_cl clamp vss 20f
-cw_clb clamp_b vss 20f
 cw_ghold ghold vss 10f
 cw_ih inm_hold vss 20f
 cw_ihb inm_hold_b vss 20f
@@ -122,35 +109,12 @@ cw_bo bias_on vss 20f
 cw_bob bias_on_b vss 20f
 .ends gavot_ctl
 
-* ramp delay: current-starved charge of a MIM, read by a slow inverter
-.subckt gavot_ctl_delay in out reset nb pb vdd vss cw=31.6
-xib in inb vdd vss gavot_ctl_inv
-* 2 uA each way, w/l of 0.2 of the 10 uA unit
-xsrc p pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xup ramp inb p vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xdn ramp inb n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsnk n nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* reset to vss while the bias is off, because the ramp currents are gone then
-xrst ramp reset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcap ramp vss sky130_fd_pr__cap_mim_m3_1 w={cw} l={cw}
-* long channel limits the through current while the ramp crosses
-xcn ramp_n ramp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xcp ramp_n ramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=4 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xio ramp_n out vdd vss gavot_ctl_inv
-cw_ramp ramp vss 10f
-.ends gavot_ctl_delay
-
 * inverter
 .subckt gavot_ctl_inv in out vdd vss
 xn out in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xp out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 .ends gavot_ctl_inv
 
-* slow inverter
-.subckt gavot_ctl_slow in out vdd vss
-xn out in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xp out in vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 as=0.12 ad=0.12 ps=1.42 pd=1.42
-.ends gavot_ctl_slow
 
 * two-input NAND
 .subckt gavot_ctl_nand2 in1 in2 out vdd vss wn=1 wp=1
@@ -159,11 +123,3 @@ xn2 mid in2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w={2*wn} l=0.5 as={0.58*wn} ad=
 xp1 out in1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={2*wp} l=0.5 as={0.58*wp} ad={0.58*wp} ps={4*wp+0.58} pd={4*wp+0.58}
 xp2 out in2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={2*wp} l=0.5 as={0.58*wp} ad={0.58*wp} ps={4*wp+0.58} pd={4*wp+0.58}
 .ends gavot_ctl_nand2
-
-* two-input NOR
-.subckt gavot_ctl_nor2 in1 in2 out vdd vss
-xn1 out in1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xn2 out in2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xp1 mid in1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xp2 out in2 mid vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-.ends gavot_ctl_nor2

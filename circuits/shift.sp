@@ -31,6 +31,21 @@ cw_out out vss 10f
 cw_outb out_b vss 10f
 .ends gavot_shift
 
+* level shifter without a forced state, for the thermometer lines
+* With vccd missing the latch keeps what it held. The detector then clamps the output stage and
+* the forced bias enable keeps the stage unbiased, so these lines no longer matter.
+.subckt gavot_shift_bare in out out_b vccd vdd vss
+xinn in_b in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xinp in_b in vccd vccd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdn out in_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xdnb out_b in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xup out out_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xupb out_b out vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+cw_inb in_b vss 5f
+cw_out out vss 10f
+cw_outb out_b vss 10f
+.ends gavot_shift_bare
+
 * down-shifter, 5 V logic to vccd, out follows in
 * The first gate takes its input up to vdd, which only turns its PMOS further off.
 .subckt gavot_down in out vccd vss

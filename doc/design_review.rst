@@ -386,3 +386,103 @@ The function bench and its cycle model, written from the changed plan, found two
      - minor
      - A step that is due at an edge is always taken, even when en changes the state at that edge.
      - sequencer.failures.
+
+Review of the wiring into the amplifier
+---------------------------------------
+
+Before the sequencer went into the amplifier, the changed plan (Turn-on sequencer, "Wiring into the amplifier") was given to a reviewer who had no part in it, with the specification, the architecture's sequencer section and the netlists. The reviewer read the kit's Liberty files and worked the band-pass numerically, and ran no circuit simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - With clk running in OFF, the two en flops and the clock gate draw about 0.129 pJ a cycle, 1.3 uA from vccd at 20 MHz and 1.98 V, which the d_cosim runs cannot show, and the cells' leakage adds 0.65 to 1.5 uA at 85 C.
+     - serious
+     - The standby bench sums vdd and vccd in three cases, and the logic's own share comes from the transistor-level cells.
+     - The standby rows in CI hold the amplifier and the shifters; the logic's own vccd current is listed in signoff/pending until the transistor-level run adds it.
+   * - No bench shows that the real sequencer reached ON, so a stuck order would read about 0 mV on every glitch figure.
+     - serious
+     - The glitch bench fails unless the last hold leg is open, the last ramp unit on and the bias enable high over its quiet window, and the turn-on time ends no earlier than the last ramp unit.
+     - glitch rows and turn_on_us at every corner.
+   * - The disable order releases the whole trimmed output offset at CLAMP, up to 12 mV at the trim limit, as one edge of 60 to 300 ns, 1.5 to 5.2 mV in band.
+     - moderate
+     - The clamp units of both sides track each other, so both followers turn off together and the edge is set by the loop.
+     - inband_off at every corner; the mismatch samples of the glitch bench print inband_off_mv too.
+   * - The bridges would hold every 1.8 V line at 1.8 V whatever vccd is.
+     - none
+     - Each bridge output is scaled by vccd in circuits/seq.sp, so the lines follow the corner's vccd and fall to 0 V with it.
+     - The standby bench's case with vccd at 0 V, which also exercises the detector's clamps.
+   * - TRICKLE of 10 cycles is about four times too short for the trickle to bring gn and gp to conduction, so the ramp would pull them up unevenly with G held.
+     - serious
+     - TRICKLE is 30 cycles and BIAS 20.
+     - inband_on at every corner (see the failures notes for the runs).
+   * - Clocks of 16 and 25 MHz are not run in the amplifier.
+     - moderate
+     - None yet.
+     - Listed in signoff/pending.
+   * - The architecture's assertion that the clamps close only with every hold leg closed contradicts the changed disable order.
+     - minor
+     - The plan states its own assertions (Turn-on sequencer, Verification).
+     - sequencer.failures.
+   * - The clock rule grew beyond the architecture's 12 us.
+     - moderate
+     - The datasheet gives 14 us after the last change of en; the longest order is 212 cycles, 13.25 us at 16 MHz.
+     - sequencer.failures, whose completion assertion allows 238 cycles.
+   * - The turn-on time read about 0 when out never left 5 mV.
+     - minor
+     - It is the later of the last ramp unit on and out settled within 5 mV.
+     - glitch.turn_on_us.
+   * - The lines between the sequencer and the blocks had no wire loads.
+     - minor
+     - 15 fF on every line in circuits/seq.sp.
+     - The glitch and reenable runs.
+
+Review of the changed order
+---------------------------
+
+After the first amplifier runs, the changes (G released at trickle bias before the ramp, BIAS of 20 and TRICKLE of 30 cycles, the gp clamp through a PMOS mirror, a lower gn trickle, NMOS hold legs) went to a second reviewer with the specification and the plans. The reviewer ran a few operating points of the output stage in decks of its own and nothing else.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - In OFF every clamp unit conducts, so the mirror drew 6 to 25 uA from vdd at 85 C and 5.5 V against the 2 uA standby row.
+     - serious
+     - The mirror is cut by a PMOS on the bias enable, and a second PMOS holds gp at vdd while the bias is off.
+     - standby at every corner.
+   * - The loop closed at trickle bias may lack phase margin, with poles near 10 to 19 MHz at about 1 uA in the input followers.
+     - serious
+     - The release before the ramp was taken back after the run at tt lost control partway up the ramp. G is released at full bias again. The loop still runs at trickle bias in TAIL and CLAMP, as in the analog order.
+     - inband_off and glitch_off at every corner.
+   * - The G hold reference is centred on full bias, and G at trickle differs from it by 4 to 50 mV.
+     - moderate
+     - With the release at full bias again, the hold reference keeps its full-bias centring.
+     - inband_on at every corner.
+   * - At ff one clamp unit outweighs the whole gn trickle, so the thermometer acts as one edge.
+     - moderate
+     - None beyond the tracking of both sides.
+     - inband_off at ff_cold.
+   * - The hold legs' steps are unequal at trickle bias, because the switch resistance and the stage gain are left out.
+     - minor
+     - The release is at full bias again.
+     - inband_on at every corner.
+   * - Mismatch of the small gp trickle source may undo the gates' arrival timing tuned at tt.
+     - moderate
+     - None yet.
+     - The glitch bench's mismatch samples print inband_on_mv.
+   * - The plan's tables still named PMOS clamp units on shifters and forced hold shifters.
+     - minor
+     - The plan's wiring table and 5 V side follow the netlists.
+     - Read against circuits/seq.sp and circuits/outstage.sp.
+   * - The turn-on grew to 168 cycles, 8.4 us at 20 MHz, and the clock rule to 14 us.
+     - minor
+     - Stated in the datasheet.
+     - glitch.turn_on_us.

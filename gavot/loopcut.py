@@ -14,8 +14,8 @@ def cut(text):
     """The top's text with its feedback network on a net of its own."""
     lines = text.split("\n")[1:]
     replaced = {
-        ".subckt gavot inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vdd vss":
-            ".subckt gavot_loopcut inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vdd vss inm inmf",
+        ".subckt gavot inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vccd clk rst_n vdd vss":
+            ".subckt gavot_loopcut inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vccd clk rst_n vdd vss inm inmf",
         "xfb out inm vmid g8_b vss gavot_fbnet": "xfb out inmf vmid g8_b vss gavot_fbnet",
         ".ends gavot": ".ends gavot_loopcut",
     }

@@ -188,3 +188,52 @@ def inband_peak(time, values, start, stop, step=1e-9, band=BAND_HZ):
     grid, filtered = inband(time, values, step, band)
     inside = (grid >= start) & (grid <= stop)
     return float(np.max(np.abs(filtered[inside])))
+
+
+def window_mean(time, values, start, stop):
+    """Time average of values over [start, stop]."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError(f"the window {start:g} to {stop:g} s lies outside the record")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.mean(np.interp(grid, time, values)))
+
+
+def settled_after(time, values, final, tolerance, start, stop):
+    """The time after which values stay within tolerance of final up to stop, or start if they never leave it."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start or tolerance <= 0:
+        raise MeasurementError(f"the window {start:g} to {stop:g} s lies outside the record")
+    inside = (time >= start) & (time <= stop)
+    outside = np.flatnonzero(inside & (np.abs(values - final) > tolerance))
+    if outside.size == 0:
+        return float(start)
+    last = outside[-1]
+    if last + 1 >= time.size or time[last + 1] > stop:
+        raise MeasurementError(f"values have not settled within {tolerance:g} by {stop:g} s")
+    return float(time[last + 1])
+
+
+def window_peak(time, values, start, stop):
+    """Peak of |values| over [start, stop], with the ends interpolated."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError(f"the window {start:g} to {stop:g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, values)
+    return float(max(np.max(np.abs(values[inside]), initial=0.0), *np.abs(ends)))
+
+
+def first_crossing(time, values, level, start, stop):
+    """The first time in [start, stop] at which values rise through level, interpolated."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasurementError(f"the window {start:g} to {stop:g} s lies outside the record")
+    inside = np.flatnonzero((time >= start) & (time <= stop))
+    below = values[inside[:-1]] < level
+    above = values[inside[1:]] >= level
+    rising = np.flatnonzero(below & above)
+    if rising.size == 0:
+        raise MeasurementError(f"the record does not rise through {level:g} between {start:g} and {stop:g} s")
+    first, second = inside[rising[0]], inside[rising[0] + 1]
+    return float(np.interp(level, values[[first, second]], time[[first, second]]))

@@ -73,7 +73,7 @@ def burst(run, corner, label):
 
 
 def enable(run, corner, label):
-    time, (out, vmid, gain_node, inm, on, clamp) = load(run / "glitch" / corner / "edges.txt", 6)
+    time, (out, vmid, gain_node, inm, bias, clamp, last_leg, last_unit) = load(run / "glitch" / corner / "edges.txt", 8)
     grid, filtered = measure.inband(time, out - vmid)
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(5, 5.2), dpi=100, sharex=True)
     top.plot(time * 1e6, (out - vmid) * 1e3)
@@ -81,10 +81,12 @@ def enable(run, corner, label):
     middle.plot(grid * 1e6, filtered * 1e3, color="tab:red")
     decorate(middle, "", "2 to 8 MHz (mV)")
     bottom.plot(time * 1e6, gain_node, label="G")
-    bottom.plot(time * 1e6, on / 5 + 1, label="ramp on (scaled)")
-    bottom.plot(time * 1e6, clamp / 5 + 1, label="clamp (scaled)")
-    decorate(bottom, "time (us)", "V", 7)
-    top.set_title(f"en high at 1 us, low at 10 us, gain 8, {corner}, {SOURCE}, {label}", fontsize=7)
+    bottom.plot(time * 1e6, bias / 5 + 1, label="bias_on (scaled)")
+    bottom.plot(time * 1e6, clamp / 1.8 + 1, label="clamp unit 0 (scaled)")
+    bottom.plot(time * 1e6, last_leg / 5 + 1, label="hold leg 15 (scaled)")
+    bottom.plot(time * 1e6, last_unit / 1.8 + 1, label="ramp unit 31 (scaled)")
+    decorate(bottom, "time (us)", "V", 6)
+    top.set_title(f"en high at 1 us, low at 11.5 us, gain 8, {corner}, {SOURCE}, {label}", fontsize=7)
     save(figure, "enable.png")
 
 

@@ -22,6 +22,43 @@ LATE_DELAYS_NS = (10, 300, 700)
 LATE_SWEEP_NS = (10, 300, 700, 1100, 2500)
 LATE_SETTLE = 8e-6
 
+# sequencer runs: 2 us past OFF, out settled within 5 mV, 1 ns steps at most
+GLITCH_STOP = 20
+SETTLED_V = 5e-3
+MAX_STEP = "1n"
+BAND_LEAD = 0.3e-6
+
+# en changes by sequencer state, in clock cycles from the last change, starting from OFF
+CLOCK_PERIOD = 50e-9
+EN_EDGE = 2e-9
+OFF_CYCLES = 123
+SETTLE_CYCLES = 40
+START_US = 1.0
+REENABLE_CHANGES = [
+    (0, 0, "reenable", "rise in OFF"),
+    (12, 0, "reenable", "fall in BIAS"),
+    (4, 0, "reenable", "rise in STOP"),
+    (31, 0, "reenable", "fall in OPEN"),
+    (6, 0, "reenable", "rise in CLAMP"),
+    (55, 0, "reenable", "fall in TRICKLE"),
+    (55, 0, "reenable", "rise in OFF"),
+    (100, 0, "reenable", "fall in RAMP_UP"),
+    (30, 0, "reenable", "rise in TAIL"),
+    (44, 0, "reenable", "fall in SETTLE"),
+    (59, 0, "reenable", "rise in RAMP_DOWN"),
+    # The last clamp unit closes at the 85th edge after a fall in ON, and at the 100th after a fall
+    # in RELEASE; an edge lies 25.5 ns after a change on the falling edge.
+    (57, 0, "late_reenable", "fall in ON"),
+    (85, 35.5, "late_reenable", "rise in HOLD, 10 ns after the clamps close"),
+    (163, -35.5, "late_reenable", "fall in RELEASE"),
+    (100, 325.5, "late_reenable", "rise in HOLD, 300 ns after the clamps close"),
+    (195, -325.5, "late_reenable", "fall in ON"),
+    (85, 725.5, "late_reenable", "rise in HOLD, 700 ns after the clamps close"),
+    (195, -725.5, "reenable", "fall in ON"),
+]
+RECORDED = ("v(out)", "v(vmid)", "v(xdut.g)", "v(xdut.inm)", "v(xdut.seq_bias)", "v(xdut.clamp_n0)", "v(xdut.hold15)",
+            "v(xdut.ramp31)")
+
 # design step, input-referred, and the reach of the second code
 NOMINAL_LSB_MV = 1.6
 SECOND_CODE_MARGIN = 2
@@ -46,21 +83,31 @@ def trim_header(text):
     return text
 
 
-def write_deck(folder, enable, params=""):
+def write_deck(folder, enable, params="", logic=False):
     """A deck of the amplifier at gain 8, trimmed to the code parameter, with en as given.
 
-    en starts at en_start, which holds the part enabled for the trim's operating points."""
+    With logic the sequencer runs in d_cosim from OFF. Without it the sequencer is held in ON, and en
+    starts at en_start, so the trim's operating points find the part enabled."""
     header = trim_header(Path(environment("SIGNOFF_HEADER")).read_text())
     netlist = environment("SIGNOFF_NETLIST")
-    deck = Path(folder) / "tester.sp"
+    if logic:
+        program = ROOT / "build" / "cosim" / "gavot_seq.vvp"
+        if not program.is_file():
+            raise SimulationError(f"{program} is missing; run make cosim")
+        sequencer = [f".include {ROOT}/circuits/shift.sp", f".include {ROOT}/circuits/seq.sp",
+                     f'.model seq_logic d_cosim simulation="ivlng" sim_args=["{program}"]']
+    else:
+        sequencer = [f".include {ROOT}/benches/seq_held.sp"]
+    deck = Path(folder) / ("tester_logic.sp" if logic else "tester.sp")
     deck.write_text("\n".join([
         "Gavot tester",
         header,
         f".include {netlist}",
         f".include {ROOT}/circuits/gavot.sp",
+        *sequencer,
         f".param gain8=1 code=16 en_start=5 {params}".rstrip(),
         f".include {ROOT}/benches/fixture.sp",
-        "xdut inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vdd 0 gavot",
+        "xdut inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vccd clk rst_n vdd 0 gavot",
         f"ven en_s 0 {enable}",
         "vin in_s 0 dc {vdd/2}",
         ".end", ""]))
@@ -132,59 +179,113 @@ def at_corner(session, code, enabled):
 
 @contextmanager
 def trimmed_session(folder, enable, params=""):
-    """An ngspice session on the deck, with the part trimmed at 27 C and 4.5 V."""
+    """An ngspice session on the held deck, with the part trimmed at 27 C and 4.5 V."""
     deck = write_deck(folder, enable, params)
     with Session(deck, Path(folder) / "tester.log") as session:
         yield session, trim(session)
 
 
-def edges(folder, enable, stop, windows, quiet=None, bands=None):
-    """Trim at 27 C and 4.5 V, then run en as given at the corner's supply and temperature.
-
-    windows maps each figure to the time window whose peak of |out - vmid| it reports, in mV.
-    quiet, a window of the enabled interval, gives drift_mv: the mean of out - vmid there less
-    the trimmed offset at 27 C and 4.5 V, in mV. bands maps each figure to the (start, stop) window
-    whose peak of out - vmid through the 2 to 8 MHz band-pass it reports, in mV."""
-    with trimmed_session(folder, enable) as (session, found):
-        # trimmed offset at the trim's temperature and supply
+def trimmed(folder):
+    """The trim code and the trimmed output offset at 27 C and 4.5 V, from the held deck."""
+    with trimmed_session(folder, "pulse(5 5 0 2n 2n 1 2)") as (session, found):
         session.command(f"alterparam code={found['code']}")
         session.command("reset")
         session.command("op")
-        trimmed = session.value("v(out)-v(vmid)")
+        found["trimmed_offset_mv"] = session.value("v(out)-v(vmid)") * 1e3
+    return found
 
+
+def edges(folder, enable, stop, windows, quiet=None, bands=None, params=""):
+    """Trim at 27 C and 4.5 V, then run en as given through the sequencer at the corner.
+
+    The trim runs on the held deck and the edges on the logic deck, whose devices take the same
+    mismatch draws. windows maps each figure to the time window whose peak of |out - vmid| it
+    reports, in mV. quiet, a window of the enabled interval, gives drift_mv: the mean of out - vmid
+    there less the trimmed offset, in mV. bands maps each figure to the (start, stop) window whose
+    peak of out - vmid through the 2 to 8 MHz band-pass it reports, in mV."""
+    found = trimmed(folder)
+    deck = write_deck(folder, enable, params, logic=True)
+    with Session(deck, Path(folder) / "tester_logic.log") as session:
         at_corner(session, found["code"], enabled=False)
-        print(f"tester: en as {enable}, run to {stop}", flush=True)
-        session.command(f"tran 1n {stop} 0 1n")
-        session.command("linearize v(out) v(vmid) v(xdut.g) v(xdut.inm) v(xdut.on) v(xdut.clamp)")
-        session.command("wrdata edges.txt v(out) v(vmid) v(xdut.g) v(xdut.inm) v(xdut.on) v(xdut.clamp)")
+        print(f"tester: en as {enable}, run to {stop} through the sequencer", flush=True)
+        session.command(f"save {' '.join(RECORDED)}")
+        session.command(f"tran 1n {stop} 0 {MAX_STEP}")
+        session.command(f"linearize {' '.join(RECORDED)}")
+        session.command(f"wrdata edges.txt {' '.join(RECORDED)}")
         session.command("let swing = v(out)-v(vmid)")
         for name, window in windows.items():
             session.command(f"meas tran top max swing {window}")
             session.command(f"meas tran bottom min swing {window}")
             found[name] = max(abs(session.value("top")), abs(session.value("bottom"))) * 1e3
         if quiet:
+            # the drift means nothing unless the order has reached ON
+            session.command(f"meas tran last_leg max v(xdut.hold15) {quiet}")
+            session.command(f"meas tran last_unit min v(xdut.ramp31) {quiet}")
+            session.command(f"meas tran bias_min min v(xdut.seq_bias) {quiet}")
+            vdd = float(environment("SIGNOFF_VDD"))
+            if session.value("last_leg") > 0.1 * vdd or session.value("last_unit") < 1.0 or session.value("bias_min") < 0.9 * vdd:
+                raise measure.MeasurementError(f"the order has not reached ON in the window {quiet}")
             session.command(f"meas tran quiet avg swing {quiet}")
-            found["drift_mv"] = abs(session.value("quiet") - trimmed) * 1e3
+            found["drift_mv"] = abs(session.value("quiet") * 1e3 - found["trimmed_offset_mv"])
 
-    # in-band peaks from the written record
-    if bands:
-        time, (out, vmid, *_) = measure.read_columns(Path(folder) / "edges.txt", 6)
-        for name, (start, stop) in bands.items():
-            found[name] = measure.inband_peak(time, out - vmid, start, stop) * 1e3
-    return found
+    time, columns = measure.read_columns(Path(folder) / "edges.txt", len(RECORDED))
+    swing = columns[0] - columns[1]
+    for name, (start, stop) in (bands or {}).items():
+        # start the filter at rest shortly before its window, clear of the start of the record
+        kept = time >= start - BAND_LEAD
+        found[name] = measure.inband_peak(time[kept], swing[kept], start, stop) * 1e3
+    return found, time, swing, columns[RECORDED.index("v(xdut.ramp31)")]
 
 
 def glitch(folder):
-    """Enable at 1 us and disable at 10 us."""
-    return edges(folder, "pulse({en_start} 5 1u 2n 2n 9u 60u)", "22u",
-                 {"on_mv": "from=1u to=10u", "off_mv": "from=10u to=22u"}, quiet="from=9u to=9.9u",
-                 bands={"inband_on_mv": (1e-6, 10e-6), "inband_off_mv": (10e-6, 21.9e-6)})
+    """Enable at 1 us and disable at 11.5 us, 2 us after ON is reached."""
+    found, time, swing, last_unit = edges(folder, "pulse({en_start} 5 1u 2n 2n 10.5u 60u)", f"{GLITCH_STOP}u",
+                               {"on_mv": "from=1u to=11.5u", "off_mv": f"from=11.5u to={GLITCH_STOP}u"},
+                               quiet="from=10.5u to=11.4u",
+                               bands={"inband_on_mv": (1e-6, 11.5e-6), "inband_off_mv": (11.5e-6, GLITCH_STOP * 1e-6)})
+    # turn-on ends with the last ramp unit on and out settled, whichever comes later
+    final = measure.window_mean(time, swing, 10.5e-6, 11.4e-6)
+    settled = measure.settled_after(time, swing, final, SETTLED_V, 1e-6, 11.4e-6)
+    level = measure.window_mean(time, last_unit, 10.5e-6, 11.4e-6)
+    ramped = measure.first_crossing(time, last_unit, 0.5 * level, 1e-6, 11.4e-6)
+    found["turn_on_us"] = (max(settled, ramped) - 1e-6) * 1e6
+    return found
+
+
+def en_pwl(changes, start_us):
+    """An en source that changes as listed, each change a number of clock cycles and ns after the last.
+
+    Returns the source and the time of each change. A change with no ns lands on the clock's falling
+    edge, half a cycle from the edges that sample en."""
+    points, level, time, times = ["0 0"], 0, start_us * 1e-6, []
+    for cycles, extra_ns, *_ in changes:
+        time += cycles * CLOCK_PERIOD + extra_ns * 1e-9
+        times.append(time)
+        points.append(f"{time:.7g} {5 * level}")
+        level = 1 - level
+        points.append(f"{time + EN_EDGE:.7g} {5 * level}")
+    return f"pwl({' '.join(points)})", times
 
 
 def reenable(folder):
-    """Enable, then drop en for 0.3 us at the start of the disable order and raise it again."""
-    return edges(folder, "pwl(0 {en_start} 1u {en_start} 1.002u 5 8u 5 8.002u 0 8.3u 0 8.302u 5)", "14u",
-                 {"reenable_mv": "from=8u to=14u"})
+    """One run in which en changes in each state of the order both ways, then three late re-enables.
+
+    reenable_mv is the peak of |out - vmid| after the changes by state and late_reenable_mv after the
+    late re-enables, each from its first change to the next group's."""
+    enable, times = en_pwl(REENABLE_CHANGES, START_US)
+    stop = times[-1] + (OFF_CYCLES + SETTLE_CYCLES) * CLOCK_PERIOD
+    windows = {}
+    for index, (_, _, group, _) in enumerate(REENABLE_CHANGES):
+        start = times[index] if index else START_US * 1e-6
+        end = times[index + 1] if index + 1 < len(times) else stop
+        windows.setdefault(group, []).append((start, end))
+    found, time, swing, _ = edges(folder, enable, f"{stop * 1e6:.5g}u", {})
+    for group, spans in windows.items():
+        peak = max(measure.window_peak(time, swing, start, end) for start, end in spans)
+        found[f"{group}_mv"] = peak * 1e3
+    found["reenable_inband_mv"] = measure.inband_peak(time, swing, START_US * 1e-6, stop) * 1e3
+    found.pop("trimmed_offset_mv")
+    return found
 
 
 def late(folder, delays_ns=LATE_DELAYS_NS):

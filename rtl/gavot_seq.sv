@@ -16,8 +16,8 @@ module gavot_seq (
     RAMP_DOWN, TAIL, CLAMP, HOLD, STOP
   } state_t;
 
-  localparam logic [4:0] BIAS_LAST    = 5'd9;
-  localparam logic [4:0] TRICKLE_LAST = 5'd9;
+  localparam logic [4:0] BIAS_LAST    = 5'd19;
+  localparam logic [4:0] TRICKLE_LAST = 5'd29;
   localparam logic [4:0] SETTLE_LAST  = 5'd19;
   localparam logic [4:0] TAIL_LAST    = 5'd19;
   localparam logic [4:0] STOP_LAST    = 5'd4;

@@ -34,10 +34,18 @@ def test_fixture_sources_have_the_planned_impedances():
 
 
 def test_logic_pins_have_2_ns_edges():
-    text = (ROOT / "benches" / "fixture.sp").read_text()
-    pulses = re.findall(r"pulse\(([^)]*)\)", text)
+    fixture = elements((ROOT / "benches" / "fixture.sp").read_text())
+    pulses = [" ".join(words[2:]) for name, words in fixture.items() if name in ("vg8", "vt4", "vt3", "vt2", "vt1", "vt0")]
     assert len(pulses) == 6
-    assert all(pulse.split()[3:5] == ["2n", "2n"] for pulse in pulses)
+    assert all(re.fullmatch(r"pulse\(\S+ \S+ 0 2n 2n 1 2\)", pulse) for pulse in pulses)
+
+
+def test_clock_is_20_mhz_at_1v8_with_1_ns_edges_through_50_ohm():
+    fixture = elements((ROOT / "benches" / "fixture.sp").read_text())
+    assert " ".join(fixture["vclk"][2:]) == "pulse(0 1.8 25n 1n 1n 24n 50n)"
+    assert fixture["rclk"] == ["clk_s", "clk", "50"]
+    assert fixture["rrst"] == ["rst_s", "rst_n", "50"]
+    assert fixture["vccd"][2] == "{vccd}"
 
 
 def test_loop_cut_is_the_generated_one():
@@ -68,3 +76,18 @@ def test_trim_header_sets_27_c_and_4_5_v():
 def test_trim_header_refuses_a_header_without_temperature():
     with pytest.raises(SimulationError):
         tester.trim_header(".param vdd=5.5\n")
+
+
+def test_en_changes_land_on_the_clock_falling_edge():
+    enable, times = tester.en_pwl([(0, 0, "a", ""), (12, 0, "a", ""), (85, 35.5, "b", "")], 1.0)
+    assert times[0] == pytest.approx(1e-6)
+    assert times[1] == pytest.approx(1.6e-6)
+    assert times[2] == pytest.approx(1.6e-6 + 85 * 50e-9 + 35.5e-9)
+    assert enable.startswith("pwl(0 0 1e-06 0 1.002e-06 5 1.6e-06 5 1.602e-06 0 ")
+
+
+def test_reenable_changes_alternate_and_return_to_the_clock_phase():
+    changes = tester.REENABLE_CHANGES
+    assert sum(extra for _, extra, *_ in changes) == pytest.approx(0)
+    assert [label.split()[0] for *_, label in changes] == ["rise", "fall"] * (len(changes) // 2)
+    assert {group for _, _, group, _ in changes} == {"reenable", "late_reenable"}

@@ -281,3 +281,53 @@ def test_inband_record_with_a_gap_in_its_values_fails():
 def test_inband_band_above_the_grid_fails():
     with pytest.raises(measure.MeasurementError):
         measure.inband_peak(BAND_TIME, edge(1.0, 0), 4e-6, BAND_END, step=100e-9)
+
+
+def test_window_mean_of_a_ramp_is_its_midpoint():
+    time = np.linspace(0, 1e-6, 1001)
+    assert measure.window_mean(time, 3 * time / 1e-6, 0.2e-6, 0.6e-6) == pytest.approx(1.2, rel=1e-3)
+
+
+def test_window_mean_outside_the_record_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasurementError):
+        measure.window_mean(time, time, 0.5e-6, 1.5e-6)
+
+
+def test_settled_after_finds_the_last_excursion():
+    time = np.linspace(0, 10e-6, 10001)
+    values = np.where((time > 2e-6) & (time < 3e-6), 0.02, 0.0) + np.where((time > 5e-6) & (time < 5.5e-6), -0.008, 0.0)
+    assert measure.settled_after(time, values, 0.0, 5e-3, 1e-6, 9e-6) == pytest.approx(5.5e-6, abs=2e-9)
+    assert measure.settled_after(time, values, 0.0, 10e-3, 1e-6, 9e-6) == pytest.approx(3e-6, abs=2e-9)
+
+
+def test_settled_after_a_quiet_record_is_its_start():
+    time = np.linspace(0, 1e-6, 101)
+    assert measure.settled_after(time, np.zeros_like(time), 0.0, 1e-3, 0.2e-6, 0.8e-6) == pytest.approx(0.2e-6)
+
+
+def test_settled_after_a_record_that_never_settles_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_after(time, np.ones_like(time), 0.0, 1e-3, 0.2e-6, 0.8e-6)
+
+
+def test_window_peak_takes_either_sign():
+    time = np.linspace(0, 1e-6, 1001)
+    values = np.where(time < 0.5e-6, 0.003, -0.007)
+    assert measure.window_peak(time, values, 0.1e-6, 0.4e-6) == pytest.approx(0.003)
+    assert measure.window_peak(time, values, 0.1e-6, 0.9e-6) == pytest.approx(0.007)
+    assert measure.window_peak(time, -values, 0.1e-6, 0.9e-6) == pytest.approx(0.007)
+
+
+def test_first_crossing_interpolates_the_rising_edge():
+    time = np.linspace(0, 1e-6, 11)
+    values = np.array([0, 0, 0, 0.5, 1.5, 1.8, 1.8, 0, 0, 1.8, 1.8])
+    assert measure.first_crossing(time, values, 0.9, 0, 1e-6) == pytest.approx(0.34e-6)
+    assert measure.first_crossing(time, values, 0.9, 0.6e-6, 1e-6) == pytest.approx(0.85e-6)
+
+
+def test_first_crossing_without_an_edge_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasurementError):
+        measure.first_crossing(time, np.zeros(11), 0.9, 0, 1e-6)

@@ -6,7 +6,7 @@ module reset_tb;
 
   localparam int SEED_RESETS = 4242;
   localparam int RESETS = 240;
-  localparam int RESTART_LIMIT = 208;
+  localparam int RESTART_LIMIT = 238;
   localparam int STATE_LIMIT = 400;
   localparam int REPORTED = 20;
 

@@ -14,7 +14,7 @@ module sequencer_checks (
 );
 
   localparam int LONG = 1_000_000;
-  localparam int COMPLETION_CYCLES = 208;
+  localparam int COMPLETION_CYCLES = 238;
   localparam int REPORTED = 20;
 
   typedef enum int {
@@ -121,7 +121,7 @@ module sequencer_checks (
         if (first_clamp_due && !(all_closed(was_clamp) && changed_units({16'h0, was_clamp}, {16'h0, clamp}) == 1))
           fail(FIRST_CLAMP_OPENS_AFTER_START_HOLD, $sformatf("clamp %h", clamp));
         if (was_start_hold === 1'b1 && start_hold === 1'b0) begin
-          if (!(all_closed(clamp) && ramp === '0 && bias_on_for >= 10))
+          if (!(all_closed(clamp) && ramp === '0 && bias_on_for >= 20))
             fail(START_HOLD_FALLS_AFTER_BIAS, $sformatf("clamp %h, ramp %h, bias on for %0d cycles", clamp, ramp, bias_on_for));
         end
 

@@ -45,8 +45,8 @@ package sequencer_model_pkg;
     // fixed dwell of the timed phases, in cycles
     function int dwell(phase_e p);
       case (p)
-        BIAS:    return 10;
-        TRICKLE: return 10;
+        BIAS:    return 20;
+        TRICKLE: return 30;
         SETTLE:  return 20;
         TAIL:    return 20;
         STOP:    return 5;

@@ -34,7 +34,7 @@ module sequencer_tb;
   int          en_events_seen = 0;
   bit          order_done = 1'b1;
   int          changes_seen[PHASES];
-  int          bias_changes_seen[10];
+  int          bias_changes_seen[20];
   int          failed;
 
   sequencer_model model;
@@ -54,7 +54,7 @@ module sequencer_tb;
       else begin
         if (model.change_due()) begin
           changes_seen[model.phase]++;
-          if (model.phase == BIAS && model.age < 10) bias_changes_seen[model.age]++;
+          if (model.phase == BIAS && model.age < 20) bias_changes_seen[model.age]++;
         end
         if (en_events != en_events_seen) begin
           en_events_seen = en_events;
@@ -182,7 +182,7 @@ module sequencer_tb;
     seed = pulse_seed;
     $display("sequencer bench: clock period %0.1f ns, seed %0d", period, pulse_seed);
     wait_cycles(2);
-    order_length(1'b1, 138);
+    order_length(1'b1, 168);
     order_length(1'b0, 123);
     sweep_changes();
     $display("sequencer bench: change sweep done, %0d cycles so far", cycles);
@@ -210,7 +210,7 @@ module sequencer_tb;
         coverage_misses++;
         $display("coverage: no en change seen in %s", model.name_of(phase));
       end
-    for (int age = 0; age < 10; age++)
+    for (int age = 0; age < 20; age++)
       if (bias_changes_seen[age] == 0) begin
         coverage_misses++;
         $display("coverage: no en change seen in cycle %0d of BIAS", age);

@@ -1,0 +1,79 @@
+"""The reenable bench's en changes, run on the RTL, land in the states that their labels name."""
+
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from gavot import sequencer, tester
+
+# receiver, down-shifter and bridge between the en pin and the logic
+EN_PATH_NS = 5.0
+
+
+def bench_text(times):
+    changes = "\n".join(f"    #({(time * 1e9 + EN_PATH_NS) - (previous * 1e9 + EN_PATH_NS):.4f}) en_1v8 = {index % 2 == 0 and 1 or 0};"
+                        for index, (time, previous) in enumerate(zip(times, [0.0] + times[:-1])))
+    return f"""`timescale 1ns / 1ps
+module reenable_tb;
+  logic clk = 0, rst_n = 0, en_1v8 = 0;
+  logic bias_on, start_hold;
+  logic [15:0] clamp, hold;
+  logic [31:0] ramp;
+  logic seen = 0;
+  gavot_seq dut (.*);
+  initial begin
+    #25.5 clk = 1;
+    forever #25 clk = ~clk;
+  end
+  initial begin
+    #100 rst_n = 1;
+  end
+  initial begin
+{changes}
+    #20000 $finish;
+  end
+  // report the state in which the order first acts on each change, once reset is over
+  always @(posedge clk)
+    if (rst_n && dut.en_sync !== seen) begin
+      $display("acts in %s at %0.3f ns", dut.state.name(), $realtime);
+      seen = dut.en_sync;
+    end
+  always @(posedge clamp[0]) if (rst_n) $display("clamps closed at %0.3f ns", $realtime);
+endmodule
+"""
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is missing")
+def test_each_change_acts_in_its_labelled_state(tmp_path):
+    _, times = tester.en_pwl(tester.REENABLE_CHANGES, tester.START_US)
+    bench = tmp_path / "reenable_tb.sv"
+    bench.write_text(bench_text(times))
+    program = tmp_path / "reenable_tb.vvp"
+    files = [str(sequencer.RTL), str(bench)] + [str(path) for path in sequencer.cell_models()]
+    subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "reenable_tb", "-o", str(program)] + files,
+                   check=True, capture_output=True, text=True)
+    printed = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True).stdout
+    states = re.findall(r"^acts in (\w+) at", printed, re.MULTILINE)
+    expected = [re.search(r"in (\w+)", label)[1] for *_, label in tester.REENABLE_CHANGES]
+    assert states == expected
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is missing")
+def test_late_changes_follow_the_last_clamp_unit_by_their_delay(tmp_path):
+    _, times = tester.en_pwl(tester.REENABLE_CHANGES, tester.START_US)
+    bench = tmp_path / "reenable_tb.sv"
+    bench.write_text(bench_text(times))
+    program = tmp_path / "reenable_tb.vvp"
+    files = [str(sequencer.RTL), str(bench)] + [str(path) for path in sequencer.cell_models()]
+    subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "reenable_tb", "-o", str(program)] + files,
+                   check=True, capture_output=True, text=True)
+    printed = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True).stdout
+    closed = [float(value) * 1e-9 for value in re.findall(r"^clamps closed at ([\d.]+) ns$", printed, re.MULTILINE)]
+    late = [(time, int(re.search(r"(\d+) ns after", label)[1]))
+            for time, (*_, label) in zip(times, tester.REENABLE_CHANGES) if "after the clamps close" in label]
+    assert len(late) == 3
+    for time, delay_ns in late:
+        last = max(moment for moment in closed if moment < time)
+        assert (time - last) * 1e9 == pytest.approx(delay_ns, abs=0.01)

@@ -146,7 +146,6 @@ The benches are plain ngspice decks in `benches/`, fed through the planned sourc
 | block_inbuf | the input buffer alone: the servo's phase margin and its start-up from either rail (project rows) |
 | block_tia, block_outstage | each block alone, for sizing (`signoff sim`, not used by any row) |
 | mirror_match, tia_headroom | one transimpedance mirror's copy spread over mismatch samples, and the stage's saturation margins at ss_cold (sizing, no rows; tia_headroom needs `--schematic`) |
-| glitch_probe | inner nodes and branch currents around the en edges, for finding the source of a kick (no rows) |
 | core_ri (signoff/gavot_core.toml) | the input resistance at inm of the drawn core alone, at 1 MHz |
 | devices | the one-device characterisation of nfet and pfet g5v0d10v5 |
 | shift | the level shifter at 25 MHz from a 1.8 V source through 50 Ohm, loaded by three gates on each output: rising and falling delay, static current of shifter, down-shifter and detector, the detector's trip on a slow vccd sweep each way, and the detector output and shifter state with vccd at 0 V and after vdd rises alone (no rows yet) |

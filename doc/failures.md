@@ -183,3 +183,19 @@ These were met while putting the gate-level netlist of the sequencer into ngspic
 - signoff refused the cell until its schematic also listed circuits/shift.sp, which holds gavot_down.
 - Yosys's `splitnets -ports` put clamp[0] first, against the most-significant-first order that d_cosim expects. It was removed.
 - The logic runs in Icarus and its 1.8 V lines come from the bridges, so the bench's vccd current holds only the shifters' input inverters and the down-shifter, not the logic. The standby rows with vccd need the logic's own share, from the kit's cells or their Liberty.
+
+## The sequencer in the amplifier
+
+These were met while wiring the sequencer into the amplifier. The glitch bench figures are from `signoff sim signoff/gavot.toml glitch --corner tt --samples 0` on the extracted core with the other blocks as schematic.
+
+- With the 34 level shifters and the detector inside gavot_ctl, the held benches of the enabled amplifier slowed from 38 s to 146 s (main at tt): the operating point took 6,500 iterations where it took 760, and every transient iteration cost three times as much. The shifters moved back into gavot_sequencer, which the enabled benches replace with a held stand-in, and main came back to 39 s.
+- With the PMOS clamp units on level shifters, the decks that run the logic held about 510 devices. The PMOS half of each clamp unit became an NMOS unit on the same 1.8 V line, mirrored onto gp by a PMOS pair, which removed 16 shifters and left the two sides of every unit tracking over the corners.
+- The first run of the logic deck at tt failed on a singular matrix, because the removed delay cells left a wire capacitor on an unconnected node in gavot_ctl.
+- The tester trims each part on the held deck and runs its edges on the logic deck. The sequencer is the top's last instance, so the amplifier's devices take the same mismatch draws in both decks.
+- The first order at tt gave on_mv 22.7, off_mv 11.7, inband_on_mv 12.0 and inband_off_mv 4.5. Three causes were found by probing the run:
+  - The input buffer still drove about 1.4 mA into the inm hold 0.5 us after the bias started, and inm stepped by 110 mV when the hold let go with out floating, 12 mV in band. BIAS went from 10 to 20 cycles.
+  - The gates reached conduction in TRICKLE 0.4 us apart (gn first), so the NMOS follower alone drove out up by 7.9 mV. TRICKLE went from 10 to 30 cycles, and the gp trickle was raised.
+  - Partway up the ramp, the gp side's turnaround switched on from subthreshold within 50 ns and pulled out by +14.6 and −7.2 mV with G held. A standing unit of 0.28 uA into the ramp diode now keeps every mirror of the stage at about 1/115 of its full current before the ramp, so the ramp only scales them.
+- Releasing G at trickle bias, before the ramp, was tried and taken back. The loop closed at trickle bias moved G by 350 mV while the stage ramped and then lost control partway up the ramp at tt (out −156 and +225 mV, 50 mV in band). The order is the planned one again: G is held through the ramp and released at full bias.
+- A reviewer found that the clamp mirror drew 6 to 25 uA from vdd in OFF, where every clamp unit conducts. The mirror is now cut while the bias is off, and a PMOS on the bias enable holds gp at vdd.
+- The first version of the reenable chain's Icarus check started the clock half a cycle late, because `forever #25` waits before its first toggle, and it printed times rounded to whole ns.

@@ -2,9 +2,9 @@
 
 The turn-on sequencer replaces the current-starved MIM delays of gavot_ctl with counted clock cycles, so that the enable order no longer moves with process, supply and temperature. Every control that moves out does so in small steps at the clock rate. A step train at 10 to 20 MHz puts its energy at and above the top of the transducer band (2 to 8 MHz), and an envelope of 1.6 us or longer puts its energy below 1 MHz. A single switch that moves out, even with a 60 ns edge, keeps about 85 % of a hard step's in-band peak, while a 16-unit thermometer stepped every 2 cycles keeps about 6 % of it. The in-band peak of each edge (out − vmid through a fourth-order Butterworth band-pass of 2 to 8 MHz) must stay within 3 mV at every corner.
 
-The sequencer follows the analog order of the first cut. At enable, inm and G are held at vmid by the start hold while the bias, the servo and the core start, and the start hold is released while the output stage is still clamped. G stays held through the G hold until the stage bias has ramped up. At disable, the stage bias ramps down first with the loop closed, then the clamps close while G and inm stay free, and only then are G and inm held and the bias turned off.
+The enable order is the disable order run backwards. At enable, inm and G are held at vmid by the start hold while the bias, the servo and the core start, and the start hold is released while the output stage is still clamped. The clamps then open and the trickle brings both output gates to conduction with G held by the G hold. The G hold is released at trickle bias, and the stage bias ramps up with the loop closed. At disable, the stage bias ramps down first with the loop closed, then the clamps close while G and inm stay free, and only then are G and inm held and the bias turned off.
 
-This document is the plan for the logic and its level shifters. The logic is built and run as described under "Logic as built". The level shifters, the vccd-good detector and the amplifier runs are not built yet.
+The first cut held G through the whole ramp, as the analog order did. Its run at tt showed out moving by +14.6 and −7.2 mV halfway up the ramp, 11.3 mV in band, because the gp side's bias follows the gn side's through a turnaround that lags at low current, and a held G leaves that imbalance uncorrected. The bias current of the output stage only scales its followers, so G at trickle bias is within a few mV of G at full bias, and the loop can take over there.
 
 ## Ports
 
@@ -27,12 +27,12 @@ Cycles are of a 20 MHz clock.
 | state | bias_on | start_hold | clamp | hold | ramp | leaves when |
 |---|---|---|---|---|---|---|
 | OFF | 0 | 1 | closed | closed | 0 | en_sync = 1 |
-| BIAS | 1 | 1 | closed | closed | 0 | 10 cycles: bias, servo and core start with inm and G held |
+| BIAS | 1 | 1 | closed | closed | 0 | 20 cycles: bias, servo and core start with inm and G held |
 | OPEN | 1 | 0 | one unit opens every 2 cycles | closed | 0 | every clamp unit open (32 cycles) |
-| TRICKLE | 1 | 0 | open | closed | 0 | 10 cycles: the trickle brings the output gates to conduction |
-| RAMP_UP | 1 | 0 | open | as found | one more unit a cycle | all 32 units on |
-| SETTLE | 1 | 0 | open | as found | all | 20 cycles: the ramp filter settles |
-| RELEASE | 1 | 0 | open | one leg opens every 2 cycles | all | every leg open |
+| TRICKLE | 1 | 0 | open | closed | 0 | 30 cycles: the trickle brings the output gates to conduction |
+| RELEASE | 1 | 0 | open | one leg opens every 2 cycles | 0 | every leg open (32 cycles) |
+| RAMP_UP | 1 | 0 | open | open | one more unit a cycle | all 32 units on |
+| SETTLE | 1 | 0 | open | open | all | 20 cycles: the ramp filter settles |
 | ON | 1 | 0 | open | open | all | en_sync = 0 |
 | RAMP_DOWN | 1 | 0 | open | as found | one less unit a cycle | every unit off |
 | TAIL | 1 | 0 | open | as found | 0 | 20 cycles |
@@ -44,14 +44,16 @@ Mode changes never skip a step:
 
 - en falling in BIAS goes straight to STOP, with the start hold kept on.
 - en falling in OPEN or TRICKLE goes to CLAMP, which closes only what is open. HOLD then finds every leg closed and leaves at once, but for STOP only once the start hold has been off for 10 cycles. The wait only delays a disable that arrives in the first four cycles of OPEN, where the start hold would otherwise rise again after 4 to 9 cycles.
-- en falling in RAMP_UP ramps down from the unit reached, with G still held.
-- en falling in SETTLE or RELEASE lets the release finish and then ramps down, so the stage always ramps down with the loop closed.
-- en rising in RAMP_DOWN or TAIL ramps up again from the unit reached, with the hold as it was. RELEASE then opens whatever legs are still closed.
+- en falling in RELEASE goes to CLAMP with the legs as found, and HOLD closes those that had opened.
+- en falling in RAMP_UP or SETTLE ramps down from the unit reached.
+- en rising in RAMP_DOWN or TAIL ramps up again from the unit reached. Every leg is open there, because every path into RAMP_UP runs through RELEASE.
 - en rising in CLAMP or HOLD lets the disable run to the end of HOLD, with the clamps and legs all closed and G held, and then enters OPEN with the bias and the start hold as they are.
 - en rising in STOP goes to BIAS.
 - rst_n = 0 forces OFF at once. It is meant for chip power-up and is not covered by the glitch rows.
 
-From OFF to ON takes 2 + 10 + 32 + 10 + 32 + 20 + 32 = 138 cycles (6.9 us at 20 MHz, 8.6 us at 16 MHz), and from ON to OFF 2 + 32 + 20 + 32 + 32 + 5 = 123 cycles. The longest order is en rising early in CLAMP, which takes 2 + 32 + 32 + 32 + 10 + 32 + 20 + 32 = 192 cycles, 12.0 us at 16 MHz. Keep clk running for 13 us after the last change of en. With clk stopped the state freezes. In OFF the sequencer gates the clock of its state flops, and only the two flops of en and the clock gate see the running clock.
+From OFF to ON takes 2 + 20 + 32 + 30 + 32 + 32 + 20 = 168 cycles (8.4 us at 20 MHz, 10.5 us at 16 MHz), and from ON to OFF 2 + 32 + 20 + 32 + 32 + 5 = 123 cycles. The longest order is en rising early in CLAMP, which takes 2 + 32 + 32 + 32 + 30 + 32 + 32 + 20 = 212 cycles, 13.2 us at 16 MHz; the testbench's longest was 211 cycles. Keep clk running for 14 us after the last change of en.
+
+BIAS and TRICKLE were 10 cycles in the first plan. The amplifier runs at tt showed the input buffer still driving about 1.4 mA into the inm hold 0.5 us after the bias started, and inm stepped by 110 mV when the hold let go, and the gp side reached conduction about 0.4 us after gn, which was after the ramp had begun. With clk stopped the state freezes. In OFF the sequencer gates the clock of its state flops, and only the two flops of en and the clock gate see the running clock.
 
 ## Logic as built
 
@@ -59,10 +61,9 @@ The sequencer is rtl/gavot_seq.sv. A 1 on clamp or hold closes that unit, so OFF
 
 The table leaves the cycle timing open. The RTL and the testbench's model follow these rules:
 
-- The first clock edge that samples a change of en_1v8 is edge 0. The second en flop holds it after edge 1, and the order acts on it at edge 2, so ON is entered at edge 138 and OFF at edge 123.
+- The first clock edge that samples a change of en_1v8 is edge 0. The second en flop holds it after edge 1, and the order acts on it at edge 2, so ON is entered at edge 168 and OFF at edge 123.
 - bias_on and start_hold change at the edge that enters a state. A thermometer moves at the end of the first cycle of each of its steps. A clamp or hold state leaves one cycle after its last unit moves, while RAMP_UP and RAMP_DOWN leave with their last unit.
 - A step that is due at an edge is taken even when en changes the state at that edge, so the first clamp unit always opens one cycle after start_hold falls.
-- A disable that arrives in SETTLE or RELEASE spends one cycle in ON before RAMP_DOWN.
 
 The state, the dwell count and every output run on a clock gated by the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1). Its enable is 1 in every state but OFF, and in OFF while the synchronised en is 1, so only the two en flops and the gate see the free-running clock in OFF. Every flop is cleared or set by rst_n without a clock, so the outputs take their OFF values at once. The routed block holds 81 flops, the clock gate and about 300 other logic cells. To simulate the RTL, compile it with the kit's functional cell models (primitives.v and sky130_fd_sc_hd.v with FUNCTIONAL defined and UNIT_DELAY empty), as the testbenches do.
 
@@ -70,11 +71,11 @@ The flow script runs the stock OpenROAD flow on sky130hd at a 40 ns clock. It ti
 
 ## 5 V side
 
-A vccd-good detector on vdd forces bias_on = 0, start_hold = 1 and every clamp and hold unit closed while vccd is below about 1 V. Its pull-up draws at most 100 nA. Because the NMOS clamp units are driven at 1.8 V straight from the flops, each clamp leg also gets a g5v0d10v5 NMOS driven by the detector, so that a missing vccd closes both halves of the clamps.
+A vccd-good detector on vdd forces bias_on = 0 and start_hold = 1 while vccd is below about 1 V, which leaves the whole amplifier unbiased with inm and G at vmid. Its pull-up draws at most 100 nA. The clamp units are driven at vccd straight from the flops, so the detector also drives one NMOS clamp on gn and one PMOS clamp on gp, and a missing vccd closes both sides of the output stage.
 
 The level shifters are cross-coupled g5v0d10v5 PMOS loads on vdd with g5v0d10v5 NMOS pull-downs driven from vccd. They are sized to switch within one clock cycle, with a factor of 2 of margin, at ss_cold with vccd = 1.62 V and vdd = 5.5 V, where the PMOS that must be overpowered is strongest. en reaches the 1.8 V domain through the 5 V receiver and two g5v0d10v5 inverters on vccd. The g8 and trim receivers stay as they are, gated by bias_on.
 
-The level shifter (gavot_shift), the en down-shifter (gavot_down) and the detector (gavot_vgood) are built as transistor schematics and measured alone by the shift bench. They are not yet wired into the amplifier.
+The level shifter (gavot_shift), the en down-shifter (gavot_down) and the detector (gavot_vgood) are transistor schematics, measured alone by the shift bench. The hold lines use gavot_shift_bare, the same latch without enable and forced state, whose latch keeps its state while vccd is missing.
 
 | cell | port | function |
 |---|---|---|
@@ -87,49 +88,32 @@ The level shifter (gavot_shift), the en down-shifter (gavot_down) and the detect
 | gavot_vgood | vccd | the sensed supply, which draws only gate current |
 | | good, good_b | 5 V, with good high while vccd is above the trip |
 
-The detector's pull-up is a diode-connected PMOS and eight PMOS of 0.42 by 20 um in series, gated by vccd, so it weakens as vccd rises. A single 0.42 by 20 um NMOS gated by vccd pulls against it, and a second one joins it while good is high, which gives the trip a hysteresis of about 0.2 V. Every shifter of bias_on, start_hold, clamp and hold takes enable from good and its forced state from good_b.
+The detector's pull-up is a diode-connected PMOS and eight PMOS of 0.42 by 20 um in series, gated by vccd, so it weakens as vccd rises. A single 0.42 by 20 um NMOS gated by vccd pulls against it, and a second one joins it while good is high, which gives the trip a hysteresis of about 0.2 V. The shifters of bias_on and start_hold take enable from good and their forced state from good_b.
 
-## Co-simulation with the level shifters
+## Co-simulation
 
-gavot_sequencer (circuits/seq.sp) wraps the gate-level netlist in ngspice's d_cosim with the en down-shifter, the vccd-good detector and a gavot_shift on every line that goes to 5 V. It is not yet in the amplifier. `make cosim` synthesises rtl/gavot_seq.sv with Yosys over the kit's tt_025C_1v80 Liberty and compiles the netlist with Icarus into build/cosim/gavot_seq.vvp, which the deck's model seq_logic names through $ROOT. Run `make cosim` before the bench, because signoff builds nothing.
+circuits/seq.sp defines gavot_sequencer: the gate-level netlist in ngspice's d_cosim with its bridges, the en down-shifter, the vccd-good detector and a level shifter on every line that goes to 5 V. `make cosim` synthesises rtl/gavot_seq.sv with Yosys over the kit's tt_025C_1v80 Liberty and compiles the netlist with Icarus into build/cosim/gavot_seq.vvp, which the deck's model seq_logic names. Run `make cosim` before a bench that runs the logic, because signoff builds nothing. `python3 -m gavot.seq_netlist` writes both circuits/seq.sp and the held stand-in benches/seq_held.sp.
 
 | port | level | function |
 |---|---|---|
 | clk, rst_n | vccd | to the logic through adc bridges at half of vccd |
 | en | vdd | from the 5 V receiver, through gavot_down |
-| bias_on, bias_on_b, start_hold, start_hold_b | vdd | shifted, both polarities |
+| bias_on, bias_on_b, start_hold, start_hold_b | vdd | shifted, both polarities, forced to OFF while vccd is low |
 | hold0 to hold15 | vdd | shifted, high closes a G hold leg |
-| clamp_b0 to clamp_b15 | vdd | shifted complement of clamp, low closes a PMOS clamp unit |
-| clamp_n0 to clamp_n15 | vccd | clamp from the logic, high closes an NMOS clamp unit |
+| clamp_n0 to clamp_n15 | vccd | clamp from the logic, high closes a clamp unit of each side |
 | ramp0 to ramp31 | vccd | ramp from the logic |
-| good, good_b | vdd | from gavot_vgood, for the detector-driven clamp devices |
+| good, good_b | vdd | from gavot_vgood, for the detector's clamps |
 
-The dac bridges give 0 or 1, and a behavioural source scales each line by vccd, so the 1.8 V lines fall with vccd. The logic itself draws nothing from vccd in this bench, so the vccd current covers the shifters' input inverters and the down-shifter alone. The subcircuit stays below about 100 ports, because ngspice 45 disconnects nodes named like a parameter (vccd, vdd) inside a larger subcircuit.
+The dac bridges give 0 or 1, and a behavioural source scales each line by vccd, so the 1.8 V lines follow vccd at every corner and fall with it to 0 V. The logic itself draws nothing from vccd in ngspice. The subcircuit stays below about 100 ports, because ngspice 45 disconnects nodes named like a parameter (vccd, vdd) inside a larger subcircuit.
 
-The bench (benches/seq_cosim.sp, `signoff sim signoff/gavot.toml seq_cosim --corner tt`) raises en at 1 us, lowers it at 11 us, raises it again at 19.5 us and takes vccd to 0 V at 27 us while in ON. It prints the delay of each step of both orders from en at mid-rail in ns and cycles, the worst 5 V levels over 2 us of ON, of OFF and of the forced state, and the mean vccd current over the ON and OFF windows. Both files are written by `python3 -m gavot.seq_netlist`.
-
-The runs of the first cut gave these figures. Cycles are counted from en at mid-rail, which lands half a cycle before the next clock edge, so the order's edges 137 (last hold leg) and 123 (bias_on off) read about 137.56 and 123.55.
-
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| en to bias_on (cycles) | 2.58 | 2.60 | 2.59 | 2.57 |
-| en to first and last clamp unit open (cycles) | 13.58, 43.58 | 13.59, 43.59 | 13.59, 43.59 | 13.57, 43.57 |
-| en to last ramp unit on (cycles) | 86.53 | 86.54 | 86.54 | 86.54 |
-| en to last hold leg open (cycles) | 137.56 | 137.57 | 137.56 | 137.56 |
-| en to last ramp unit off (cycles) | 34.54 | 34.53 | 34.53 | 34.54 |
-| en to first and last clamp unit closed (cycles) | 55.55, 85.54 | 55.55, 85.55 | 55.55, 85.55 | 55.55, 85.55 |
-| en to last hold leg closed (cycles) | 117.57 | 117.58 | 117.58 | 117.56 |
-| en to bias_on off (cycles) | 123.55 | 123.56 | 123.56 | 123.55 |
-| lowest high and highest low 5 V level, ON, OFF and forced (V) | 5.00, below 0.1 uV | 4.50, below 0.2 uV | 4.50, below 0.1 uV | 5.50, below 0.1 uV |
-| vccd current in ON and OFF (nA) | 0.15, 0.07 | 0.74, 0.10 | 0.06, 0.06 | 0.12, 0.07 |
-| CPU time (minutes) | 10.0 | 10.1 | 8.1 | 8.0 |
+A bench of its own (seq_cosim) ran the first cut of the sequencer with its shifters at every locked corner, and its order delays agreed with the cycle counts within 0.6 cycles. It was removed when the sequencer went into the amplifier, whose glitch, reenable and standby benches run the same netlist.
 
 ## Verification
 
 | what | how | figure |
 |---|---|---|
 | function | a self-checking SystemVerilog bench in Icarus around a cycle model of the order, written apart from the RTL, with random en pulses down to one cycle, a change of en in every state and in every cycle of BIAS, and clocks of 16, 20 and 25 MHz | sequencer.failures |
-| independent assertions | at most one unit of each thermometer changes a step; the hold opens only with every ramp unit on, after 20 cycles of full ramp; the ramp changes only with every clamp unit open; the clamps close only with the ramp at 0 for 20 cycles; the hold closes only with every clamp unit closed; start_hold falls only with every clamp unit closed and the ramp at 0, after 10 cycles of bias_on, and one cycle before the first clamp unit opens; no start_hold level lasts less than 10 cycles; bias_on falls only with start_hold at 1 and every clamp unit and hold leg closed; ON or OFF is reached within 208 cycles of the last change of en. The assertions are off while rst_n is low and for one cycle after it | sequencer.failures |
+| independent assertions | at most one unit of each thermometer changes a step; the hold opens only with the ramp at 0 and every clamp unit open, after 30 cycles of open clamps; the ramp rises only with every hold leg open; the ramp changes only with every clamp unit open; the clamps close only with the ramp at 0 for 20 cycles; the hold closes only with every clamp unit closed; start_hold falls only with every clamp unit closed and the ramp at 0, after 20 cycles of bias_on, and one cycle before the first clamp unit opens; no start_hold level lasts less than 10 cycles; bias_on falls only with start_hold at 1 and every clamp unit and hold leg closed; ON or OFF is reached within 238 cycles of the last change of en. The assertions are off while rst_n is low and for one cycle after it | sequencer.failures |
 | planted table fault | a copy with TAIL of 0 cycles, which the bench must fail | the logic fault |
 | reset | an Icarus run that asserts rst_n at random points, including ON and RAMP_UP, and fails on any unknown output one cycle after it | sequencer_reset.unknown_outputs |
 | implementation | the kit's stock OpenROAD flow on sky130hd by one short script, clock period 40 ns (25 MHz), slow and fast corners with a 5 % derate | sequencer_flow slacks and route_violations |
@@ -141,26 +125,38 @@ The runs of the first cut gave these figures. Cycles are counted from en at mid-
 
 ## Testbenches and results
 
-The function testbench (benches/sequencer) compares the RTL every cycle with a cycle model written from the table and rules above, and checks the assertions of the Verification table on the outputs alone. The model counts units, while the RTL shifts bits. At each clock (16, 20 and 25 MHz) the testbench changes en at every delay from 1 to 200 cycles after a rising and a falling edge, places a one-cycle pulse against the running order at every such delay in both directions, and then applies 300 random en changes 1 to 260 cycles apart. Every change lands 10 to 40 % or 60 to 90 % into a cycle, clear of both edges. The seeds are named in the testbench. Each clock also checks the model's totals of 138 and 123 cycles. A state or a cycle of BIAS in which no change of en arrives counts as a failed check, as does a run that does not settle. The dwell counts of the assertions start long at reset, because reset is chip power-up and the ramp filter has settled by then.
+The function testbench (benches/sequencer) compares the RTL every cycle with a cycle model written from the table and rules above, and checks the assertions of the Verification table on the outputs alone. The model counts units, while the RTL shifts bits. At each clock (16, 20 and 25 MHz) the testbench changes en at every delay from 1 to 200 cycles after a rising and a falling edge, places a one-cycle pulse against the running order at every such delay in both directions, and then applies 300 random en changes 1 to 260 cycles apart. Every change lands 10 to 40 % or 60 to 90 % into a cycle, clear of both edges. The seeds are named in the testbench. Each clock also checks the model's totals of 168 and 123 cycles. A state or a cycle of BIAS in which no change of en arrives counts as a failed check, as does a run that does not settle. The dwell counts of the assertions start long at reset, because reset is chip power-up and the ramp filter has settled by then.
 
-The reset testbench asserts rst_n at random points off the clock edges, 90 times anywhere in random en traffic, 60 times in ON, 60 times in RAMP_UP and 30 times with the clock stopped, and once at power-up with every flop unknown. One cycle later it counts output bits that are unknown and bits at a wrong level. It then releases rst_n and checks that the order reaches ON again within 208 cycles. The assertions run alongside it.
+The reset testbench asserts rst_n at random points off the clock edges, 90 times anywhere in random en traffic, 60 times in ON, 60 times in RAMP_UP and 30 times with the clock stopped, and once at power-up with every flop unknown. One cycle later it counts output bits that are unknown and bits at a wrong level. It then releases rst_n and checks that the order reaches ON again within 238 cycles. The assertions run alongside it.
 
 A compile error, a missing file or cell model, the testbench's cycle limit, a failing simulator or a missing result line fails the run rather than printing a figure.
 
 | run | command | figures | time |
 |---|---|---|---|
-| function | `signoff sim signoff/gavot.toml sequencer` | failures = 0 over 691,938 cycles, en changes arriving in all 13 states and all 10 cycles of BIAS, longest order 191 cycles after the last change of en | about 1 minute |
+| function | `signoff sim signoff/gavot.toml sequencer` | failures = 0 over 729,837 cycles, en changes arriving in all 13 states and all 20 cycles of BIAS, longest order 211 cycles after the last change of en | about 1 minute |
 | reset | `signoff sim signoff/gavot.toml sequencer_reset` | unknown_outputs = 0, wrong_outputs = 0 | about 6 s |
 | flow | `signoff sim signoff/gavot.toml sequencer_flow` | setup slack 28.13 ns (slow) and 30.51 ns (fast), hold slack 0.647 ns (slow) and 0.193 ns (fast), 0 routing violations | about 5 minutes |
-| planted fault | the function testbench on a copy patched with TAIL of 0 cycles | failures = 248,777, among them 22,430 of the assertion that the clamps close only after 20 cycles of ramp at 0 | about 1 minute |
+| planted fault | the function testbench on a copy patched with TAIL of 0 cycles | caught by the faults check of `signoff run` (sequencer.failures above 0); the count of the first plan's order was 248,777 | about 1 minute |
 
-The fault was run on a patched copy by hand, not through the faults check of `signoff run`, which also reruns the circuit fault. The flow's routed netlist (6_final.v), compiled with the same cell models and a UNIT_DELAY of #0.1, was also run by hand through both testbenches and gave 0 failed checks and 0 unknown or wrong output bits. That run is not part of CI. `make sequencer` runs both testbenches and `make sequencer-flow` the flow, into build/.
+The flow's routed netlist (6_final.v), compiled with the same cell models and a UNIT_DELAY of #0.1, was run by hand through both testbenches for the first plan's order and gave 0 failed checks and 0 unknown or wrong output bits. It has not been rerun for the present order, and it is not part of CI. `make sequencer` runs both testbenches and `make sequencer-flow` the flow, into build/.
 
 ## Wiring into the amplifier
 
-The sequencer is not yet in the amplifier. These steps remain, in this order:
+The top, gavot, takes the pins vccd, clk and rst_n and instantiates gavot_sequencer (the logic in d_cosim with its level shifters, the en down-shifter and the vccd-good detector) as its last instance. Every bench drives the three pins from benches/fixture.sp: vccd from the corner's parameter through 0.5 Ohm, and clk at 20 MHz and rst_n (low for the first 100 ns) from 1.8 V sources with 1 ns edges through 50 Ohm.
 
-- The top gets pins vccd, clk and rst_n, and benches/fixture.sp drives them (vccd from the corner's parameter, clk at 20 MHz from a 1.8 V source with 1 ns edges through 50 Ohm).
-- gavot_ctl loses its MIM delays and takes bias_on, start_hold and the hold legs from gavot_sequencer, and gavot_outstage takes the clamp and ramp units. The NMOS clamp units need new sizes, because the present 0.42/20 clamp passes only about 0.5 uA at ss_cold with a 1.6 V gate, below the 1 uA trickle.
-- An operating point with d_cosim starts with the logic in OFF, so the ac, loop, main and step benches cannot reach ON through it. They will take the analog part of the top with its control lines held at their ON levels, while the glitch, reenable, late and standby benches take the whole top with the logic.
-- The in-band rows (at most 3 mV), the transistor-logic glitch row at tt, the reenable bench by sequencer state at 16, 20 and 25 MHz and the standby rows with vccd come with that step. The logic's own vccd current needs the kit's cells, or their Liberty, because the bridges draw nothing.
+| line | from | to | unit |
+|---|---|---|---|
+| en_rx | the 5 V en receiver in gavot_ctl | gavot_down, then the two en flops | |
+| bias_on, bias_on_b | a forced gavot_shift | two inverters in gavot_ctl, which drive the core, the trim and the receivers | |
+| start_hold, start_hold_b | a forced gavot_shift | two inverters in gavot_ctl, which drive the inm hold and the G start hold | |
+| hold0 to hold15 | a gavot_shift_bare each | a G hold leg each: an NMOS switch with a 5 V gate from ghold, in series with R2 k (k + 1) / 16 for leg k from 1 to 15; leg 0 is the switch alone | an equal share of the held error a step |
+| clamp_n0 to clamp_n15 | the logic at vccd | an NMOS clamp unit of 0.42 by 20 um on gn, and a second one into a PMOS mirror of 3.5 onto gp | 0.44 to 1.5 uA each on gn over the corners, 3.5 times that on gp |
+| ramp0 to ramp31 | the logic at vccd | a 1 uA NMOS mirror unit from nb, switched into the 32 um ramp diode, before the 29 kOhm and 10 pF filter | 1/32 of the ramp reference |
+| good, good_b | the detector | a PMOS clamp on gp and an NMOS clamp on gn, so that a missing vccd closes both sides | |
+| bias_on, bias_on_b | gavot_ctl's buffers | a PMOS that cuts the gp clamp mirror while the bias is off, and a PMOS that holds gp at vdd then | |
+
+The MIM delays, the slow inverters and the gates of the analog order are removed from gavot_ctl. Only bias_on and start_hold keep a forced state while vccd is low. The forced bias enable leaves the whole amplifier unbiased, so the thermometer lines can keep whatever their latches held.
+
+An operating point with d_cosim finds the logic in OFF, so the benches of the enabled amplifier (main, ac, loop, step, burst, quiescent, model, offset and the trim) include benches/seq_held.sp instead of circuits/seq.sp. It defines gavot_sequencer with every line held at its ON level by ideal sources. The units, switches and receivers are the amplifier's own, and only the logic, its 18 level shifters and the detector are left out, which would triple those benches' run time while they sit still. The glitch, reenable, late and standby benches include circuits/seq.sp and run the logic. The tester trims each part in a session on the held deck and then runs the edges in a session on the logic deck. Both decks hold the same devices in the same order up to the sequencer, which comes last, so each takes the same mismatch draws.
+
+The glitch bench raises en at 1 us and lowers it at 10 us, and runs to 2 us after OFF is reached. It prints the peak edges on_mv and off_mv, the in-band peaks inband_on_mv and inband_off_mv of out − vmid through a fourth-order Butterworth band-pass of 2 to 8 MHz (project rows of at most 3 mV at every corner), the drift and the turn-on time from en to out settled within 5 mV. The reenable bench runs one transient a corner in which en changes once in each state of the order, both ways, each change placed by its cycle count from the previous one, and prints the worst peak and in-band peak. The late bench does the same for the states after the clamps close (HOLD, STOP and OFF). The standby bench runs the logic with en low at 85 C and 5.5 V and prints the sum of the vdd and vccd currents with vccd at 1.98 V and clk stopped, with clk running, and with vccd at 0 V. The logic itself draws nothing through the bridges, so a project row at tt runs the same netlist over the kit's sky130_fd_sc_hd transistor cells, and the standby figures add the cells' leakage from the kit's Liberty.
