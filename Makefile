@@ -10,7 +10,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup test pytest signoff sim late-sweep crossed model-sweeps trim-yield loopcut layout extracted layout-figure sequencer sequencer-flow cosim clean
+.PHONY: setup test pytest signoff sim late-sweep crossed model-sweeps trim-yield loopcut layout extracted layout-figure sequencer sequencer-flow cosim seq-cells seq-leakage clean
 
 setup: $(VENV)/done
 
@@ -69,6 +69,20 @@ $(COSIM_NETLIST): rtl/gavot_seq.sv flow/cosim/synth.tcl
 $(COSIM_PROGRAM): $(COSIM_NETLIST) flow/cosim/timescale.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s gavot_seq -o $@ \
 	  flow/cosim/timescale.v $(COSIM_NETLIST) $(CELL_LIBRARY)/verilog/primitives.v $(CELL_LIBRARY)/verilog/sky130_fd_sc_hd.v
+
+# the same netlist over the kit's transistor-level cells, for the seq_cells bench
+SEQ_CELLS := build/seq_cells/gavot_seq_logic.sp
+
+seq-cells: $(SEQ_CELLS)
+
+$(SEQ_CELLS): $(COSIM_NETLIST) gavot/seq_cells.py
+	python3 -m gavot.seq_cells logic $< $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@
+
+# the netlist's summed cell leakage at tt and at the hottest ff and ss views near 1.98 and 1.62 V
+LEAKAGE_VIEWS := tt_025C_1v80 ff_100C_1v95 ss_100C_1v60
+
+seq-leakage: $(COSIM_NETLIST)
+	python3 -m gavot.leakage $< $(foreach view,$(LEAKAGE_VIEWS),$(CELL_LIBRARY)/lib/sky130_fd_sc_hd__$(view).lib)
 
 # trim yield over model samples, from a fresh run of the offset bench's 30 mismatch samples
 trim-yield: setup extracted
