@@ -116,7 +116,13 @@ def bit_of(token_list, position):
 
 def parse_verilog(text):
     """(module name, [(port name, direction, width or None)], [(cell, instance, {pin: bit})], [(bit, bit)])."""
-    token_list = list(tokens(text))
+    try:
+        return parse_module(list(tokens(text)))
+    except (IndexError, ValueError):
+        raise NetlistError("the netlist ends inside a statement or holds an unreadable one") from None
+
+
+def parse_module(token_list):
     position = 0
 
     def expect(value):
@@ -343,13 +349,14 @@ def bench():
         "",
         f".include {SUBCIRCUIT}",
         "",
+        "* supply vccd from the corner",
         "vcc vccd 0 {vccd}",
         "",
         f"* clk at 20 MHz from a 1.8 V source, 1 ns edges through 50 Ohm, stopped after {pulses} cycles",
         f"vclk clk_s 0 pulse(0 1.8 25n 1n 1n {CLOCK_PERIOD_NS / 2 - 1:g}n {CLOCK_PERIOD_NS}n {pulses})",
         "rclk clk_s clk 50",
         "",
-        "* rst_n and en at vccd",
+        "* drive rst_n and en at vccd, en through 1 kOhm",
         f"vrst rst_s 0 pwl(0 0 {RESET_END * 1000:g}n 0 {RESET_END * 1000 + 1:g}n {{vccd}})",
         "rrst rst_s rst_n 50",
         f"ven en_s 0 pwl(0 0 {EN_RISE}u 0 {EN_RISE * 1000 + 2:g}n {{vccd}} {EN_FALL}u {{vccd}} {EN_FALL * 1000 + 2:g}n 0)",
@@ -357,7 +364,7 @@ def bench():
         "",
         continued("xlogic", ports()[:-1] + ["0", "gavot_seq_logic"]),
         "",
-        "* output loads",
+        f"* load every output with {LOAD}F",
         *[f"cl_{port} {port} 0 {LOAD}" for port in outputs],
         "",
         ".control",
