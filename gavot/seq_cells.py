@@ -24,9 +24,9 @@ EN_RISE = 1.0
 EN_FALL = 9.0
 OFF_RUNNING_WINDOW = (0.3, 0.95)
 ON_RUNNING_WINDOW = (8.1, 8.9)
-CLOCK_STOP = 16.0
-OFF_STOPPED_WINDOW = (16.5, 17.5)
-STOP = 17.5
+CLOCK_STOP = 15.5
+OFF_STOPPED_WINDOW = (15.7, 16.2)
+STOP = 16.2
 LOAD = "5f"
 
 
@@ -372,8 +372,9 @@ def bench():
         continued("save", ["v(en_1v8)", "v(vccd)", "v(bias_on_1v8)", f"v(hold{UNITS - 1}_1v8)", "i(vcc)"]),
         "",
         "* enable at 1 us, disable at 9 us, clock stopped in OFF",
+        "* The step is left free, because every time point costs the whole matrix of about 24,000 equations.",
         'echo "step: transient"',
-        f"tran 0.1n {STOP}u 0 1n",
+        f"tran 1n {STOP}u",
         "rusage time",
         "",
         *order_measures(),
