@@ -22,7 +22,7 @@ $(VENV)/done: requirements.txt
 
 test: pytest signoff
 
-pytest: setup
+pytest: setup cosim
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup extracted cosim
@@ -37,7 +37,7 @@ sim: setup extracted cosim
 # each block's shortest bench at corners that cross the locked ones, too long for CI
 CROSSED := ss_cold_high,ss_cold_rc_low,ff_hot_low,ff_hot_rc_high,sf_cold,sf_hot,fs_cold,fs_typical,fs_hot,fs_hot_rc_high
 CROSSED_BENCHES := block_inbuf block_tia block_outstage trim_drift core_ri main ac loop glitch
-crossed: setup extracted
+crossed: setup extracted cosim
 	signoff sim -j $(JOBS) signoff/crossed/gavot_crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 --out build/signoff/crossed
 
 # the sequencer's function and reset testbenches in Icarus

@@ -38,7 +38,7 @@ vgood good 0 {vdd}
 vgoodb good_b 0 0
 
 xdut g out nb pb ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp ramp
-+ clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n good good_b good good_b vdd 0 gavot_outstage
++ clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n clamp_n good good_b good vdd 0 gavot_outstage
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ xtrim iref von voff von voff voff voff voff voff von von von von tup tlo nb pb v
 * stage into the element
 * every ramp unit on and every clamp unit open
 xstage g out nb pb von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18
-+ voff voff voff voff voff voff voff voff voff voff voff voff voff voff voff voff von voff von voff vdd 0 gavot_outstage
++ voff voff voff voff voff voff voff voff voff voff voff voff voff voff voff voff von voff von vdd 0 gavot_outstage
 vg g 0 dc {g_hold} sin({g_hold} 0 1meg)
 relement out vmid 1k
 celement out vmid 20p

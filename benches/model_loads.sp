@@ -36,7 +36,7 @@ set wr_vecnames
 echo "model_loads: operating point"
 op
 let ctl_enabled = v(bias_on)/v(vdd)
-let ctl_open = 1 - v(clamp)/v(vdd)
+let ctl_open = 1 - v(xctl.inm_hold)/v(vdd)
 echo "ctl_enabled = $&ctl_enabled"
 echo "ctl_open = $&ctl_open"
 

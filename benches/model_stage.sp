@@ -16,7 +16,7 @@ xtrim iref von voff von voff voff voff voff voff von von von von tup tlo nb pb v
 * stage, with the element's 1 kOhm for the static curve only
 * every ramp unit on and every clamp unit open
 xstage g out nb pb von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18 von18
-+ voff voff voff voff voff voff voff voff voff voff voff voff voff voff voff voff von voff von voff vdd 0 gavot_outstage
++ voff voff voff voff voff voff voff voff voff voff voff voff voff voff voff voff von voff von vdd 0 gavot_outstage
 vg g 0 dc {vdd/2-0.2} ac 0
 cout out out_drive 1u
 vout out_drive 0 dc 0 ac 0

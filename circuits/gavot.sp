@@ -7,7 +7,7 @@ xout g out nb pb ramp0 ramp1 ramp2 ramp3 ramp4 ramp5 ramp6 ramp7 ramp8 ramp9 ram
 + ramp13 ramp14 ramp15 ramp16 ramp17 ramp18 ramp19 ramp20 ramp21 ramp22 ramp23 ramp24 ramp25 ramp26
 + ramp27 ramp28 ramp29 ramp30 ramp31 clamp_n0 clamp_n1 clamp_n2 clamp_n3 clamp_n4 clamp_n5 clamp_n6
 + clamp_n7 clamp_n8 clamp_n9 clamp_n10 clamp_n11 clamp_n12 clamp_n13 clamp_n14 clamp_n15 good good_b
-+ bias_on bias_on_b vdd vss gavot_outstage
++ bias_on vdd vss gavot_outstage
 xfb out inm vmid g8_b vss gavot_fbnet
 
 * bias, trim and control

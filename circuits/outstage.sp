@@ -3,7 +3,7 @@
 + ramp10 ramp11 ramp12 ramp13 ramp14 ramp15 ramp16 ramp17 ramp18 ramp19 ramp20 ramp21 ramp22 ramp23
 + ramp24 ramp25 ramp26 ramp27 ramp28 ramp29 ramp30 ramp31 clamp_n0 clamp_n1 clamp_n2 clamp_n3
 + clamp_n4 clamp_n5 clamp_n6 clamp_n7 clamp_n8 clamp_n9 clamp_n10 clamp_n11 clamp_n12 clamp_n13
-+ clamp_n14 clamp_n15 good good_b bias_on bias_on_b vdd vss
++ clamp_n14 clamp_n15 good good_b bias_on vdd vss
 
 * Ramped bias reference
 * 32 units of 1 uA from the nb mirror, each switched in by one ramp line at vccd. A unit's drain
@@ -97,17 +97,17 @@ xmnls gp nturn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=140 l=1 as=40.6 ad=40.6 ps
 c_nturn nturn vss 10f
 
 * Standing unit
-* 0.28 uA into the ramp diode whenever the bias is on, so that every mirror of the stage, the turnaround
-* and the subtraction included, runs at about 1/115 of its full current before the ramp. The stage
-* then ramps up by scaling, and the turnaround no longer switches on partway up the ramp, where it
-* pulled out down by 8.8 mV within 50 ns at tt. It gives gn about 1.2 uA and gp about 2.5 uA, about
-* 12 uA in the output followers whenever the clamps are open, so the gates sit at conduction before the ramp.
-xmrefs pbias nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* 1 uA into the ramp diode whenever the bias is on, so that every mirror of the stage, the turnaround
+* and the subtraction included, runs at 1/33 of its full current before the ramp, and the filter has
+* settled on it by then. The stage then ramps up by scaling, and the turnaround no longer switches on
+* from subthreshold partway up the ramp, where it pulled out by +14.6 and -7.2 mV within 50 ns at tt.
+* It also gives gn its trickle, 4.4 uA through the level shift, so gn reaches conduction in TRICKLE.
+xmrefs pbias nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 as=0.15 ad=0.15 ps=1.58 pd=1.58
 
 * gp trickle
-* gp has about 3.5 times the charge of gn to move from its clamp rail, so it gets 1.8 uA more, and
-* both gates reach conduction together; with gn first, the NMOS follower alone drove out up by 6 mV.
-xmntrk gp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.9 l=1 as=0.26 ad=0.26 ps=2.2 pd=2.2
+* gp has about 3.5 times the charge of gn to move from its clamp rail, so it gets 2.2 uA beside its
+* share of the standing unit; at 1.6 um gp arrived first and out fell 10 mV at tt, at none gn did.
+xmntrk gp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=1 as=0.32 ad=0.32 ps=2.78 pd=2.78
 
 * Input followers
 * Widths set 1.3 mA in the output pair by the translinear loop
@@ -146,8 +146,8 @@ xc3 dn vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xc4 dp vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * Off clamps, one thermometer unit of each per clamp line
-* Each NMOS unit at a vccd gate carries 0.44 to 1.5 uA over the corners, about one gn trickle, so the
-* gates leave conduction over a few hundred ns after the first units close while the loop still holds out.
+* Each NMOS unit at a vccd gate carries 0.44 to 1.5 uA over the corners, so the gates leave conduction
+* over a few hundred ns once a few units have closed, while the loop still holds out.
 xmclampn0 gn clamp_n0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmclampn1 gn clamp_n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmclampn2 gn clamp_n2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -164,30 +164,30 @@ xmclampn12 gn clamp_n12 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12
 xmclampn13 gn clamp_n13 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmclampn14 gn clamp_n14 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xmclampn15 gn clamp_n15 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* The gp side takes the same units through a PMOS mirror of 3.5, the ratio of the gp to the gn trickle
-* and near that of their gate charges, so both gates slew alike at every corner and both followers
-* turn off together.
-xmclampm0 cmir clamp_n0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmclampm1 cmir clamp_n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmclampm2 cmir clamp_n2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmclampm3 cmir clamp_n3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmclampm4 cmir clamp_n4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmclampm5 cmir clamp_n5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmclampm6 cmir clamp_n6 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmclampm7 cmir clamp_n7 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmclampm8 cmir clamp_n8 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmclampm9 cmir clamp_n9 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmclampm10 cmir clamp_n10 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmclampm11 cmir clamp_n11 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmclampm12 cmir clamp_n12 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmclampm13 cmir clamp_n13 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmclampm14 cmir clamp_n14 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xmclampm15 cmir clamp_n15 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-* The mirror is cut while the bias is off, because every unit conducts in OFF and would draw up to
-* 25 uA from vdd; a PMOS on the bias enable holds gp at vdd then.
-xmclampd cmir cmir cmirs vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmclampp gp cmir cmirs vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.5 l=2 as=1.02 ad=1.02 ps=7.58 pd=7.58
-xmclamps cmirs bias_on_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* The gp side takes the same units through a PMOS mirror of 3.3, near the ratio of the gp to the gn
+* trickle, so both sides of every unit track over the corners and both followers turn off together.
+* At 2.7 the disable edge was 7.3 mV in band at tt, at 3.3 it is 1.8 mV.
+xmclampm0 cmir clamp_n0 cmsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmclampm1 cmir clamp_n1 cmsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmclampm2 cmir clamp_n2 cmsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmclampm3 cmir clamp_n3 cmsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmclampm4 cmir clamp_n4 cmsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmclampm5 cmir clamp_n5 cmsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmclampm6 cmir clamp_n6 cmsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmclampm7 cmir clamp_n7 cmsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmclampm8 cmir clamp_n8 cmsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmclampm9 cmir clamp_n9 cmsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmclampm10 cmir clamp_n10 cmsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmclampm11 cmir clamp_n11 cmsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmclampm12 cmir clamp_n12 cmsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmclampm13 cmir clamp_n13 cmsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmclampm14 cmir clamp_n14 cmsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xmclampm15 cmir clamp_n15 cmsrc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* The units' sources are cut while the bias is off, because every unit conducts in OFF and would draw
+* up to 25 uA from vdd; a PMOS on the bias enable holds gp at vdd then.
+xmclampd cmir cmir vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmclampp gp cmir vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3.3 l=2 as=0.96 ad=0.96 ps=7.18 pd=7.18
+xmclamps cmsrc bias_on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmclampo gp bias_on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 c_cmir cmir vss 10f
 

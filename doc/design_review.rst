@@ -418,8 +418,8 @@ Before the sequencer went into the amplifier, the changed plan (Turn-on sequence
      - The standby bench's case with vccd at 0 V, which also exercises the detector's clamps.
    * - TRICKLE of 10 cycles is about four times too short for the trickle to bring gn and gp to conduction, so the ramp would pull them up unevenly with G held.
      - serious
-     - TRICKLE is 30 cycles and BIAS 20.
-     - inband_on at every corner (see the failures notes for the runs).
+     - TRICKLE is 30 cycles and BIAS 20, and a standing unit of 1 uA keeps the stage's mirrors at 1/33 of full current before the ramp, which also gives gn its trickle.
+     - inband_on at every corner, which is not met and is listed in signoff/pending with its attempts (failures notes, "In-band peak at enable, attempts").
    * - Clocks of 16 and 25 MHz are not run in the amplifier.
      - moderate
      - None yet.
@@ -464,8 +464,8 @@ After the first amplifier runs, the changes (G released at trickle bias before t
      - inband_off and glitch_off at every corner.
    * - The G hold reference is centred on full bias, and G at trickle differs from it by 4 to 50 mV.
      - moderate
-     - With the release at full bias again, the hold reference keeps its full-bias centring.
-     - inband_on at every corner.
+     - With the release at full bias again, the hold reference keeps its full-bias centring. With G held, out still moves by 7 to 28 mV in TRICKLE and early in the ramp at some corners.
+     - inband_on at every corner, listed in signoff/pending.
    * - At ff one clamp unit outweighs the whole gn trickle, so the thermometer acts as one edge.
      - moderate
      - None beyond the tracking of both sides.
@@ -476,8 +476,8 @@ After the first amplifier runs, the changes (G released at trickle bias before t
      - inband_on at every corner.
    * - Mismatch of the small gp trickle source may undo the gates' arrival timing tuned at tt.
      - moderate
-     - None yet.
-     - The glitch bench's mismatch samples print inband_on_mv.
+     - None. The arrival already differs over the corners on nominal devices.
+     - The glitch bench's mismatch samples print inband_on_mv; inband_on is listed in signoff/pending.
    * - The plan's tables still named PMOS clamp units on shifters and forced hold shifters.
      - minor
      - The plan's wiring table and 5 V side follow the netlists.

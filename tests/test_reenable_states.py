@@ -1,7 +1,6 @@
 """The reenable bench's en changes, run on the RTL, land in the states that their labels name."""
 
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -45,7 +44,6 @@ endmodule
 """
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is missing")
 def test_each_change_acts_in_its_labelled_state(tmp_path):
     _, times = tester.en_pwl(tester.REENABLE_CHANGES, tester.START_US)
     bench = tmp_path / "reenable_tb.sv"
@@ -60,7 +58,6 @@ def test_each_change_acts_in_its_labelled_state(tmp_path):
     assert states == expected
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is missing")
 def test_late_changes_follow_the_last_clamp_unit_by_their_delay(tmp_path):
     _, times = tester.en_pwl(tester.REENABLE_CHANGES, tester.START_US)
     bench = tmp_path / "reenable_tb.sv"

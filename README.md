@@ -108,23 +108,23 @@ make test
 | gavot_inbuf | circuits/inbuf.sp | complementary source-follower buffer with M1 and M2 in isolated p-wells, replica servo, trim resistor R_t, off clamps |
 | gavot_tia | circuits/tia.sp | turnaround and cascoded handover mirrors, ratio-2 Wilson mirrors, C_G, start-up bleeds |
 | gavot_core | circuits/core.sp, layout/gavot_core.py | the input buffer and the transimpedance stage drawn as one common-centroid cell; its extraction is what every amplifier bench simulates |
-| gavot_outstage | circuits/outstage.sp | class-AB double source follower, open-drain booster, ramped bias with a trickle, off clamps |
+| gavot_outstage | circuits/outstage.sp | class-AB double source follower, open-drain booster, bias ramp of 32 switched units and a standing unit, trickle, 16 clamp units on each gate |
 | gavot_fbnet | circuits/fbnet.sp | R2, R1a, R1b and its PMOS switch |
 | gavot_trim | circuits/trim.sp | reference mirror from iref, nb and pb bias lines, 31-unit offset-binary DAC |
-| gavot_ctl | circuits/ctl.sp | pin receivers, en keeper and pull-down, enable order with MIM ramp delays, G hold reference and switch, inm hold switch |
-| gavot | circuits/gavot.sp | the top, which only wires the blocks |
-| gavot_shift, gavot_down, gavot_vgood | circuits/shift.sp | level shifter from vccd logic to vdd with a forced state, en down-shifter to vccd, vccd-good detector on vdd, for the turn-on sequencer and not yet wired into the top |
-| gavot_sequencer | circuits/seq.sp, written by `gavot/seq_netlist.py` | the sequencer's gate-level netlist through d_cosim with its bridges at vccd, the en down-shifter, the vccd-good detector and a level shifter for each 5 V line, not yet wired into the top |
+| gavot_ctl | circuits/ctl.sp | pin receivers, en keeper and pull-down, buffers of the bias enable and the start hold, G hold reference and 16 hold legs, inm and G start holds |
+| gavot | circuits/gavot.sp | the top, which only wires the blocks and the sequencer |
+| gavot_shift, gavot_shift_bare, gavot_down, gavot_vgood | circuits/shift.sp | level shifter from vccd logic to vdd with and without a forced state, en down-shifter to vccd, vccd-good detector on vdd |
+| gavot_sequencer | circuits/seq.sp, written by `gavot/seq_netlist.py` | the sequencer's gate-level netlist (rtl/gavot_seq.sv through Yosys, `make cosim`) in d_cosim with its bridges at vccd, the en down-shifter, the vccd-good detector and a level shifter for each 5 V line; benches/seq_held.sp, from the same script, holds its lines at their ON levels for the benches of the enabled amplifier |
 
 ## Enable order
 
-With en high, the bias, servo and core start at once. The output stage stays clamped, inm and G are held at vmid by low-resistance switches, because node A of the input buffer rises before node B comes down and M2 then drives several mA into inm for about 150 ns. G is also held, through a small switch, at a reference of vmid + Vgs_n - Vsg_p, the G at which the biased stage puts out at vmid. After 0.5 us the clamps open together with the inm and G start holds, and a trickle of about 10 uA brings the output gates to conduction. About 2 us later the stage bias ramps up over about 1.2 us, and about 2 us after that the G hold opens with a slow edge and the loop closes on a fully biased stage.
+The turn-on sequencer (rtl/gavot_seq.sv, described in the document Turn-on sequencer) sets the order in cycles of clk, and every control that moves out does so in thermometer steps. With en high, the bias, servo and core start while inm and G are held at vmid by the start hold, for 20 cycles, because node A of the input buffer rises before node B comes down and M2 then drives several mA into inm. The start hold then lets go while the output stage is still clamped, G stays on the G hold at a reference of vmid + Vgs_n - Vsg_p, and the 16 clamp units open one every 2 cycles. For 30 cycles a trickle brings the output gates to conduction, then the stage bias ramps up one of 32 units a cycle through a 29 kOhm and 10 pF filter, and 20 cycles later the 16 G hold legs open one every 2 cycles and the loop closes on a fully biased stage. ON is reached 168 cycles after en rises, 8.4 us at 20 MHz.
 
-With en low, the ramp down starts at once with the loop closed. The output stage's reference current is steered to vdd rather than cut, so that nothing kicks the shared bias lines at the edge. About 3.5 us after en falls the weak clamps start to take the output gates off over a few hundred ns, while G and inm stay free and the loop holds out. About 1 us later G and inm are held, and about 0.25 us after that the bias goes off. The gain and trim receivers are gated by the bias enable, so the gain and the code hold until the stage is clamped. A re-enable during the ramp down restarts the ramp at once, and a re-enable after the clamps have closed runs the whole order again.
+With en low, the stage bias ramps down with the loop closed, 20 cycles later the clamp units close one every 2 cycles while G and inm stay free, then the hold legs close, and 5 cycles after the start hold rises the bias goes off, 123 cycles after en falls. The gain and trim receivers are gated by the bias enable, so the gain and the code hold until the stage is clamped. A change of en partway through either order never skips a step. clk must keep running for 14 us after the last change of en.
 
 ## Benches
 
-The benches are plain ngspice decks in `benches/`, fed through the planned source impedances (inp through 50 Ohm, vmid through 0.5 Ohm, iref with 10 MOhm beside it, logic pins as 5 V levels with 2 ns edges through 1 kOhm) by `benches/fixture.sp`.
+The benches are plain ngspice decks in `benches/`, fed through the planned source impedances (inp through 50 Ohm, vmid through 0.5 Ohm, iref with 10 MOhm beside it, logic pins as 5 V levels with 2 ns edges through 1 kOhm, vccd through 0.5 Ohm, clk at 20 MHz and rst_n from 1.8 V sources with 1 ns edges through 50 Ohm) by `benches/fixture.sp`. The benches of the enabled amplifier include benches/seq_held.sp, which holds the sequencer's lines at their ON levels, because an operating point with the logic in d_cosim finds it in OFF. The glitch, reenable and standby benches run the logic in d_cosim and need `make cosim` first.
 
 | bench | what it prints |
 |---|---|
@@ -134,12 +134,10 @@ The benches are plain ngspice decks in `benches/`, fed through the planned sourc
 | step | overshoot of a 0.5 V output step, worse of rising and falling |
 | burst | HD2 and the residual of a six-cycle Hann burst at 5 MHz, 1.2 Vpp out, computed by `gavot/burst_post.py`; the residual is taken against out0, the mean of out over the 100 ns before the burst |
 | quiescent | supply power from a transient, enabled, no signal |
-| standby | vdd current with en low, with the logic pins driven and left at mid-rail |
+| standby | vdd and vccd currents summed with en low and the logic in d_cosim (`gavot/standby.py`): vccd at 1.98 V with clk running and stopped, and at 0 V, and with g8 and trim left at mid-rail; the logic's own vccd current is not in it, because the bridges draw nothing |
 | offset | the tester emulation in `gavot/tester.py`: offset at gain 8 at code 16 and at a second code on the side the offset asks for, the computed code, the offset after trim, the step, the span, and the inverting-input current at code 16 |
-| glitch | the same trim at 27 C and 4.5 V, then en high at 1 us and low at 10 us at the corner's supply and temperature, to 22 us; also drift_mv, the change of the static output offset from the trim conditions to the corner's, and inband_on_mv and inband_off_mv, the peak of out - vmid through a fourth-order Butterworth band-pass of 2 to 8 MHz at each edge (no rows until the sequencer is in) |
-| reenable | the same, with en low for 0.3 us in the middle of the disable order |
-| late | the same, disabling from the enabled state and enabling again 10, 300 and 700 ns after the clamps close |
-| late_sweep | the same at 10, 300, 700, 1100 and 2500 ns, by `make late-sweep` (about 20 minutes a corner on the unmerged extraction, so not in CI); one `signoff sim` run at tt on the extracted core, before the pb sink was cascoded, gave 18.7, 17.8, 16.8, 15.9 and 13.7 mV |
+| glitch | the same trim at 27 C and 4.5 V on the held deck, then en high at 1 us and low at 11.5 us through the sequencer at the corner's supply and temperature, to 20 us; also drift_mv, the change of the static output offset from the trim conditions to the corner's, inband_on_mv and inband_off_mv, the peak of out - vmid through a fourth-order Butterworth band-pass of 2 to 8 MHz over each order, and turn_on_us; the run fails unless the order reached ON before the quiet window |
+| reenable | the same trim, then one run of 73 us in which en changes once in each state of both orders, placed by cycle count, and three re-enables 10, 300 and 700 ns after the last clamp unit closes (late_reenable_mv); tests/test_reenable_states.py runs the same changes on the RTL and checks the state each one lands in |
 | model | the model fitted to block runs at the corner (`benches/model_stage.sp`, `model_core.sp`, `model_loads.sp`) against the ac bench's transistor run: the bandwidth error at both gains, each path's share and the model's parameters, described in the document Gavot model |
 | trim_yield | the share of model samples within 1.5 mV after the production trim, drawn from the spreads of the offset bench's 30 samples, by `make trim-yield`, recorded in the document Gavot trim yield |
 | model_sweeps | HD2 against output amplitude and frequency at gain 8 and the output noise, from the model at every corner, by `make model-sweeps` (about 2.5 minutes a corner, so not in CI), recorded with any failures in the document Gavot model sweeps |
@@ -151,8 +149,8 @@ The benches are plain ngspice decks in `benches/`, fed through the planned sourc
 | shift | the level shifter at 25 MHz from a 1.8 V source through 50 Ohm, loaded by three gates on each output: rising and falling delay, static current of shifter, down-shifter and detector, the detector's trip on a slow vccd sweep each way, and the detector output and shifter state with vccd at 0 V and after vdd rises alone (no rows yet) |
 | sequencer | the turn-on sequencer's self-checking testbench in Icarus (`benches/sequencer/`, run by `gavot/sequencer.py`): failed checks against its cycle model, the order assertions and the coverage of every state |
 | sequencer_reset | output bits of the sequencer left unknown one cycle after rst_n falls, and bits at a wrong level, which fail the run |
+| seq_cells | the same netlist over the kit's sky130_fd_sc_hd transistor cells alone (`make seq-cells`, far too slow for CI): the order's cycle counts and the vccd current with clk running and stopped (no rows) |
 | sequencer_flow | the sequencer through the stock OpenROAD flow on sky130hd (`flow/gavot_seq/`, run by `gavot/flow.py`, about 5 minutes): worst setup and hold slack at the slow and fast corners with a 5 % derate, and routing violations |
-| seq_cosim | the gate-level netlist that Yosys makes from the RTL (`make cosim`), run through d_cosim with its level shifters: the time of each step of both orders in cycles against the plan's 138 and 123, the 5 V levels in ON, in OFF and with vccd at 0 V (no rows yet) |
 
 ## Planted faults
 

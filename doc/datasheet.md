@@ -1,6 +1,6 @@
 # Gavot datasheet
 
-Gavot drives one ultrasound transducer element, 1 kOhm in parallel with 20 pF returned to vmid, at a gain of 2 or 8 from a single 4.5 to 5.5 V supply over 0 to 85 C. It is a current-feedback amplifier, so R2 and the gain-node capacitance set its bandwidth, and the bandwidth stays above 15 MHz at both gains. You set the gain with g8, trim the offset once at test with trim[4:0], and turn the amplifier on and off with en.
+Gavot drives one ultrasound transducer element, 1 kOhm in parallel with 20 pF returned to vmid, at a gain of 2 or 8 from a single 4.5 to 5.5 V supply over 0 to 85 C. It is a current-feedback amplifier, so R2 and the gain-node capacitance set its bandwidth, and the bandwidth stays above 15 MHz at both gains. You set the gain with g8, trim the offset once at test with trim[4:0], and turn the amplifier on and off with en, which a turn-on sequencer clocked from clk carries out in small steps.
 
 Every figure in this datasheet comes from the signoff run named in the table of results, with the drawn core (input buffer and transimpedance stage) extracted from its layout and the other blocks as transistor schematics, unless it says otherwise. The plots are written by `python3 -m gavot.plots` from the records of that run, and the layout picture by `make layout-figure`.
 
@@ -16,6 +16,9 @@ Every figure in this datasheet comes from the signoff run named in the table of 
 | en | 5 V logic | | 1 turns the amplifier on; pulled down by about 40 nA |
 | g8 | 5 V logic | | 1 selects gain 8, 0 gain 2 |
 | trim[4:0] | 5 V logic | | offset trim, offset binary, about 1.6 mV input-referred per code at 27 C and 4.5 V, code 16 is no correction |
+| vccd | supply | 1.62 to 1.98 V | logic supply of the turn-on sequencer; with vccd below about 1 V the macro stays off |
+| clk | 1.8 V logic | 16 to 25 MHz, 20 MHz nominal | sequencer clock; keep it running for 14 us after the last change of en |
+| rst_n | 1.8 V logic | | 0 forces the off state at once; for chip power-up only, not glitch-free |
 
 g8 and trim[4:0] are read only while the bias is on, so a pin left floating draws no current with en low, and the gain and code hold until the output stage is clamped at disable.
 
@@ -23,13 +26,24 @@ g8 and trim[4:0] are read only while the bias is on, so a pin left floating draw
 
 Drive inp about vmid. The output follows at 1 + R2/R1, with R2 = 10 kOhm and R1 = 10 kOhm at gain 2 or 1.43 kOhm at gain 8.
 
-With en high, the bias, the input buffer's servo and the core start at once, while the output stage is clamped and inm and G are held at vmid. The clamps open 0.5 us later and a trickle brings the output gates to conduction. About 2 us after that the stage bias ramps up over about 1.2 us, and about 2 us later G is released with a slow edge, so the loop closes only on a fully biased stage. The amplifier is ready about 5 us after en rises.
+The sequencer runs the enable and disable orders in cycles of clk. At 20 MHz:
 
-With en low, the stage bias ramps down with the loop closed. About 3.5 us after en falls, weak clamps take the output gates off over a few hundred ns while the loop still holds out, and about 1 us later G and inm are held and the bias goes off. You can raise en again at any point of this order. A re-enable during the ramp down restarts the ramp at once, and one after the clamps have closed runs the whole order again.
+| step | cycles | time | what moves |
+|---|---|---|---|
+| en to the order | 2 | 0.1 us | en passes two flops on clk |
+| BIAS | 20 | 1.0 us | bias, servo and core start, inm and G held at vmid |
+| OPEN | 32 | 1.6 us | the 16 clamp units open, one every 2 cycles |
+| TRICKLE | 30 | 1.5 us | a trickle brings the output gates to conduction, G held |
+| RAMP_UP | 32 | 1.6 us | the stage bias ramps up one of 32 units a cycle |
+| SETTLE | 20 | 1.0 us | the ramp filter settles |
+| RELEASE | 32 | 1.6 us | the 16 G hold legs open, and the loop closes on a fully biased stage |
+| en low to OFF | 123 | 6.2 us | ramp down with the loop closed, 20 cycles, clamps close, legs close, bias off |
+
+ON is reached 168 cycles after en rises, 8.4 us at 20 MHz. You can change en at any point of either order, and the sequencer never skips a step. clk must run for 14 us after the last change of en, because the longest order takes 212 cycles, 13.2 us at 16 MHz. With clk stopped the order freezes where it is.
 
 ![Enable and disable at gain 8](figures/enable.png)
 
-The plot shows out − vmid at each edge, the same through a fourth-order Butterworth band-pass of 2 to 8 MHz (the in-band part, which the glitch bench prints as inband_on_mv and inband_off_mv), and the gain node with the ramp and clamp lines. The delays of this order come from current-starved MIM capacitors, so they move with process, supply and temperature. A turn-on sequencer clocked at 20 MHz, whose logic is built and verified (see "Turn-on sequencer" below), is to replace them. It brings pins vccd, clk and rst_n, which the macro does not have yet.
+The plot shows out − vmid at each edge, the same through a fourth-order Butterworth band-pass of 2 to 8 MHz (the in-band part, which the glitch bench prints as inband_on_mv and inband_off_mv), and the gain node with the ramp and clamp lines. The plot comes from the glitch bench, which runs the sequencer's gate-level netlist in ngspice's d_cosim with the transistor level shifters.
 
 ## Offset trim
 
@@ -125,8 +139,8 @@ The input buffer and the transimpedance stage with C_G are drawn as one cell, ga
 
 ## Supply
 
-The quiescent power at 5.0 V and typical process, and the supply current with en low at 85 C and 5.5 V, with the logic pins driven or left at mid-rail, are in the table of results.
+The quiescent power at 5.0 V and typical process, and the supply current with en low at 85 C and 5.5 V (vdd and vccd summed, with vccd at 1.98 V and clk running or stopped, or vccd at 0 V, and with the logic pins driven or left at mid-rail) are in the table of results. The standby figures hold the amplifier, the level shifters and the vccd-good detector. They leave out the logic's own vccd current: the kit's Liberty gives its cells 0.29 uA of leakage at 100 C in the typical view and 2.36 uA in the fast one, and the cells drew 0.5 uA at 27 C with clk running, so budget up to about 3 uA from vccd at 85 C in the fast corner.
 
 ## Turn-on sequencer
 
-The sequencer's logic (rtl/gavot_seq.sv) passes its self-checking testbench, its reset test and the stock OpenROAD flow on sky130hd at a 40 ns clock, and its level shifters and vccd-good detector are built as transistor schematics. It is not yet wired into the amplifier. Once it is, keep clk running for 13 us after the last change of en, because the longest order takes 192 cycles, 12.0 us at 16 MHz. The plan, the order and the results of its benches are in the document Turn-on sequencer.
+The sequencer's logic (rtl/gavot_seq.sv) passes its self-checking testbench, its reset test and the stock OpenROAD flow on sky130hd at a 40 ns clock. In the amplifier, its gate-level netlist runs in ngspice's d_cosim with transistor level shifters, an en down-shifter and a vccd-good detector, which holds the macro off while vccd is below about 1 V. The in-band edge at enable does not meet the 3 mV project row yet; see the table of results. The plan, the order and the results of its benches are in the document Turn-on sequencer.

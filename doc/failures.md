@@ -199,3 +199,24 @@ These were met while wiring the sequencer into the amplifier. The glitch bench f
 - Releasing G at trickle bias, before the ramp, was tried and taken back. The loop closed at trickle bias moved G by 350 mV while the stage ramped and then lost control partway up the ramp at tt (out −156 and +225 mV, 50 mV in band). The order is the planned one again: G is held through the ramp and released at full bias.
 - A reviewer found that the clamp mirror drew 6 to 25 uA from vdd in OFF, where every clamp unit conducts. The mirror is now cut while the bias is off, and a PMOS on the bias enable holds gp at vdd.
 - The first version of the reenable chain's Icarus check started the clock half a cycle late, because `forever #25` waits before its first toggle, and it printed times rounded to whole ns.
+
+## In-band peak at enable, attempts
+
+The in-band rows ask for at most 3 mV. Each attempt below was run with `signoff sim signoff/gavot.toml glitch --samples 0` on the extracted core, on a copy of the project with the one change, at tt unless named. inband_off_mv met 3 mV in every attempt after the clamp mirror was set, and inband_on_mv did not.
+
+| attempt | change | inband_on_mv | inband_off_mv |
+|---|---|---|---|
+| first cut | the planned order, BIAS 10 and TRICKLE 10 cycles | 12.0 | 4.5 |
+| 1 | BIAS 20 and TRICKLE 30 cycles, gp clamp through the mirror, gn trickle 0.7 of before | 11.3 | 4.5 |
+| 2 | G released at trickle bias before the ramp | 5.2, then 50 with the standing unit | 2.4 |
+| 3 | planned order again, standing unit of 0.28 uA | 6.1 (14.7 at ss_hot, where glitch_on read 32.6 mV) | 1.9 |
+| 4 | standing unit of 1 uA, gp trickle from 0 to 3.3 um, mirror from 2 to 3.5 (seven runs) | 4.3 to 12.3 | 1.8 to 7.3 |
+| 5 | standing unit of 1 uA, gp trickle 1.1 um, mirror 3.3 (kept) | 5.3 (11.7 at ss_hot, 10.1 at ff_cold) | 1.8 (2.5 at ss_hot, 2.6 at ff_cold) |
+| 6 | the same with the 32 ramp units in a geometric series, each adding 11.5 % of the current before it | 5.3 | 1.8 |
+
+Attempt 3 found the cause of the largest edge at ss_hot: with a standing unit of only 0.28 uA the ramp filter had not settled when the ramp began, gn had no trickle of its own and stayed at 0 V, and it reached conduction partway up the ramp. The kept design leaves two causes, which the probes show and none of the attempts removed at every corner:
+
+- The two output gates reach conduction at different times in TRICKLE, and the follower that conducts first drives out alone, by 10 to 28 mV at ff_cold where gp arrives first. Their slews come from the trickle currents and gate charges, which move apart over the corners.
+- At the first units of the ramp, and at ss_hot halfway up it, out moves by 12 to 24 mV with G held, as the gp side's turnaround follows the gn side. A geometric ramp did not change it, so it is not the size of the first steps.
+
+A fix needs the output stage's bias path reworked so that both sides follow one current from the trickle up, which is beyond this session. inband_on stays listed in signoff/pending with these attempts.
