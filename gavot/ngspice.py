@@ -68,6 +68,18 @@ class Session:
         self.close()
 
 
+def logic_link(folder, program):
+    """A link to the logic's compiled netlist in the run folder, named in lower case.
+
+    ngspice lowers the case of a model's sim_args, so a path with capitals (a temporary folder, say)
+    would not open; the deck names the link relative to its own folder instead."""
+    link = Path(folder) / "seq_logic.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(Path(program).resolve())
+    return link.name
+
+
 def environment(name, tool):
     """A variable that signoff sets for a command bench."""
     value = os.environ.get(name)

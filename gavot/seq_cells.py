@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+from gavot.seq_netlist import continued
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "seq_cells.sp"
 SUBCIRCUIT = "$ROOT/build/seq_cells/gavot_seq_logic.sp"
@@ -284,16 +286,6 @@ def translate(verilog_text, library_text, library_path):
             raise NetlistError(f"{instance} ({cell}) connects pins {sorted(extra)} that the cell lacks")
         lines.append(continued("x" + spice_name(instance, None), nodes + [cell]))
     lines += [".ends gavot_seq_logic", ""]
-    return "\n".join(lines)
-
-
-def continued(head, words, width=100):
-    """A SPICE line broken into + continuations."""
-    lines = [head]
-    for word in words:
-        if len(lines[-1]) + len(word) + 1 > width:
-            lines.append("+")
-        lines[-1] += " " + word
     return "\n".join(lines)
 
 

@@ -36,7 +36,7 @@ def write_deck(folder, case):
         f".include {ROOT}/circuits/gavot.sp",
         f".include {ROOT}/circuits/shift.sp",
         f".include {ROOT}/circuits/seq.sp",
-        f'.model seq_logic d_cosim simulation="ivlng" sim_args=["{PROGRAM}"]',
+        f'.model seq_logic d_cosim simulation="ivlng" sim_args=["./{ngspice.logic_link(folder, PROGRAM)}"]',
         ".param gain8=1 code=31",
         f".include {ROOT}/benches/fixture.sp",
         "xdut inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vccd clk rst_n vdd 0 gavot",

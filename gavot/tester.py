@@ -95,7 +95,7 @@ def write_deck(folder, enable, params="", logic=False):
         if not program.is_file():
             raise SimulationError(f"{program} is missing; run make cosim")
         sequencer = [f".include {ROOT}/circuits/shift.sp", f".include {ROOT}/circuits/seq.sp",
-                     f'.model seq_logic d_cosim simulation="ivlng" sim_args=["{program}"]']
+                     f'.model seq_logic d_cosim simulation="ivlng" sim_args=["./{ngspice.logic_link(folder, program)}"]']
     else:
         sequencer = [f".include {ROOT}/benches/seq_held.sp"]
     deck = Path(folder) / ("tester_logic.sp" if logic else "tester.sp")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from gavot import loopcut, tester
+from gavot import loopcut, ngspice, tester
 from gavot.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -91,3 +91,14 @@ def test_reenable_changes_alternate_and_return_to_the_clock_phase():
     assert sum(extra for _, extra, *_ in changes) == pytest.approx(0)
     assert [label.split()[0] for *_, label in changes] == ["rise", "fall"] * (len(changes) // 2)
     assert {group for _, _, group, _ in changes} == {"reenable", "late_reenable"}
+
+
+def test_logic_link_is_lower_case_and_points_at_the_program(tmp_path):
+    folder = tmp_path / "Run With Capitals"
+    folder.mkdir()
+    program = tmp_path / "Program.vvp"
+    program.write_text("#! vvp\n")
+    name = ngspice.logic_link(folder, program)
+    assert name == name.lower()
+    assert (folder / name).resolve() == program.resolve()
+    assert ngspice.logic_link(folder, program) == name

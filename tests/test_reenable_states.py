@@ -44,29 +44,27 @@ endmodule
 """
 
 
-def test_each_change_acts_in_its_labelled_state(tmp_path):
+def run_changes(folder):
+    """The RTL run through the reenable bench's changes, with the times of the changes and what it printed."""
     _, times = tester.en_pwl(tester.REENABLE_CHANGES, tester.START_US)
-    bench = tmp_path / "reenable_tb.sv"
+    bench = folder / "reenable_tb.sv"
     bench.write_text(bench_text(times))
-    program = tmp_path / "reenable_tb.vvp"
+    program = folder / "reenable_tb.vvp"
     files = [str(sequencer.RTL), str(bench)] + [str(path) for path in sequencer.cell_models()]
     subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "reenable_tb", "-o", str(program)] + files,
                    check=True, capture_output=True, text=True)
-    printed = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True).stdout
+    return times, subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True).stdout
+
+
+def test_each_change_acts_in_its_labelled_state(tmp_path):
+    _, printed = run_changes(tmp_path)
     states = re.findall(r"^acts in (\w+) at", printed, re.MULTILINE)
     expected = [re.search(r"in (\w+)", label)[1] for *_, label in tester.REENABLE_CHANGES]
     assert states == expected
 
 
 def test_late_changes_follow_the_last_clamp_unit_by_their_delay(tmp_path):
-    _, times = tester.en_pwl(tester.REENABLE_CHANGES, tester.START_US)
-    bench = tmp_path / "reenable_tb.sv"
-    bench.write_text(bench_text(times))
-    program = tmp_path / "reenable_tb.vvp"
-    files = [str(sequencer.RTL), str(bench)] + [str(path) for path in sequencer.cell_models()]
-    subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "reenable_tb", "-o", str(program)] + files,
-                   check=True, capture_output=True, text=True)
-    printed = subprocess.run(["vvp", "-n", str(program)], check=True, capture_output=True, text=True).stdout
+    times, printed = run_changes(tmp_path)
     closed = [float(value) * 1e-9 for value in re.findall(r"^clamps closed at ([\d.]+) ns$", printed, re.MULTILINE)]
     late = [(time, int(re.search(r"(\d+) ns after", label)[1]))
             for time, (*_, label) in zip(times, tester.REENABLE_CHANGES) if "after the clamps close" in label]

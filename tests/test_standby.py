@@ -20,7 +20,8 @@ def signoff_environment(tmp_path, monkeypatch):
 def test_every_case_runs_the_logic_with_en_low(signoff_environment):
     for case in standby.CASES:
         text = standby.write_deck(signoff_environment, case).read_text()
-        assert f'sim_args=["{standby.PROGRAM}"]' in text
+        assert 'sim_args=["./seq_logic.vvp"]' in text
+        assert (signoff_environment / "seq_logic.vvp").resolve() == standby.PROGRAM.resolve()
         assert "circuits/seq.sp" in text and "benches/seq_held.sp" not in text
         assert "ven en_s 0 dc 0" in text
 

@@ -86,7 +86,7 @@ make setup
 make test
 ```
 
-`make test` runs pytest, draws the core into `build/layout/gavot_core.gds` and extracts it with `make extracted`, and then runs `signoff run` on each configuration in `signoff/`. While sizing, run one bench at one corner with `make sim BENCH=ac CORNER=tt`. The open items are listed in `signoff/pending`, which CI prints.
+`make test` builds the sequencer's gate-level netlist for d_cosim (`make cosim`), runs pytest, draws the core into `build/layout/gavot_core.gds` and extracts it with `make extracted`, and then runs `signoff run` on each configuration in `signoff/`. While sizing, run one bench at one corner with `make sim BENCH=ac CORNER=tt`. The open items are listed in `signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -165,7 +165,7 @@ Each fault is a patch in tests/faults that signoff applies to a copy of the proj
 
 ## Crossed corners
 
-`make crossed` runs each block's shortest bench (block_inbuf, block_tia, block_outstage, trim_drift, core_ri) and the main, ac, loop and glitch benches once at ten corners that cross the locked ones, from signoff/crossed/gavot_crossed.toml. It is not part of CI. The run of 2026-12-20 (extracted core with merged fingers, other blocks schematic, nominal devices) gave these results, where "all met" means every row that these benches feed, and core_ri under its 300 Ohm.
+`make crossed` runs each block's shortest bench (block_inbuf, block_tia, block_outstage, trim_drift, core_ri) and the main, ac, loop and glitch benches once at ten corners that cross the locked ones, from signoff/crossed/gavot_crossed.toml. It is not part of CI, and it has not been rerun since the sequencer went into the amplifier. The run of 2026-12-20 before that (extracted core with merged fingers, other blocks schematic, nominal devices, the analog enable order) gave these results, where "all met" means every row that these benches feed, and core_ri under its 300 Ohm.
 
 | corner | process, supply, temperature, passives | result |
 |---|---|---|

@@ -220,3 +220,7 @@ Attempt 3 found the cause of the largest edge at ss_hot: with a standing unit of
 - At the first units of the ramp, and at ss_hot halfway up it, out moves by 12 to 24 mV with G held, as the gp side's turnaround follows the gn side. A geometric ramp did not change it, so it is not the size of the first steps.
 
 A fix needs the output stage's bias path reworked so that both sides follow one current from the trickle up, which is beyond this session. inband_on stays listed in signoff/pending with these attempts.
+
+## The logic in a folder with capitals
+
+The first clean-clone CI run after the sequencer went in had every glitch, reenable and standby run fail with "Unable to open input file", because ngspice lowers the case of a d_cosim model's sim_args and the clone sat in a temporary folder whose name held capitals. The decks written on this machine's own folders had none, so the runs during the work did not show it. The tester and the standby bench now link the compiled netlist into their run folder under a lower-case name and give the link relative to the deck, as signoff does for plain decks, and a test checks the link. ngspice ran each transient to its end without the logic before it reported the error, so that run still gave the run times: 107 CPU minutes for the 19 glitch runs and 78 for the 4 reenable runs, and 34 minutes for the sign-off of gavot.toml on 8 cores.

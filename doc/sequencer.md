@@ -118,10 +118,10 @@ A bench of its own (seq_cosim) ran the first cut of the sequencer with its shift
 | reset | an Icarus run that asserts rst_n at random points, including ON and RAMP_UP, and fails on any unknown output one cycle after it | sequencer_reset.unknown_outputs |
 | implementation | the kit's stock OpenROAD flow on sky130hd by one short script, clock period 40 ns (25 MHz), slow and fast corners with a 5 % derate | sequencer_flow slacks and route_violations |
 | in the amplifier, every corner | the gate-level netlist that Yosys makes from the RTL, run by ngspice's d_cosim in Icarus, its bridges at 1.8 V feeding the transistor level shifters and switches; clk at 20 MHz from a 1.8 V source with 1 ns edges through 50 Ohm; the in-band window runs to 2 us after OFF | glitch rows, inband_on_mv and inband_off_mv (at most 3 mV), the turn-on time (printed) |
-| transistor logic | the same netlist over the kit's sky130_fd_sc_hd SPICE cells, at tt | a project row of both glitch edges at tt |
-| mode changes | the reenable bench places its en edges by sequencer state at 20 MHz at every corner, and at 16 and 25 MHz in BIAS, CLAMP, HOLD and SETTLE; the full matrix of states and clocks is a make target | reenable rows, inband rows at 16 MHz |
-| standby | vdd and vccd summed, with vccd at 1.98 V and clk stopped, with clk running, and with vccd at 0 V; vccd swept from 0 to 1.98 V | standby rows |
-| CPU time | a 20-cycle slice of each run is timed before the rows are written | recorded in the failures notes |
+| transistor logic | the same netlist over the kit's sky130_fd_sc_hd SPICE cells (`make seq-cells`), alone at tt; in the amplifier it is not built, because the cells take about 10 minutes to set up and 0.2 s a time point | seq_cells bench (no row); the glitch row at tt is listed in signoff/pending |
+| mode changes | the reenable bench changes en once in each state of both orders at 20 MHz at every corner, placed by cycle count, and re-enables 10, 300 and 700 ns after the last clamp unit closes; a test runs the same changes on the RTL and checks the state each lands in; 16 and 25 MHz are not built | reenable.reenable_mv and late_reenable_mv |
+| standby | vdd and vccd summed, with vccd at 1.98 V and clk stopped, with clk running, and with vccd at 0 V, the logic in d_cosim (so without its own current) | standby rows |
+| CPU time | the run times of the logic benches in the CI run | recorded in the failures notes |
 
 ## Testbenches and results
 
