@@ -75,7 +75,7 @@ $(SEQ_CELLS): $(COSIM_NETLIST) gavot/seq_cells.py
 	python3 -m gavot.seq_cells logic $< $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@
 
 # the netlist's summed cell leakage at tt and at the hottest ff and ss views near 1.98 and 1.62 V
-LEAKAGE_VIEWS := tt_025C_1v80 ff_100C_1v95 ss_100C_1v60
+LEAKAGE_VIEWS := tt_025C_1v80 tt_100C_1v80 ff_100C_1v95 ss_100C_1v60
 
 seq-leakage: $(COSIM_NETLIST)
 	python3 -m gavot.leakage $< $(foreach view,$(LEAKAGE_VIEWS),$(CELL_LIBRARY)/lib/sky130_fd_sc_hd__$(view).lib)

@@ -139,7 +139,7 @@ The input buffer and the transimpedance stage with C_G are drawn as one cell, ga
 
 ## Supply
 
-The quiescent power at 5.0 V and typical process, and the supply current with en low at 85 C and 5.5 V (vdd and vccd summed, with vccd at 1.98 V and clk running or stopped, or vccd at 0 V, and with the logic pins driven or left at mid-rail) are in the table of results. The standby figures hold the amplifier, the level shifters and the vccd-good detector. They leave out the logic's own vccd current: the kit's Liberty gives its cells 0.29 uA of leakage at 100 C in the typical view and 2.36 uA in the fast one, and the cells drew 0.5 uA at 27 C with clk running, so budget up to about 3 uA from vccd at 85 C in the fast corner.
+The quiescent power at 5.0 V and typical process, and the supply current with en low at 85 C and 5.5 V (vdd and vccd summed, with vccd at 1.98 V and clk running or stopped, or vccd at 0 V, and with the logic pins driven or left at mid-rail) are in the table of results. The standby figures hold the amplifier, the level shifters and the vccd-good detector. They leave out the logic's own vccd current: the kit's Liberty gives its cells 0.29 uA of leakage at 100 C in the typical view and 2.38 uA in the fast one, and the cells drew 0.5 uA at 27 C with clk running, so budget up to about 3 uA from vccd at 85 C in the fast corner.
 
 ## Turn-on sequencer
 

@@ -224,3 +224,28 @@ A fix needs the output stage's bias path reworked so that both sides follow one 
 ## The logic in a folder with capitals
 
 The first clean-clone CI run after the sequencer went in had every glitch, reenable and standby run fail with "Unable to open input file", because ngspice lowers the case of a d_cosim model's sim_args and the clone sat in a temporary folder whose name held capitals. The decks written on this machine's own folders had none, so the runs during the work did not show it. The tester and the standby bench now link the compiled netlist into their run folder under a lower-case name and give the link relative to the deck, as signoff does for plain decks, and a test checks the link. ngspice ran each transient to its end without the logic before it reported the error, so that run still gave the run times: 107 CPU minutes for the 19 glitch runs and 78 for the 4 reenable runs, and 34 minutes for the sign-off of gavot.toml on 8 cores.
+
+## The logic over the kit's transistor cells
+
+These were met while running the sequencer's gate-level netlist over the kit's sky130_fd_sc_hd SPICE cells (`make seq-cells`, the seq_cells bench).
+
+- The bench at tt ran past its 30-minute limit. About 7.5 minutes went to subcircuit and parameter expansion and 2 minutes to parsing, with 2.7 GB of memory, because each of the 4,375 instances of the kit's nfet_01v8 and pfet_01v8_hvt copies the 48 binned model cards of its subcircuit. Each time point then took about 0.2 s, about 5 iterations on 23,601 equations, the body nodes of rbodymod=1 included. The time step was left free and the clock-stopped tail shortened, and the limit raised to 90 minutes. A second run at tt stopped after its operating point without writing figures, so the bench has no full run on record.
+- A probe of the same deck cut to 2.5 us, run by hand with `ngspice -b`, took 19 minutes (9.8 of setup, 690 s of transient for 3,411 time points). It gave 2.514 cycles from en to bias_on, against 2.58 after the level shifters in the co-simulation, and 505 nA from vccd in OFF with clk running at tt.
+- `rusage cputime` prints nothing in ngspice 45, and `@rusage[...]` is an error that voids a run. The bench's post script reads the "Total analysis time" line of `rusage time`.
+- The kit's Liberty views disagree on leakage: ss_100C_1v60 gives 1,531 nA for the netlist and tt_100C_1v80 288 nA, so the slow view leaks five times more than the typical one at the same temperature.
+
+## Enable edge at ff_cold, attempts
+
+The clean-clone CI run of cfb94d9 failed glitch_reenable (32.9 mV), glitch_reenable_late (33.7 mV) and glitch_on_mismatch (40.4 mV on sample 3) at ff_cold, all through the edge at which the output gates reach conduction in TRICKLE: gp arrives first there, and the PMOS follower alone pulls out down by about 28 mV on the nominal part. Each attempt below ran the glitch bench with `--samples 0` at tt, ss_hot and ff_cold on a copy of the project with the one change, and none was kept.
+
+| attempt | change | on_mv at tt, ss_hot, ff_cold |
+|---|---|---|
+| kept design | standing unit 1 uA, gp trickle 1.1 um | 12.4, 23.9, 28.0 |
+| 1 | gp trickle 0.8 um | 10.1, 25.0, 24.1 |
+| 2 | standing unit 0.5 uA, gp trickle 0.55 um | 37.4, 35.8, 28.8 |
+| 3 | standing unit 0.5 uA, gp trickle 0.42 um | 51.0, 43.0, 51.4 |
+| 4 | attempt 1 with the turnaround at twice its current | 18.2, 22.2, 28.6 |
+| 5 | the kept design with the turnaround at twice its current | 18.9, 22.7, 29.0 |
+| 6 | attempt 1 with the turnaround at three times its current | 18.3, 24.1, 28.9 |
+
+Attempt 1 took 4 mV off ff_cold and put 1 mV on ss_hot, which would not bring sample 3 under 30 mV, and it doubled inband_on at tt, so the kept design stays. The arrival of the two gates needs a trickle that tracks their charge over the corners, the same rework that the in-band row needs.

@@ -106,6 +106,8 @@ circuits/seq.sp defines gavot_sequencer: the gate-level netlist in ngspice's d_c
 
 The dac bridges give 0 or 1, and a behavioural source scales each line by vccd, so the 1.8 V lines follow vccd at every corner and fall with it to 0 V. The logic itself draws nothing from vccd in ngspice. The subcircuit stays below about 100 ports, because ngspice 45 disconnects nodes named like a parameter (vccd, vdd) inside a larger subcircuit.
 
+The same netlist over the kit's transistor-level cells is written by `make seq-cells` (gavot/seq_cells.py) as a gavot_seq_logic with every cell on vccd, and the seq_cells bench runs it alone. It is far too slow for the amplifier: setup takes about 10 minutes and each time point about 0.2 s. A 2.5 us slice at tt gave 2.514 cycles from en to bias_on and 505 nA from vccd in OFF with clk running. `make seq-leakage` sums the cells' leakage from the kit's Liberty: 0.87 nA in tt_025C_1v80, 288 nA in tt_100C_1v80, 1,531 nA in ss_100C_1v60 and 2,381 nA in ff_100C_1v95.
+
 A bench of its own (seq_cosim) ran the first cut of the sequencer with its shifters at every locked corner, and its order delays agreed with the cycle counts within 0.6 cycles. It was removed when the sequencer went into the amplifier, whose glitch, reenable and standby benches run the same netlist.
 
 ## Verification
