@@ -234,21 +234,20 @@ def edges(folder, enable, stop, windows, quiet=None, bands=None, params=""):
         # start the filter at rest shortly before its window, clear of the start of the record
         kept = time >= start - BAND_LEAD
         found[name] = measure.inband_peak(time[kept], swing[kept], start, stop) * 1e3
-    return found, time, swing, columns[RECORDED.index("v(xdut.ramp31)")]
+    return found, time, swing, columns[RECORDED.index("v(xdut.hold15)")]
 
 
 def glitch(folder):
     """Enable at 1 us and disable at 11.5 us, 2 us after ON is reached."""
-    found, time, swing, last_unit = edges(folder, "pulse({en_start} 5 1u 2n 2n 10.5u 60u)", f"{GLITCH_STOP}u",
+    found, time, swing, last_leg = edges(folder, "pulse({en_start} 5 1u 2n 2n 10.5u 60u)", f"{GLITCH_STOP}u",
                                {"on_mv": "from=1u to=11.5u", "off_mv": f"from=11.5u to={GLITCH_STOP}u"},
                                quiet="from=10.5u to=11.4u",
                                bands={"inband_on_mv": (1e-6, 11.5e-6), "inband_off_mv": (11.5e-6, GLITCH_STOP * 1e-6)})
-    # turn-on ends with the last ramp unit on and out settled, whichever comes later
+    # turn-on ends with the last hold leg open and out settled, whichever comes later
     final = measure.window_mean(time, swing, 10.5e-6, 11.4e-6)
     settled = measure.settled_after(time, swing, final, SETTLED_V, 1e-6, 11.4e-6)
-    level = measure.window_mean(time, last_unit, 10.5e-6, 11.4e-6)
-    ramped = measure.first_crossing(time, last_unit, 0.5 * level, 1e-6, 11.4e-6)
-    found["turn_on_us"] = (max(settled, ramped) - 1e-6) * 1e6
+    released = measure.first_crossing(time, -last_leg, -0.5 * float(environment("SIGNOFF_VDD")), 1e-6, 11.4e-6)
+    found["turn_on_us"] = (max(settled, released) - 1e-6) * 1e6
     return found
 
 
