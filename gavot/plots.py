@@ -73,7 +73,10 @@ def burst(run, corner, label):
 
 
 def enable(run, corner, label):
-    time, (out, vmid, gain_node, inm, bias, clamp, last_leg, last_unit) = load(run / "glitch" / corner / "edges.txt", 8)
+    time, columns = load(run / "glitch" / corner / "edges.txt", 8)
+    # start after reset and the first clock edges, as the glitch bench's windows do
+    kept = time >= 0.7e-6
+    time, (out, vmid, gain_node, inm, bias, clamp, last_leg, last_unit) = time[kept], [column[kept] for column in columns]
     grid, filtered = measure.inband(time, out - vmid)
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(5, 5.2), dpi=100, sharex=True)
     top.plot(time * 1e6, (out - vmid) * 1e3)

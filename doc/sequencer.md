@@ -161,4 +161,25 @@ The MIM delays, the slow inverters and the gates of the analog order are removed
 
 An operating point with d_cosim finds the logic in OFF, so the benches of the enabled amplifier (main, ac, loop, step, burst, quiescent, model, offset and the trim) include benches/seq_held.sp instead of circuits/seq.sp. It defines gavot_sequencer with every line held at its ON level by ideal sources. The units, switches and receivers are the amplifier's own, and only the logic, its 18 level shifters and the detector are left out, which would triple those benches' run time while they sit still. The glitch, reenable, late and standby benches include circuits/seq.sp and run the logic. The tester trims each part in a session on the held deck and then runs the edges in a session on the logic deck. Both decks hold the same devices in the same order up to the sequencer, which comes last, so each takes the same mismatch draws.
 
-The glitch bench raises en at 1 us and lowers it at 10 us, and runs to 2 us after OFF is reached. It prints the peak edges on_mv and off_mv, the in-band peaks inband_on_mv and inband_off_mv of out − vmid through a fourth-order Butterworth band-pass of 2 to 8 MHz (project rows of at most 3 mV at every corner), the drift and the turn-on time from en to out settled within 5 mV. The reenable bench runs one transient a corner in which en changes once in each state of the order, both ways, each change placed by its cycle count from the previous one, and prints the worst peak and in-band peak. The late bench does the same for the states after the clamps close (HOLD, STOP and OFF). The standby bench runs the logic with en low at 85 C and 5.5 V and prints the sum of the vdd and vccd currents with vccd at 1.98 V and clk stopped, with clk running, and with vccd at 0 V. The logic itself draws nothing through the bridges, so a project row at tt runs the same netlist over the kit's sky130_fd_sc_hd transistor cells, and the standby figures add the cells' leakage from the kit's Liberty.
+The glitch bench raises en at 1 us and lowers it at 11.5 us, 2 us after ON is reached, and runs to 2 us after OFF. It prints the peak edges on_mv and off_mv, the in-band peaks inband_on_mv and inband_off_mv of out − vmid through a fourth-order Butterworth band-pass of 2 to 8 MHz (project rows of at most 3 mV at every corner), the drift, and the turn-on time from en to the last hold leg open and out settled within 5 mV, and it fails unless the order reached ON before its quiet window. The reenable bench runs one transient a corner in which en changes once in each state of both orders, each change placed by its cycle count from the previous one, and then re-enables 10, 300 and 700 ns after the last clamp unit closes; it prints the worst peak of each group (reenable_mv and late_reenable_mv) and the in-band peak. The standby bench runs the logic with en low at 85 C and 5.5 V and prints the sum of the vdd and vccd currents with vccd at 1.98 V and clk running, with clk stopped, and with vccd at 0 V. The logic itself draws nothing through the bridges, and its own current is listed in signoff/pending with the cells' Liberty leakage and the transistor-level probe.
+
+## Amplifier runs
+
+The clean-clone CI run of 670486b gave these figures with the logic in d_cosim, on the extracted core with the other blocks as schematic, nominal devices, gain 8. The in-band row at enable and the ff_cold re-enable rows are not met; they are listed in signoff/pending with their attempts.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| on_mv, peak at enable (mV) | 12.4 | 23.9 | 8.65 | 28 |
+| off_mv, peak at disable (mV) | 5.92 | 12.5 | 9.92 | 10.8 |
+| inband_on_mv (mV) | 5.26 | 11.7 | 4.52 | 10.2 |
+| inband_off_mv (mV) | 1.8 | 2.5 | 1.85 | 2.61 |
+| drift_mv (mV) | 2.38 | 1.69 | 1.28 | 7.58 |
+| turn_on_us, en to the last hold leg open and out settled (us) | 8.38 | 8.38 | 8.38 | 8.38 |
+| reenable_mv (mV) | 26.7 | 18.5 | 20.5 | 32.9 |
+| late_reenable_mv (mV) | 24.4 | 15.5 | 20.1 | 33.7 |
+| reenable_inband_mv (mV) | 12.4 | 11.6 | 10.6 | 13.4 |
+| standby, vccd 1.98 V and clk running, at 85 C and 5.5 V (uA) | 0.0641 | 0.0783 | 0.0783 | 0.0896 |
+| standby, clk stopped (uA) | 0.0641 | 0.0783 | 0.0783 | 0.0896 |
+| standby, vccd at 0 V (uA) | 0.0194 | 0.0132 | 0.0132 | 0.0339 |
+
+In the clean-clone CI run of cfb94d9 the spec part of `signoff run signoff/gavot.toml` took 40 minutes on 8 cores, most of it in the 19 glitch runs (about 5 to 6 minutes each) and the 4 reenable runs (about 20 minutes each), so the whole CI job takes about 45 minutes. The held stand-in and the logic deck take the same mismatch draws: on two mismatch samples at the trim conditions (`signoff sim signoff/gavot.toml glitch --corner tt --at temp=27 --at vdd=4.5 --samples 2`), the ON offset of the logic deck matched the trimmed offset of the held deck within 3e-6 mV.
