@@ -106,7 +106,7 @@ xmrefs pbias nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 as=0.15 ad=0.15 p
 
 * gp trickle
 * gp has about 3.5 times the charge of gn to move from its clamp rail, so it gets 2.2 uA beside its
-* share of the standing unit; at 1.6 um gp arrived first and out fell 10 mV at tt, at none gn did.
+* share of the standing unit; at 1.6 um gp arrived first and out fell 10 mV at tt.
 xmntrk gp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.1 l=1 as=0.32 ad=0.32 ps=2.78 pd=2.78
 
 * Input followers

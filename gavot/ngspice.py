@@ -68,6 +68,18 @@ class Session:
         self.close()
 
 
+ROOT = Path(__file__).resolve().parent.parent
+LOGIC_PROGRAM = ROOT / "build" / "cosim" / "gavot_seq.vvp"
+
+
+def logic_lines(folder):
+    """Deck lines that define gavot_sequencer with the logic in d_cosim, linked into the run folder."""
+    if not LOGIC_PROGRAM.is_file():
+        raise SimulationError(f"{LOGIC_PROGRAM} is missing; run make cosim")
+    return [f".include {ROOT}/circuits/shift.sp", f".include {ROOT}/circuits/seq.sp",
+            f'.model seq_logic d_cosim simulation="ivlng" sim_args=["./{logic_link(folder, LOGIC_PROGRAM)}"]']
+
+
 def logic_link(folder, program):
     """A link to the logic's compiled netlist in the run folder, named in lower case.
 

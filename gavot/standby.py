@@ -7,7 +7,6 @@ from gavot import measure, ngspice
 from gavot.ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
-PROGRAM = ROOT / "build" / "cosim" / "gavot_seq.vvp"
 VCCD_HIGH = 1.98
 WINDOW = "from=1u to=2u"
 
@@ -27,16 +26,12 @@ def environment(name):
 
 def write_deck(folder, case):
     """The amplifier with en low, g8 high and the top code, for one case."""
-    if not PROGRAM.is_file():
-        raise SimulationError(f"{PROGRAM} is missing; run make cosim")
     lines = [
         "Gavot standby",
         Path(environment("SIGNOFF_HEADER")).read_text(),
         f".include {environment('SIGNOFF_NETLIST')}",
         f".include {ROOT}/circuits/gavot.sp",
-        f".include {ROOT}/circuits/shift.sp",
-        f".include {ROOT}/circuits/seq.sp",
-        f'.model seq_logic d_cosim simulation="ivlng" sim_args=["./{ngspice.logic_link(folder, PROGRAM)}"]',
+        *ngspice.logic_lines(folder),
         ".param gain8=1 code=31",
         f".include {ROOT}/benches/fixture.sp",
         "xdut inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vccd clk rst_n vdd 0 gavot",

@@ -17,10 +17,6 @@ LOWEST_CODE = 0
 HIGHEST_CODE = 31
 LIMIT_MV = 1.5
 LSB_RANGE_MV = (0.3, 3.0)
-LATE_FIND = 8e-6
-LATE_DELAYS_NS = (10, 300, 700)
-LATE_SWEEP_NS = (10, 300, 700, 1100, 2500)
-LATE_SETTLE = 8e-6
 
 # sequencer runs: 2 us past OFF, out settled within 5 mV, 1 ns steps at most
 GLITCH_STOP = 20
@@ -83,21 +79,14 @@ def trim_header(text):
     return text
 
 
-def write_deck(folder, enable, params="", logic=False):
+def write_deck(folder, enable, logic=False):
     """A deck of the amplifier at gain 8, trimmed to the code parameter, with en as given.
 
     With logic the sequencer runs in d_cosim from OFF. Without it the sequencer is held in ON, and en
     starts at en_start, so the trim's operating points find the part enabled."""
     header = trim_header(Path(environment("SIGNOFF_HEADER")).read_text())
     netlist = environment("SIGNOFF_NETLIST")
-    if logic:
-        program = ROOT / "build" / "cosim" / "gavot_seq.vvp"
-        if not program.is_file():
-            raise SimulationError(f"{program} is missing; run make cosim")
-        sequencer = [f".include {ROOT}/circuits/shift.sp", f".include {ROOT}/circuits/seq.sp",
-                     f'.model seq_logic d_cosim simulation="ivlng" sim_args=["./{ngspice.logic_link(folder, program)}"]']
-    else:
-        sequencer = [f".include {ROOT}/benches/seq_held.sp"]
+    sequencer = ngspice.logic_lines(folder) if logic else [f".include {ROOT}/benches/seq_held.sp"]
     deck = Path(folder) / ("tester_logic.sp" if logic else "tester.sp")
     deck.write_text("\n".join([
         "Gavot tester",
@@ -105,7 +94,7 @@ def write_deck(folder, enable, params="", logic=False):
         f".include {netlist}",
         f".include {ROOT}/circuits/gavot.sp",
         *sequencer,
-        f".param gain8=1 code=16 en_start=5 {params}".rstrip(),
+        ".param gain8=1 code=16 en_start=5",
         f".include {ROOT}/benches/fixture.sp",
         "xdut inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vccd clk rst_n vdd 0 gavot",
         f"ven en_s 0 {enable}",
@@ -178,9 +167,9 @@ def at_corner(session, code, enabled):
 
 
 @contextmanager
-def trimmed_session(folder, enable, params=""):
+def trimmed_session(folder, enable):
     """An ngspice session on the held deck, with the part trimmed at 27 C and 4.5 V."""
-    deck = write_deck(folder, enable, params)
+    deck = write_deck(folder, enable)
     with Session(deck, Path(folder) / "tester.log") as session:
         yield session, trim(session)
 
@@ -195,7 +184,7 @@ def trimmed(folder):
     return found
 
 
-def edges(folder, enable, stop, windows, quiet=None, bands=None, params=""):
+def edges(folder, enable, stop, windows, quiet=None, bands=None):
     """Trim at 27 C and 4.5 V, then run en as given through the sequencer at the corner.
 
     The trim runs on the held deck and the edges on the logic deck, whose devices take the same
@@ -204,7 +193,7 @@ def edges(folder, enable, stop, windows, quiet=None, bands=None, params=""):
     there less the trimmed offset, in mV. bands maps each figure to the (start, stop) window whose
     peak of out - vmid through the 2 to 8 MHz band-pass it reports, in mV."""
     found = trimmed(folder)
-    deck = write_deck(folder, enable, params, logic=True)
+    deck = write_deck(folder, enable, logic=True)
     with Session(deck, Path(folder) / "tester_logic.log") as session:
         at_corner(session, found["code"], enabled=False)
         print(f"tester: en as {enable}, run to {stop} through the sequencer", flush=True)
@@ -287,45 +276,8 @@ def reenable(folder):
     return found
 
 
-def late(folder, delays_ns=LATE_DELAYS_NS):
-    """Disable from the enabled state, then enable again at fixed times after the clamps close."""
-    enable = "pwl(0 {en_start} 0.5u {en_start} 0.502u 0 {back} 0 {back+2n} 5)"
-    with trimmed_session(folder, enable, "back=100u") as (session, found):
-        # find when the clamps close
-        at_corner(session, found["code"], enabled=True)
-        print("tester: en falls at 0.5 us, finding the clamp edge", flush=True)
-        session.command(f"tran 1n {LATE_FIND} 0 1n")
-        session.command("let clamp_mid = v(xdut.clamp)-v(vmid)")
-        session.command("meas tran clamp_closed when clamp_mid=0 rise=1 from=0.5u")
-        closed = session.value("clamp_closed")
-        found["clamp_closed_us"] = closed * 1e6
-
-        # re-enable after each delay
-        worst = 0.0
-        for index, delay_ns in enumerate(delays_ns):
-            back = closed + delay_ns * 1e-9
-            stop = back + LATE_SETTLE
-            session.command(f"alterparam back={back:.6g}")
-            at_corner(session, found["code"], enabled=True)
-            print(f"tester: en back {delay_ns} ns after the clamps close, run to {stop * 1e6:.3g} us", flush=True)
-            session.command(f"tran 1n {stop:.6g} 0 1n")
-            session.command("let swing = v(out)-v(vmid)")
-            session.command(f"meas tran top_{index} max swing from=0.5u to={stop:.6g}")
-            session.command(f"meas tran bottom_{index} min swing from=0.5u to={stop:.6g}")
-            peak = max(abs(session.value(f"top_{index}")), abs(session.value(f"bottom_{index}"))) * 1e3
-            found[f"late_{delay_ns}ns_mv"] = peak
-            worst = max(worst, peak)
-        found["late_reenable_mv"] = worst
-    return found
-
-
-def late_sweep(folder):
-    """The late re-enable over the whole disable order, up to after the bias has gone off."""
-    return late(folder, LATE_SWEEP_NS)
-
-
 def main():
-    procedures = {"offset": offset, "glitch": glitch, "reenable": reenable, "late": late, "late_sweep": late_sweep}
+    procedures = {"offset": offset, "glitch": glitch, "reenable": reenable}
     if len(sys.argv) != 2 or sys.argv[1] not in procedures:
         sys.exit(f"usage: python3 -m gavot.tester {'|'.join(procedures)}")
     ngspice.report("tester", procedures[sys.argv[1]], (SimulationError, measure.MeasurementError))

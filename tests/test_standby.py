@@ -2,7 +2,7 @@
 
 import pytest
 
-from gavot import standby
+from gavot import ngspice, standby
 
 
 @pytest.fixture
@@ -21,7 +21,7 @@ def test_every_case_runs_the_logic_with_en_low(signoff_environment):
     for case in standby.CASES:
         text = standby.write_deck(signoff_environment, case).read_text()
         assert 'sim_args=["./seq_logic.vvp"]' in text
-        assert (signoff_environment / "seq_logic.vvp").resolve() == standby.PROGRAM.resolve()
+        assert (signoff_environment / "seq_logic.vvp").resolve() == ngspice.LOGIC_PROGRAM.resolve()
         assert "circuits/seq.sp" in text and "benches/seq_held.sp" not in text
         assert "ven en_s 0 dc 0" in text
 
@@ -35,6 +35,6 @@ def test_cases_cover_vccd_high_with_clk_running_and_stopped_and_vccd_at_0():
 
 
 def test_a_missing_logic_program_fails(signoff_environment, monkeypatch):
-    monkeypatch.setattr(standby, "PROGRAM", signoff_environment / "missing.vvp")
+    monkeypatch.setattr(ngspice, "LOGIC_PROGRAM", signoff_environment / "missing.vvp")
     with pytest.raises(standby.SimulationError):
         standby.write_deck(signoff_environment, "running")
