@@ -63,7 +63,7 @@ xghp ghold ghold ghx ghx sky130_fd_pr__pfet_g5v0d10v5 w=8.8 l=0.5 as=2.55 ad=2.5
 xghsnk ghold nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * G hold legs, one per hold line, the first opened first
-* Leg k in series with R2 k (k + 1) / 16, so the loop takes back an equal share of the held
+* Leg k in series with R2 k (k + 1) / 16, so the loop takes back about an equal share of the held
 * error at each opening step. The resistor sits on the G side, so the switch charge goes into ghold,
 * and it is narrow to keep its capacitance off the gain node. G stays within about a volt of
 * mid-rail, so an NMOS switch with a 5 V gate conducts without a PMOS beside it.
