@@ -1,6 +1,6 @@
 * Gavot pin receivers and enable order
 .subckt gavot_ctl en g8 t4 t3 t2 t1 t0 g inm vmid nref nb pb bias_on bias_on_b g8_b tq4 tq3 tq2 tq1
-+ tq0 tqb4 tqb3 tqb2 tqb1 tqb0 en_rx seq_bias seq_bias_b seq_start seq_start_b hold0 hold1 hold2
++ tq0 tqb4 tqb3 tqb2 tqb1 tqb0 en_rx seq_bias seq_bias_b seq_start seq_start_b seq_inm seq_inm_b hold0 hold1 hold2
 + hold3 hold4 hold5 hold6 hold7 hold8 hold9 hold10 hold11 hold12 hold13 hold14 hold15 vdd vss
 
 * en receiver
@@ -32,8 +32,12 @@ xib1 seq_bias_b bias_on vdd vss gavot_ctl_inv
 xib2 seq_bias bias_on_b vdd vss gavot_ctl_inv
 
 * start hold buffers
-xish1 seq_start_b inm_hold vdd vss gavot_ctl_inv
-xish2 seq_start inm_hold_b vdd vss gavot_ctl_inv
+xish1 seq_start_b g_start vdd vss gavot_ctl_inv
+xish2 seq_start g_start_b vdd vss gavot_ctl_inv
+
+* inm hold buffers
+xiih1 seq_inm_b inm_hold vdd vss gavot_ctl_inv
+xiih2 seq_inm inm_hold_b vdd vss gavot_ctl_inv
 
 * inm hold to vmid while the start hold is on
 * When the bias starts or stops, nodes A and B of the input buffer do not move together and M2 or M3
@@ -47,8 +51,8 @@ xip inm inm_hold_b vmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 as=52.2 ad=
 * At bias start node A of the input buffer overshoots and the stage drives G at up to 1 mA
 * for about 150 ns, far beyond what the small hold and its reference can take. G then jumped
 * 3 V and kicked the weakly clamped output gates. It opens while the output stage is clamped.
-xgsn g inm_hold vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-xgsp g inm_hold_b vmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xgsn g g_start vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xgsp g g_start_b vmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
 * G hold reference, vmid + Vgs_n - Vsg_p
 * The NMOS diode runs at the current density of the output NMOS (3.2 uA/um), so ghold is near the
@@ -105,6 +109,8 @@ cw_g8b g8_b vss 20f
 cw_ghold ghold vss 10f
 cw_ih inm_hold vss 20f
 cw_ihb inm_hold_b vss 20f
+cw_gs g_start vss 20f
+cw_gsb g_start_b vss 20f
 cw_bo bias_on vss 20f
 cw_bob bias_on_b vss 20f
 .ends gavot_ctl
