@@ -82,7 +82,7 @@ def subcircuit():
         "xdown en en_1v8 vccd vss gavot_down",
         "xdown_good bgood bias_good_1v8 vccd vss gavot_down",
         "cw_en en_1v8 vss 5f",
-        "cw_good bias_good_1v8 vss 5f",
+        "cw_bias_good bias_good_1v8 vss 5f",
         "",
         "* vccd-good detector",
         "xgood vccd good good_b vdd vss gavot_vgood",
