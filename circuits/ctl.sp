@@ -1,7 +1,8 @@
 * Gavot pin receivers and enable order
-.subckt gavot_ctl en g8 t4 t3 t2 t1 t0 g inm vmid nref nb pb bias_on bias_on_b g8_b tq4 tq3 tq2 tq1
-+ tq0 tqb4 tqb3 tqb2 tqb1 tqb0 en_rx seq_bias seq_bias_b seq_start seq_start_b seq_inm seq_inm_b hold0 hold1 hold2
-+ hold3 hold4 hold5 hold6 hold7 hold8 hold9 hold10 hold11 hold12 hold13 hold14 hold15 vdd vss
+.subckt gavot_ctl en g8 t4 t3 t2 t1 t0 g inm out vmid nref nb pb bias_on bias_on_b g8_b tq4 tq3
++ tq2 tq1 tq0 tqb4 tqb3 tqb2 tqb1 tqb0 en_rx bgood seq_bias seq_bias_b seq_start seq_start_b seq_inm
++ seq_inm_b grip_b hold0 hold1 hold2 hold3 hold4 hold5 hold6 hold7 hold8 hold9 hold10 hold11 hold12
++ hold13 hold14 hold15 vdd vss
 
 * en receiver
 xien en enb0 vdd vss gavot_ctl_inv
@@ -26,6 +27,25 @@ xiq2 tqb2 tq2 vdd vss gavot_ctl_inv
 xiq1 tqb1 tq1 vdd vss gavot_ctl_inv
 xiq0 tqb0 tq0 vdd vss gavot_ctl_inv
 
+* bias-good detector
+* A copy of the reference current drops across xbgr, and xbgs turns on once the drop passes its
+* threshold, about 11 uA at tt. Vsg and the resistor both rise at the slow corners, so the trip
+* current moves less than either. xbghys adds a fifth while bgood is high, for hysteresis.
+xbgr vdd bgz vss sky130_fd_pr__res_high_po w=0.35 l=100
+xbgen bgz en_rx bgc vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* same size as the reference diode
+xbgcopy bgc nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xbghsw bgc bgood bgh vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbghys bgh nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xbgs bgw bgz vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* about 5 uA, and nothing unless xbgs conducts
+xbgpd1 bgw vdd bgp vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbgpd2 bgp vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* 0.5 pF holds bgood through the dip of the reference at bias start, while nb charges from it
+xbgc bgw vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xbgi1 bgw bgw_b vdd vss gavot_ctl_inv
+xbgi2 bgw_b bgood vdd vss gavot_ctl_inv
+
 * bias enable buffers
 * The level shifter's latch has only a 0.42 um pull-up, so the core, trim and receivers hang on inverters.
 xib1 seq_bias_b bias_on vdd vss gavot_ctl_inv
@@ -39,39 +59,70 @@ xish2 seq_start g_start_b vdd vss gavot_ctl_inv
 xiih1 seq_inm_b inm_hold vdd vss gavot_ctl_inv
 xiih2 seq_inm inm_hold_b vdd vss gavot_ctl_inv
 
-* inm hold to vmid while the start hold is on
+* inm hold to vmid
 * When the bias starts or stops, nodes A and B of the input buffer do not move together and M2 or M3
 * drives inm alone for about 100 ns; out is then high impedance and would follow through R2.
 * 24 Ohm at tt and 43 Ohm at ss_hot with vmid near mid-rail, because node A overshoots at bias start
-* and M2 then drives several mA into inm with out floating; three times narrower let out follow by 26 mV at ff
+* and M2 then drives several mA into inm
 xin inm inm_hold vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=90 l=0.5 as=26.1 ad=26.1 ps=180.58 pd=180.58
 xip inm inm_hold_b vmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 as=52.2 ad=52.2 ps=360.58 pd=360.58
 
-* G start hold to vmid, with the inm hold
+* G start hold to vmid
 * At bias start node A of the input buffer overshoots and the stage drives G at up to 1 mA
-* for about 150 ns, far beyond what the small hold and its reference can take. G then jumped
-* 3 V and kicked the weakly clamped output gates. It opens while the output stage is clamped.
+* for about 150 ns, far beyond what the G hold can take. It opens while the output stage is clamped.
 xgsn g g_start vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xgsp g g_start_b vmid vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
 * G hold reference, vmid + Vgs_n - Vsg_p
-* The NMOS diode runs at the current density of the output NMOS (3.2 uA/um), so ghold is near the
+* The NMOS diode runs at the current density of the output NMOS (3.2 uA/um), so gref is near the
 * G at which the biased stage puts out at vmid. The PMOS diode is 13 % wider than the input
-* follower's density, which raises ghold by a few mV. At the matched width out sat 11 mV low
-* with G held at ss_cold, and the step at the hold release made a 21 mV enable edge.
+* follower's density, which raises gref by a few mV and centres out at ss_cold.
 xghsrc ghx pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
 * isolated p-well, body at vmid
 xghn ghx ghx vmid vmid sky130_fd_pr__nfet_g5v0d10v5 w=6.25 l=0.5 as=1.81 ad=1.81 ps=13.08 pd=13.08
 cj_ghn vmid vdd 8f
-xghp ghold ghold ghx ghx sky130_fd_pr__pfet_g5v0d10v5 w=8.8 l=0.5 as=2.55 ad=2.55 ps=18.18 pd=18.18
-xghsnk ghold nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xghp gref gref ghx ghx sky130_fd_pr__pfet_g5v0d10v5 w=8.8 l=0.5 as=2.55 ad=2.55 ps=18.18 pd=18.18
+xghsnk gref nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+* G hold buffer, gref to ghold
+* After the start hold lets go the core can still sink up to 0.45 mA from G for 1.5 us, until its
+* top Wilson leaves its zero-current state, so ghold must source and sink far more than its bias.
+* error amplifier, 20 uA tail
+xgbt gb_tail nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xgbia gb_diode gref gb_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xgbib gb_up ghold gb_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xgbla gb_diode gb_diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xgblb gb_up gb_diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* class-AB bias, 2 uA through a diode pair between the output gates
+* The sink copies the source through its own NMOS mirror, so the amplifier carries no difference
+* between the pb and nb mirrors; from the two lines directly it offset ghold by 10 mV.
+xgbs gb_up pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xgbs2 gb_kd pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xgbkd gb_kd gb_kd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xgbk gb_down gb_kd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* isolated p-well, body at source, as the output NMOS
+xgbn gb_up gb_up gb_mid gb_mid sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xgbp gb_mid gb_down gb_down gb_mid sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+cj_gbn gb_mid vdd 10f
+* outputs, 30 times the diode pair, 60 uA
+* isolated p-well, body at ghold
+xgbon vdd gb_up ghold ghold sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58
+xgbop vss gb_down ghold ghold sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 as=17.4 ad=17.4 ps=120.58 pd=120.58
+cj_gbon ghold vdd 40f
+* 0.5 pF on the amplifier's output sets its unity gain near 20 MHz, well below the output pole
+xgbc gb_up vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * G hold legs, one per hold line, the first opened first
 * Leg k in series with R2 k (k + 1) / 16, so the loop takes back about an equal share of the held
 * error at each opening step. The resistor sits on the G side, so the switch charge goes into ghold,
 * and it is narrow to keep its capacitance off the gain node. G stays within about a volt of
 * mid-rail, so an NMOS switch with a 5 V gate conducts without a PMOS beside it.
-xhn0 g hold0 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Leg 0 closes only once the start hold is open, because the two would fight through it, and it
+* is 50 Ohm at ss_hot so that the core's start-up current moves G by about 20 mV.
+xl0n hold0 g_start_b leg0_off vdd vss gavot_ctl_nand2 wn=1 wp=1
+xl0i leg0_off leg0_fast vdd vss gavot_ctl_inv
+xl0r leg0_fast leg0_on vss sky130_fd_pr__res_high_po w=0.35 l=200
+xhn0 g leg0_on ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=4 as=21.75 ad=14.5 ps=151.74 pd=101.16
 xhr1 g gleg1 vss sky130_fd_pr__res_high_po w=0.35 l=1.36
 xhn1 gleg1 hold1 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xhr2 g gleg2 vss sky130_fd_pr__res_high_po w=0.35 l=4.08
@@ -103,16 +154,67 @@ xhn14 gleg14 hold14 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=
 xhr15 g gleg15 vss sky130_fd_pr__res_high_po w=0.35 l=163.04
 xhn15 gleg15 hold15 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* out hold, common switch
+* Its gate moves through xgripr and xgripc, about 1 us each way, so the channel charge reaches out
+* as a few uA. It sits on the out side of the legs, so that while disabled out sees only its drain.
+xgripi grip_b grip_fast vdd vss gavot_ctl_inv
+xgripr1 grip_fast grip_soft vss sky130_fd_pr__res_high_po w=0.35 l=150
+xgripc1 grip_soft vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xgripr2 grip_soft grip_gate vss sky130_fd_pr__res_high_po w=0.35 l=150
+xgripc2 grip_gate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xohc out grip_gate hold_common vss sky130_fd_pr__nfet_g5v0d10v5 w=900 l=0.5 nf=36 as=137.75 ad=130.5 ps=961.02 pd=910.44
+
+* out hold legs, one per hold line, the first opened first
+xohr0 hold0 ohg0 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xoh0 hold_common ohg0 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=19 l=0.5 nf=2 as=5.51 ad=2.755 ps=39.16 pd=19.58
+xohr1 hold1 ohg1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xoh1 hold_common ohg1 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=69.4 l=0.5 nf=6 as=13.417 ad=10.063 ps=94.85 pd=71.14
+xohr2 hold2 ohg2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xoh2 hold_common ohg2 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=43.8 l=0.5 nf=4 as=9.526 ad=6.351 ps=67.44 pd=44.96
+xohr3 hold3 ohg3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xoh3 hold_common ohg3 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=30.2 l=0.5 nf=2 as=8.758 ad=4.379 ps=61.56 pd=30.78
+xohr4 hold4 ohg4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xoh4 hold_common ohg4 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=22.3 l=0.5 nf=2 as=6.467 ad=3.233 ps=45.76 pd=22.88
+xohr5 hold5 ohg5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xoh5 hold_common ohg5 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=17.1 l=0.5 as=4.959 ad=4.959 ps=34.78 pd=34.78
+xohr6 hold6 ohg6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xoh6 hold_common ohg6 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=13.6 l=0.5 as=3.944 ad=3.944 ps=27.78 pd=27.78
+xohr7 hold7 ohg7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xoh7 hold_common ohg7 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=11.1 l=0.5 as=3.219 ad=3.219 ps=22.78 pd=22.78
+xohr8 hold8 ohg8 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xoh8 hold_common ohg8 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=9.3 l=0.5 as=2.697 ad=2.697 ps=19.18 pd=19.18
+xohr9 hold9 ohg9 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xoh9 hold_common ohg9 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=7.8 l=0.5 as=2.262 ad=2.262 ps=16.18 pd=16.18
+xohr10 hold10 ohg10 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xoh10 hold_common ohg10 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=6.7 l=0.5 as=1.943 ad=1.943 ps=13.98 pd=13.98
+xohr11 hold11 ohg11 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xoh11 hold_common ohg11 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=5.9 l=0.5 as=1.711 ad=1.711 ps=12.38 pd=12.38
+xohr12 hold12 ohg12 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xoh12 hold_common ohg12 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=5.2 l=0.5 as=1.508 ad=1.508 ps=10.98 pd=10.98
+xohr13 hold13 ohg13 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xoh13 hold_common ohg13 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=4.7 l=0.5 as=1.363 ad=1.363 ps=9.98 pd=9.98
+xohr14 hold14 ohg14 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xoh14 hold_common ohg14 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=0.5 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xohr15 hold15 ohg15 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xoh15 hold_common ohg15 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=129.2 l=0.5 nf=10 as=22.481 ad=18.734 ps=158.52 pd=132.1
+
 * wire loads
 cw_enrx en_rx vss 10f
 cw_g8b g8_b vss 20f
-cw_ghold ghold vss 10f
+cw_ghold ghold vss 20f
+cw_gref gref vss 10f
 cw_ih inm_hold vss 20f
 cw_ihb inm_hold_b vss 20f
 cw_gs g_start vss 20f
 cw_gsb g_start_b vss 20f
 cw_bo bias_on vss 20f
 cw_bob bias_on_b vss 20f
+cw_bgz bgz vss 5f
+cw_bgw bgw vss 5f
+cw_bgood bgood vss 10f
+cw_leg0 leg0_on vss 20f
+cw_grip grip_gate vss 20f
+cw_common hold_common vss 40f
 .ends gavot_ctl
 
 * inverter

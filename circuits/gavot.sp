@@ -12,10 +12,10 @@ xfb out inm vmid g8_b vss gavot_fbnet
 
 * bias, trim and control
 xtrim iref bias_on bias_on_b tq4 tq3 tq2 tq1 tq0 tqb4 tqb3 tqb2 tqb1 tqb0 tup tlo nb pb vdd vss gavot_trim
-xctl en g8 trim4 trim3 trim2 trim1 trim0 g inm vmid iref nb pb bias_on bias_on_b g8_b tq4 tq3 tq2
-+ tq1 tq0 tqb4 tqb3 tqb2 tqb1 tqb0 en_rx seq_bias seq_bias_b seq_start seq_start_b seq_inm seq_inm_b hold0 hold1 hold2
-+ hold3 hold4 hold5 hold6 hold7 hold8 hold9 hold10 hold11 hold12 hold13 hold14 hold15 vdd vss
-+ gavot_ctl
+xctl en g8 trim4 trim3 trim2 trim1 trim0 g inm out vmid iref nb pb bias_on bias_on_b g8_b tq4 tq3
++ tq2 tq1 tq0 tqb4 tqb3 tqb2 tqb1 tqb0 en_rx bgood seq_bias seq_bias_b seq_start seq_start_b seq_inm
++ seq_inm_b grip_b hold0 hold1 hold2 hold3 hold4 hold5 hold6 hold7 hold8 hold9 hold10 hold11 hold12
++ hold13 hold14 hold15 vdd vss gavot_ctl
 
 * turn-on sequencer, last, so that its devices take their mismatch draws after the amplifier's
 * The deck includes gavot_sequencer, the logic in d_cosim with its level shifters or a held stand-in.
@@ -27,12 +27,9 @@ xseq clk rst_n en_rx bgood seq_bias seq_bias_b seq_start seq_start_b seq_inm seq
 + ramp11 ramp12 ramp13 ramp14 ramp15 ramp16 ramp17 ramp18 ramp19 ramp20 ramp21 ramp22 ramp23 ramp24
 + ramp25 ramp26 ramp27 ramp28 ramp29 ramp30 ramp31 good good_b vccd vdd vss gavot_sequencer
 
-* Until the bias-good detector and the out hold are drawn, en stands in for bias good and grip is unused.
-rgood_stand_in en_rx bgood 1k
-cw_grip grip vss 20f
-cw_gripb grip_b vss 20f
-
 * wire loads between blocks
+cw_gripb grip_b vss 20f
+cw_bgood bgood vss 20f
 cw_inm inm vss 30f
 cw_g g vss 20f
 cw_out out vss 60f
