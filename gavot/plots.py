@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from gavot import measure  # noqa: E402
+from gavot import measure, tester  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ROOT / "doc" / "figures"
@@ -73,23 +73,25 @@ def burst(run, corner, label):
 
 
 def enable(run, corner, label):
-    time, columns = load(run / "glitch" / corner / "edges.txt", 8)
+    time, columns = load(run / "glitch" / corner / "edges.txt", len(tester.RECORDED))
     # start after reset and the first clock edges, as the glitch bench's windows do
     kept = time >= 0.7e-6
-    time, (out, vmid, gain_node, inm, bias, clamp, last_leg, last_unit) = time[kept], [column[kept] for column in columns]
-    grid, filtered = measure.inband(time, out - vmid)
+    time = time[kept]
+    line = {name: column[kept] for name, column in zip(tester.RECORDED, columns)}
+    swing = line["v(out)"] - line["v(vmid)"]
+    grid, filtered = measure.inband(time, swing)
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(5, 5.2), dpi=100, sharex=True)
-    top.plot(time * 1e6, (out - vmid) * 1e3)
+    top.plot(time * 1e6, swing * 1e3)
     decorate(top, "", "out - vmid (mV)")
     middle.plot(grid * 1e6, filtered * 1e3, color="tab:red")
     decorate(middle, "", "2 to 8 MHz (mV)")
-    bottom.plot(time * 1e6, gain_node, label="G")
-    bottom.plot(time * 1e6, bias / 5 + 1, label="bias_on (scaled)")
-    bottom.plot(time * 1e6, clamp / 1.8 + 1, label="clamp unit 0 (scaled)")
-    bottom.plot(time * 1e6, last_leg / 5 + 1, label="hold leg 15 (scaled)")
-    bottom.plot(time * 1e6, last_unit / 1.8 + 1, label="ramp unit 31 (scaled)")
+    bottom.plot(time * 1e6, line["v(xdut.g)"], label="G")
+    bottom.plot(time * 1e6, line["v(xdut.seq_bias)"] / 5 + 1, label="bias_on (scaled)")
+    bottom.plot(time * 1e6, line["v(xdut.clamp_n0)"] / 1.8 + 1, label="clamp unit 0 (scaled)")
+    bottom.plot(time * 1e6, line["v(xdut.hold15)"] / 5 + 1, label="hold leg 15 (scaled)")
+    bottom.plot(time * 1e6, line["v(xdut.ramp31)"] / 1.8 + 1, label="ramp unit 31 (scaled)")
     decorate(bottom, "time (us)", "V", 6)
-    top.set_title(f"en high at 1 us, low at 11.5 us, gain 8, {corner}, {SOURCE}, {label}", fontsize=7)
+    top.set_title(f"en high at 1 us and low 1.5 us after ON, gain 8, {corner}, {SOURCE}, {label}", fontsize=7)
     save(figure, "enable.png")
 
 

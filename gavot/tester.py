@@ -18,11 +18,21 @@ HIGHEST_CODE = 31
 LIMIT_MV = 1.5
 LSB_RANGE_MV = (0.3, 3.0)
 
-# sequencer runs: 2 us past OFF, out settled within 5 mV, 1 ns steps at most
-GLITCH_STOP = 20
+# sequencer runs: en rises at 1 us, falls 1.5 us after ON and the run ends 1.5 us after OFF
+EN_AT = 1e-6
+UP_CYCLES = 140
+DOWN_CYCLES = 124
+ON_DWELL = 1.5e-6
+QUIET = 0.9e-6
+OFF_DWELL = 1.5e-6
 SETTLED_V = 5e-3
 MAX_STEP = "1n"
 BAND_LEAD = 0.3e-6
+
+# iref 5 us after en, and the order from bias good to ON
+IREF_LATE = 5e-6
+IREF_EDGE = 100e-9
+LATE_UP_CYCLES = 126
 
 # en changes by sequencer state, in clock cycles from the last change, starting from OFF
 CLOCK_PERIOD = 50e-9
@@ -52,8 +62,8 @@ REENABLE_CHANGES = [
     (85, 725.5, "late_reenable", "rise in HOLD, 700 ns after the clamps close"),
     (195, -725.5, "reenable", "fall in ON"),
 ]
-RECORDED = ("v(out)", "v(vmid)", "v(xdut.g)", "v(xdut.inm)", "v(xdut.seq_bias)", "v(xdut.clamp_n0)", "v(xdut.hold15)",
-            "v(xdut.ramp31)")
+RECORDED = ("v(out)", "v(vmid)", "v(xdut.g)", "v(xdut.xctl.ghold)", "v(xdut.seq_start)", "v(xdut.seq_bias)",
+            "v(xdut.clamp_n0)", "v(xdut.hold0)", "v(xdut.hold15)", "v(xdut.ramp31)")
 
 # design step, input-referred, and the reach of the second code
 NOMINAL_LSB_MV = 1.6
@@ -79,11 +89,12 @@ def trim_header(text):
     return text
 
 
-def write_deck(folder, enable, logic=False):
+def write_deck(folder, enable, logic=False, extra=()):
     """A deck of the amplifier at gain 8, trimmed to the code parameter, with en as given.
 
     With logic the sequencer runs in d_cosim from OFF. Without it the sequencer is held in ON, and en
-    starts at en_start, so the trim's operating points find the part enabled."""
+    starts at en_start, so the trim's operating points find the part enabled. extra lines go after
+    the fixture."""
     header = trim_header(Path(environment("SIGNOFF_HEADER")).read_text())
     netlist = environment("SIGNOFF_NETLIST")
     sequencer = ngspice.logic_lines(folder) if logic else [f".include {ROOT}/benches/seq_held.sp"]
@@ -99,6 +110,7 @@ def write_deck(folder, enable, logic=False):
         "xdut inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vccd clk rst_n vdd 0 gavot",
         f"ven en_s 0 {enable}",
         "vin in_s 0 dc {vdd/2}",
+        *extra,
         ".end", ""]))
     return deck
 
@@ -184,59 +196,106 @@ def trimmed(folder):
     return found
 
 
-def edges(folder, enable, stop, windows, quiet=None, bands=None):
+def clock_source(period):
+    """The fixture's clk source at another period, 1.8 V with 1 ns edges."""
+    return f"alter @vclk[pulse] = [ 0 1.8 {period / 2:.6g} 1n 1n {period / 2 - 1e-9:.6g} {period:.6g} ]"
+
+
+def edges(folder, enable, stop, period=CLOCK_PERIOD, iref_at=None):
     """Trim at 27 C and 4.5 V, then run en as given through the sequencer at the corner.
 
     The trim runs on the held deck and the edges on the logic deck, whose devices take the same
-    mismatch draws. windows maps each figure to the time window whose peak of |out - vmid| it
-    reports, in mV. quiet, a window of the enabled interval, gives drift_mv: the mean of out - vmid
-    there less the trimmed offset, in mV. bands maps each figure to the (start, stop) window whose
-    peak of out - vmid through the 2 to 8 MHz band-pass it reports, in mV."""
+    mismatch draws. With iref_at the reference is off until then and rises in 100 ns. Returns the
+    trim's figures and the record, {node: values} with its time."""
     found = trimmed(folder)
-    deck = write_deck(folder, enable, logic=True)
+    extra = []
+    if iref_at is not None:
+        extra = [f"ilate 0 iref pwl(0 0 {iref_at:.6g} 0 {iref_at + IREF_EDGE:.6g} 20u)"]
+    deck = write_deck(folder, enable, logic=True, extra=extra)
     with Session(deck, Path(folder) / "tester_logic.log") as session:
         at_corner(session, found["code"], enabled=False)
-        print(f"tester: en as {enable}, run to {stop} through the sequencer", flush=True)
+        session.command(clock_source(period))
+        if iref_at is not None:
+            session.command("alter iref dc = 0")
+        print(f"tester: en as {enable}, clock {1e-6 / period:.4g} MHz, run to {stop * 1e6:.4g} us through the sequencer",
+              flush=True)
         session.command(f"save {' '.join(RECORDED)}")
-        session.command(f"tran 1n {stop} 0 {MAX_STEP}")
+        session.command(f"tran 1n {stop:.6g} 0 {MAX_STEP}")
         session.command(f"linearize {' '.join(RECORDED)}")
         session.command(f"wrdata edges.txt {' '.join(RECORDED)}")
-        session.command("let swing = v(out)-v(vmid)")
-        for name, window in windows.items():
-            session.command(f"meas tran top max swing {window}")
-            session.command(f"meas tran bottom min swing {window}")
-            found[name] = max(abs(session.value("top")), abs(session.value("bottom"))) * 1e3
-        if quiet:
-            # the drift means nothing unless the order has reached ON
-            session.command(f"meas tran last_leg max v(xdut.hold15) {quiet}")
-            session.command(f"meas tran last_unit min v(xdut.ramp31) {quiet}")
-            session.command(f"meas tran bias_min min v(xdut.seq_bias) {quiet}")
-            vdd = float(environment("SIGNOFF_VDD"))
-            if session.value("last_leg") > 0.1 * vdd or session.value("last_unit") < 1.0 or session.value("bias_min") < 0.9 * vdd:
-                raise measure.MeasurementError(f"the order has not reached ON in the window {quiet}")
-            session.command(f"meas tran quiet avg swing {quiet}")
-            found["drift_mv"] = abs(session.value("quiet") * 1e3 - found["trimmed_offset_mv"])
-
     time, columns = measure.read_columns(Path(folder) / "edges.txt", len(RECORDED))
-    swing = columns[0] - columns[1]
-    for name, (start, stop) in (bands or {}).items():
-        # start the filter at rest shortly before its window, clear of the start of the record
+    if time[-1] < stop * (1 - 1e-6):
+        raise measure.MeasurementError(f"the run ended at {time[-1]:g} s, before {stop:g} s")
+    return found, time, dict(zip(RECORDED, columns))
+
+
+def check_levels(record, time, start, stop, state):
+    """Fail unless the order sits in ON (or OFF) over the window, by the lines that it drives."""
+    vdd = float(environment("SIGNOFF_VDD"))
+    inside = (time >= start) & (time <= stop)
+    bias = record["v(xdut.seq_bias)"][inside]
+    last_leg = record["v(xdut.hold15)"][inside]
+    if state == "ON":
+        reached = bias.min() > 0.9 * vdd and last_leg.max() < 0.1 * vdd and record["v(xdut.ramp31)"][inside].min() > 1.0
+    else:
+        reached = bias.max() < 0.1 * vdd and last_leg.min() > 0.9 * vdd
+    if not reached:
+        raise measure.MeasurementError(f"the order is not in {state} from {start:g} to {stop:g} s")
+
+
+def order_figures(found, time, record, en_at, fall_at, stop):
+    """Peaks, in-band peaks, drift, turn-on time and the G hold's departure of one enable and disable."""
+    swing = record["v(out)"] - record["v(vmid)"]
+    quiet = (fall_at - QUIET - 0.1e-6, fall_at - 0.1e-6)
+    check_levels(record, time, *quiet, "ON")
+    check_levels(record, time, stop - 0.3e-6, stop, "OFF")
+
+    found["on_mv"] = measure.window_peak(time, swing, en_at, fall_at) * 1e3
+    found["off_mv"] = measure.window_peak(time, swing, fall_at, stop) * 1e3
+    # start the filter at rest shortly before each window, clear of the start of the record
+    for name, (start, end) in {"inband_on_mv": (en_at, fall_at), "inband_off_mv": (fall_at, stop)}.items():
         kept = time >= start - BAND_LEAD
-        found[name] = measure.inband_peak(time[kept], swing[kept], start, stop) * 1e3
-    return found, time, swing, columns[RECORDED.index("v(xdut.hold15)")]
+        found[name] = measure.inband_peak(time[kept], swing[kept], start, end) * 1e3
+    final = measure.window_mean(time, swing, *quiet)
+    found["drift_mv"] = abs(final * 1e3 - found.pop("trimmed_offset_mv"))
+
+    # turn-on ends with the last hold leg open and out settled, whichever comes later
+    vdd = float(environment("SIGNOFF_VDD"))
+    settled = measure.settled_after(time, swing, final, SETTLED_V, en_at, quiet[1])
+    released = measure.first_crossing(time, -record["v(xdut.hold15)"], -0.5 * vdd, en_at, quiet[1])
+    found["turn_on_us"] = (max(settled, released) - en_at) * 1e6
+
+    # G against its hold reference, from the start hold's release to the first leg opening
+    let_go = measure.first_crossing(time, -record["v(xdut.seq_start)"], -0.5 * vdd, en_at, quiet[1])
+    first_leg = measure.first_crossing(time, -record["v(xdut.hold0)"], -0.5 * vdd, let_go, quiet[1])
+    departure = record["v(xdut.g)"] - record["v(xdut.xctl.ghold)"]
+    found["g_departure_mv"] = measure.window_peak(time, departure, let_go, first_leg) * 1e3
+    return found
+
+
+def order_run(folder, period, iref_late=False):
+    """One enable and disable through the sequencer at the clock period, iref late or on time."""
+    up = UP_CYCLES * period
+    if iref_late:
+        up = IREF_LATE + LATE_UP_CYCLES * period
+    fall_at = EN_AT + up + ON_DWELL
+    stop = fall_at + DOWN_CYCLES * period + OFF_DWELL
+    enable = f"pulse({{en_start}} 5 {EN_AT:.6g} 2n 2n {fall_at - EN_AT:.6g} 100u)"
+    found, time, record = edges(folder, enable, stop, period, EN_AT + IREF_LATE if iref_late else None)
+    return order_figures(found, time, record, EN_AT, fall_at, stop)
 
 
 def glitch(folder):
-    """Enable at 1 us and disable at 11.5 us, 2 us after ON is reached."""
-    found, time, swing, last_leg = edges(folder, "pulse({en_start} 5 1u 2n 2n 10.5u 60u)", f"{GLITCH_STOP}u",
-                               {"on_mv": "from=1u to=11.5u", "off_mv": f"from=11.5u to={GLITCH_STOP}u"},
-                               quiet="from=10.5u to=11.4u",
-                               bands={"inband_on_mv": (1e-6, 11.5e-6), "inband_off_mv": (11.5e-6, GLITCH_STOP * 1e-6)})
-    # turn-on ends with the last hold leg open and out settled, whichever comes later
-    final = measure.window_mean(time, swing, 10.5e-6, 11.4e-6)
-    settled = measure.settled_after(time, swing, final, SETTLED_V, 1e-6, 11.4e-6)
-    released = measure.first_crossing(time, -last_leg, -0.5 * float(environment("SIGNOFF_VDD")), 1e-6, 11.4e-6)
-    found["turn_on_us"] = (max(settled, released) - 1e-6) * 1e6
+    return order_run(folder, CLOCK_PERIOD)
+
+
+def glitch_16mhz(folder):
+    return order_run(folder, 62.5e-9)
+
+
+def glitch_late_iref(folder):
+    found = order_run(folder, CLOCK_PERIOD, iref_late=True)
+    found["peak_mv"] = max(found["on_mv"], found["off_mv"])
     return found
 
 
@@ -267,7 +326,9 @@ def reenable(folder):
         start = times[index] if index else START_US * 1e-6
         end = times[index + 1] if index + 1 < len(times) else stop
         windows.setdefault(group, []).append((start, end))
-    found, time, swing, _ = edges(folder, enable, f"{stop * 1e6:.5g}u", {})
+    found, time, record = edges(folder, enable, stop)
+    check_levels(record, time, stop - 0.3e-6, stop, "OFF")
+    swing = record["v(out)"] - record["v(vmid)"]
     for group, spans in windows.items():
         peak = max(measure.window_peak(time, swing, start, end) for start, end in spans)
         found[f"{group}_mv"] = peak * 1e3
@@ -277,7 +338,8 @@ def reenable(folder):
 
 
 def main():
-    procedures = {"offset": offset, "glitch": glitch, "reenable": reenable}
+    procedures = {"offset": offset, "glitch": glitch, "glitch_16mhz": glitch_16mhz, "glitch_late_iref": glitch_late_iref,
+                  "reenable": reenable}
     if len(sys.argv) != 2 or sys.argv[1] not in procedures:
         sys.exit(f"usage: python3 -m gavot.tester {'|'.join(procedures)}")
     ngspice.report("tester", procedures[sys.argv[1]], (SimulationError, measure.MeasurementError))
