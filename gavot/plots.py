@@ -75,7 +75,7 @@ def burst(run, corner, label):
 def enable(run, corner, label):
     time, columns = load(run / "glitch" / corner / "edges.txt", len(tester.RECORDED))
     # start after reset and the first clock edges, as the glitch bench's windows do
-    kept = time >= 0.7e-6
+    kept = time >= tester.EN_AT - 0.2e-6
     time = time[kept]
     line = {name: column[kept] for name, column in zip(tester.RECORDED, columns)}
     swing = line["v(out)"] - line["v(vmid)"]
@@ -91,7 +91,7 @@ def enable(run, corner, label):
     bottom.plot(time * 1e6, line["v(xdut.hold15)"] / 5 + 1, label="hold leg 15 (scaled)")
     bottom.plot(time * 1e6, line["v(xdut.ramp31)"] / 1.8 + 1, label="ramp unit 31 (scaled)")
     decorate(bottom, "time (us)", "V", 6)
-    top.set_title(f"en high at 1 us and low 1.5 us after ON, gain 8, {corner}, {SOURCE}, {label}", fontsize=7)
+    top.set_title(f"en high at 0.3 us and low 1.2 us after ON, gain 8, {corner}, {SOURCE}, {label}", fontsize=7)
     save(figure, "enable.png")
 
 

@@ -18,15 +18,16 @@ HIGHEST_CODE = 31
 LIMIT_MV = 1.5
 LSB_RANGE_MV = (0.3, 3.0)
 
-# sequencer runs: en rises at 1 us, falls 1.5 us after ON and the run ends 1.5 us after OFF
-EN_AT = 1e-6
+# sequencer runs: en rises at 0.3 us, falls 1.2 us after ON and the run ends 1.2 us after OFF
+EN_AT = 0.3e-6
 UP_CYCLES = 140
 DOWN_CYCLES = 124
-ON_DWELL = 1.5e-6
+ON_DWELL = 1.2e-6
 QUIET = 0.9e-6
-OFF_DWELL = 1.5e-6
+OFF_DWELL = 1.2e-6
 SETTLED_V = 5e-3
-MAX_STEP = "1n"
+# The clock's edges set most time points, and 5 ns moved no figure by more than 0.3 % from 1 ns.
+MAX_STEP = "5n"
 BAND_LEAD = 0.3e-6
 
 # iref 5 us after en, and the order from bias good to ON
