@@ -28,7 +28,7 @@ vstart seq_start 0 0
 vstartb seq_start_b 0 {vdd}
 vinm seq_inm 0 0
 vinmb seq_inm_b 0 {vdd}
-vgripb grip_b 0 pwl(0 0 10u 0 10.002u {vdd} 20u {vdd} 20.002u 0)
+vgripb grip_b 0 pwl(0 0 1 0)
 vhold hold 0 {vdd}
 
 * Gain node and inverting input, the core's current drawn from G
@@ -75,11 +75,13 @@ let g_drop_mv = (v(xdut.gref) - v(g)) * 1000
 echo "g_drop_mv = $&g_drop_mv"
 alter ig dc = 0
 
-* Measure the detector's current with en high and low
+* Measure the detector's current with en high, and with en low in OFF
 let i_high = @m.xdut.xbgen.msky130_fd_pr__nfet_g5v0d10v5[id] - @m.xdut.xbgs.msky130_fd_pr__pfet_g5v0d10v5[id]
 let detector_on_ua = i_high * 1e6
 echo "detector_on_ua = $&detector_on_ua"
 alter ven dc = 0
+alter vbias dc = 0
+alter vbiasb dc = $vddtxt
 op
 let i_low = @m.xdut.xbgen.msky130_fd_pr__nfet_g5v0d10v5[id] - @m.xdut.xbgs.msky130_fd_pr__pfet_g5v0d10v5[id]
 let detector_off_na = i_low * 1e9
@@ -87,8 +89,6 @@ echo "detector_off_na = $&detector_off_na"
 
 * Measure the capacitance that the open hold adds to out, disabled as in OFF
 echo "step: out hold open"
-alter vbias dc = 0
-alter vbiasb dc = $vddtxt
 alter vstart dc = $vddtxt
 alter vstartb dc = 0
 alter vinm dc = 0

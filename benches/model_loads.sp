@@ -22,9 +22,11 @@ iref 0 iref 20u
 rref iref 0 10meg
 xtrim iref bias_on bias_on_b tq4 tq3 tq2 tq1 tq0 tqb4 tqb3 tqb2 tqb1 tqb0 tup tlo nb pb vdd 0 gavot_trim
 * the sequencer's lines at their ON levels
-xctl von voff von voff voff voff voff g inm vmid iref nb pb bias_on bias_on_b g8_b
-+ tq4 tq3 tq2 tq1 tq0 tqb4 tqb3 tqb2 tqb1 tqb0 en_rx von voff voff von
-+ voff voff voff voff voff voff voff voff voff voff voff voff voff voff voff voff vdd 0 gavot_ctl
+xctl von voff von voff voff voff voff g inm out_ctl vmid iref nb pb bias_on bias_on_b g8_b
++ tq4 tq3 tq2 tq1 tq0 tqb4 tqb3 tqb2 tqb1 tqb0 en_rx bgood von voff voff von voff von voff voff
++ voff voff voff voff voff voff voff voff voff voff voff voff voff voff voff vdd 0 gavot_ctl
+* the out hold's pin, held at vmid; the model leaves out its load on out
+vout_ctl out_ctl vmid dc 0
 vg g 0 dc {g_hold} ac 0
 vinm inm vmid dc 0 ac 0
 

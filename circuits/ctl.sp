@@ -10,7 +10,11 @@ xia enb0 en_rx vdd vss gavot_ctl_inv
 * keeper, weak enough that 1 kOhm from the pin wins with 20 mV to spare
 xkeep en enb0 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * pull-down of about 40 nA, 1/480 of the reference
-xpull en nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* Its gate is filtered from nref, because the pin's edge reaches the gate through the channel and
+* would move nb, and out, at every en edge with the bias on.
+xpullr nref pull_gate vss sky130_fd_pr__res_high_po w=0.35 l=300
+xpullc pull_gate vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xpull en pull_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * gain and trim receivers, gated by the bias enable
 * A floating pin then finds the series NMOS of its NAND off, so it draws no current while disabled.
@@ -32,7 +36,10 @@ xiq0 tqb0 tq0 vdd vss gavot_ctl_inv
 * threshold, about 11 uA at tt. Vsg and the resistor both rise at the slow corners, so the trip
 * current moves less than either. xbghys adds a fifth while bgood is high, for hysteresis.
 xbgr vdd bgz vss sky130_fd_pr__res_high_po w=0.35 l=100
-xbgen bgz en_rx bgc vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* On with en or with the bias, so that it turns on and off only while the bias line is cut from
+* iref, because the copy's drain swing kicks nref through its overlap.
+xbgon enb0 bias_on_b bg_on vdd vss gavot_ctl_nand2 wn=1 wp=1
+xbgen bgz bg_on bgc vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * same size as the reference diode
 xbgcopy bgc nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xbghsw bgc bgood bgh vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -52,8 +59,14 @@ xib1 seq_bias_b bias_on vdd vss gavot_ctl_inv
 xib2 seq_bias bias_on_b vdd vss gavot_ctl_inv
 
 * start hold buffers
-xish1 seq_start_b g_start vdd vss gavot_ctl_inv
-xish2 seq_start g_start_b vdd vss gavot_ctl_inv
+* The start hold follows its line about 40 ns late, so that leg 0 of the G hold has closed before
+* it lets go.
+xishr1 seq_start_b g_start_delay_b vss sky130_fd_pr__res_high_po w=0.35 l=250
+xishc1 g_start_delay_b vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xish1 g_start_delay_b g_start vdd vss gavot_ctl_inv
+xishr2 seq_start g_start_delay vss sky130_fd_pr__res_high_po w=0.35 l=250
+xishc2 g_start_delay vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xish2 g_start_delay g_start_b vdd vss gavot_ctl_inv
 
 * inm hold buffers
 xiih1 seq_inm_b inm_hold vdd vss gavot_ctl_inv
@@ -95,7 +108,7 @@ xgbla gb_diode gb_diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 as=2.9 ad=
 xgblb gb_up gb_diode vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 * class-AB bias, 2 uA through a diode pair between the output gates
 * The sink copies the source through its own NMOS mirror, so the amplifier carries no difference
-* between the pb and nb mirrors; from the two lines directly it offset ghold by 10 mV.
+* between the pb and nb mirrors, which would offset ghold.
 xgbs gb_up pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xgbs2 gb_kd pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xgbkd gb_kd gb_kd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -117,11 +130,15 @@ xgbc gb_up vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 * error at each opening step. The resistor sits on the G side, so the switch charge goes into ghold,
 * and it is narrow to keep its capacitance off the gain node. G stays within about a volt of
 * mid-rail, so an NMOS switch with a 5 V gate conducts without a PMOS beside it.
-* Leg 0 closes only once the start hold is open, because the two would fight through it, and it
-* is 50 Ohm at ss_hot so that the core's start-up current moves G by about 20 mV.
-xl0n hold0 g_start_b leg0_off vdd vss gavot_ctl_nand2 wn=1 wp=1
-xl0i leg0_off leg0_fast vdd vss gavot_ctl_inv
-xl0r leg0_fast leg0_on vss sky130_fd_pr__res_high_po w=0.35 l=200
+* Leg 0 is closed only while the start hold is open, because the two would fight through it, and
+* it is 50 Ohm at ss_hot so that the core's start-up current moves G by about 20 mV.
+* Its gate rises through 100 kOhm, about 15 ns, to close well inside the start hold's delay, and
+* falls through 400 kOhm, about 60 ns, so that its overlap and channel charge reach G slowly.
+xl0n hold0 seq_start_b leg0_off vdd vss gavot_ctl_nand2 wn=1 wp=1
+xl0p leg0_up leg0_off vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xl0d leg0_down leg0_off vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xl0ru leg0_up leg0_on vss sky130_fd_pr__res_high_po w=0.35 l=100
+xl0rd leg0_down leg0_on vss sky130_fd_pr__res_high_po w=0.35 l=400
 xhn0 g leg0_on ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=4 as=21.75 ad=14.5 ps=151.74 pd=101.16
 xhr1 g gleg1 vss sky130_fd_pr__res_high_po w=0.35 l=1.36
 xhn1 gleg1 hold1 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -155,48 +172,75 @@ xhr15 g gleg15 vss sky130_fd_pr__res_high_po w=0.35 l=163.04
 xhn15 gleg15 hold15 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * out hold, common switch
-* Its gate moves through xgripr and xgripc, about 1 us each way, so the channel charge reaches out
-* as a few uA. It sits on the out side of the legs, so that while disabled out sees only its drain.
-xgripi grip_b grip_fast vdd vss gavot_ctl_inv
-xgripr1 grip_fast grip_soft vss sky130_fd_pr__res_high_po w=0.35 l=150
+* Its gate rises through two RC sections in about 1.1 us and falls in about 2 us, so that its overlap
+* and channel move the free out by under 2 mV. It sits on the out side of the legs, so that while
+* disabled out sees only its drain.
+xgripp grip_up grip_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xgripn grip_down grip_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xgripru grip_up grip_soft vss sky130_fd_pr__res_high_po w=0.35 l=150
+xgriprd grip_down grip_soft vss sky130_fd_pr__res_high_po w=0.35 l=400
 xgripc1 grip_soft vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xgripr2 grip_soft grip_gate vss sky130_fd_pr__res_high_po w=0.35 l=150
 xgripc2 grip_gate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xohc out grip_gate hold_common vss sky130_fd_pr__nfet_g5v0d10v5 w=900 l=0.5 nf=36 as=137.75 ad=130.5 ps=961.02 pd=910.44
+* 6.2 Ohm at ss_cold, 0.23 pF on out while open, the most that the disabled output can take
+xohc out grip_gate hold_common vss sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5 nf=24 as=94.25 ad=87 ps=657.54 pd=606.96
 
 * out hold legs, one per hold line, the first opened first
+* With j legs open the hold stands for R_cl(j) (1 - h) / h from out to vmid, where h = h0 (16 - j) / 16
+* is the share of the stage's error still held, so each step hands the loop an equal share. R_cl(j)
+* is the amplifier's output resistance with the G hold at the same step and out free, plus 8 times
+* the source resistance of vmid, because the hold's current shifts vmid under the input. The widths
+* come from R_cl(j) at tt with 12 Ohm in all; leg 1 is the widest because G's leg 0 takes the largest
+* share of the G hold. Each gate moves through 200 kOhm, so a leg's channel charge leaves slowly.
+* Beside each leg: on-resistance at ss_cold with out at vmid, and its capacitance on the common node.
+* 70.9 Ohm, 20 fF
 xohr0 hold0 ohg0 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xoh0 hold_common ohg0 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=19 l=0.5 nf=2 as=5.51 ad=2.755 ps=39.16 pd=19.58
+xoh0 hold_common ohg0 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=51.6 l=0.5 nf=4 as=11.223 ad=7.482 ps=79.14 pd=52.76
+* 34.5 Ohm, 41 fF
 xohr1 hold1 ohg1 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xoh1 hold_common ohg1 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=69.4 l=0.5 nf=6 as=13.417 ad=10.063 ps=94.85 pd=71.14
+xoh1 hold_common ohg1 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=106.1 l=0.5 nf=8 as=19.231 ad=15.384 ps=135.52 pd=108.42
+* 57.6 Ohm, 24 fF
 xohr2 hold2 ohg2 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xoh2 hold_common ohg2 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=43.8 l=0.5 nf=4 as=9.526 ad=6.351 ps=67.44 pd=44.96
+xoh2 hold_common ohg2 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=63.5 l=0.5 nf=6 as=12.277 ad=9.207 ps=86.99 pd=65.24
+* 85.1 Ohm, 17 fF
 xohr3 hold3 ohg3 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xoh3 hold_common ohg3 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=30.2 l=0.5 nf=2 as=8.758 ad=4.379 ps=61.56 pd=30.78
+xoh3 hold_common ohg3 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=43 l=0.5 nf=4 as=9.352 ad=6.235 ps=66.24 pd=44.16
+* 115 Ohm, 12 fF
 xohr4 hold4 ohg4 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xoh4 hold_common ohg4 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=22.3 l=0.5 nf=2 as=6.467 ad=3.233 ps=45.76 pd=22.88
+xoh4 hold_common ohg4 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=31.7 l=0.5 nf=4 as=6.895 ad=4.596 ps=49.29 pd=32.86
+* 148 Ohm, 10 fF
 xohr5 hold5 ohg5 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xoh5 hold_common ohg5 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=17.1 l=0.5 as=4.959 ad=4.959 ps=34.78 pd=34.78
+xoh5 hold_common ohg5 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=24.8 l=0.5 nf=2 as=7.192 ad=3.596 ps=50.76 pd=25.38
+* 179 Ohm, 8 fF
 xohr6 hold6 ohg6 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xoh6 hold_common ohg6 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=13.6 l=0.5 as=3.944 ad=3.944 ps=27.78 pd=27.78
+xoh6 hold_common ohg6 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=20.5 l=0.5 nf=2 as=5.945 ad=2.972 ps=42.16 pd=21.08
+* 209 Ohm, 10 fF
 xohr7 hold7 ohg7 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xoh7 hold_common ohg7 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=11.1 l=0.5 as=3.219 ad=3.219 ps=22.78 pd=22.78
+xoh7 hold_common ohg7 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=17.7 l=0.5 as=5.133 ad=5.133 ps=35.98 pd=35.98
+* 230 Ohm, 9 fF
 xohr8 hold8 ohg8 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xoh8 hold_common ohg8 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=9.3 l=0.5 as=2.697 ad=2.697 ps=19.18 pd=19.18
+xoh8 hold_common ohg8 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* 243 Ohm, 9 fF
 xohr9 hold9 ohg9 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xoh9 hold_common ohg9 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=7.8 l=0.5 as=2.262 ad=2.262 ps=16.18 pd=16.18
+xoh9 hold_common ohg9 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=15.1 l=0.5 as=4.379 ad=4.379 ps=30.78 pd=30.78
+* 246 Ohm, 8 fF
 xohr10 hold10 ohg10 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xoh10 hold_common ohg10 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=6.7 l=0.5 as=1.943 ad=1.943 ps=13.98 pd=13.98
+xoh10 hold_common ohg10 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=14.9 l=0.5 as=4.321 ad=4.321 ps=30.38 pd=30.38
+* 238 Ohm, 9 fF
 xohr11 hold11 ohg11 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xoh11 hold_common ohg11 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=5.9 l=0.5 as=1.711 ad=1.711 ps=12.38 pd=12.38
+xoh11 hold_common ohg11 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=15.4 l=0.5 as=4.466 ad=4.466 ps=31.38 pd=31.38
+* 219 Ohm, 10 fF
 xohr12 hold12 ohg12 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xoh12 hold_common ohg12 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=5.2 l=0.5 as=1.508 ad=1.508 ps=10.98 pd=10.98
+xoh12 hold_common ohg12 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=16.8 l=0.5 as=4.872 ad=4.872 ps=34.18 pd=34.18
+* 188 Ohm, 8 fF
 xohr13 hold13 ohg13 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xoh13 hold_common ohg13 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=4.7 l=0.5 as=1.363 ad=1.363 ps=9.98 pd=9.98
+xoh13 hold_common ohg13 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=19.5 l=0.5 nf=2 as=5.655 ad=2.827 ps=40.16 pd=20.08
+* 151 Ohm, 9 fF
 xohr14 hold14 ohg14 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xoh14 hold_common ohg14 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=0.5 as=1.305 ad=1.305 ps=9.58 pd=9.58
+xoh14 hold_common ohg14 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=24.3 l=0.5 nf=2 as=7.047 ad=3.523 ps=49.76 pd=24.88
+* 111 Ohm, 13 fF
 xohr15 hold15 ohg15 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xoh15 hold_common ohg15 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=129.2 l=0.5 nf=10 as=22.481 ad=18.734 ps=158.52 pd=132.1
+xoh15 hold_common ohg15 vmid vss sky130_fd_pr__nfet_g5v0d10v5 w=33 l=0.5 nf=4 as=7.177 ad=4.785 ps=51.24 pd=34.16
 
 * wire loads
 cw_enrx en_rx vss 10f

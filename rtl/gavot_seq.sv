@@ -20,7 +20,7 @@ module gavot_seq (
   } state_t;
 
   // dwell counts, each the last count of its state
-  localparam logic [4:0] GRIP_LAST      = 5'd29;
+  localparam logic [4:0] GRIP_LAST      = 5'd19;
   localparam logic [4:0] BIAS_LAST      = 5'd19;
   localparam logic [4:0] TRICKLE_LAST   = 5'd5;
   localparam logic [4:0] SETTLE_LAST    = 5'd9;
