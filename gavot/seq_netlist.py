@@ -25,14 +25,14 @@ def logic_outputs():
 
 
 def shifted():
-    """(logic output, out, out_b, forced-state pin, port) for each level shifter.
+    """(logic output, out, out_b, forced-state pin or None, port) for each level shifter.
 
     The forced state leaves the amplifier unbiased with G held and out free, so start_hold is
-    preset and the other forced lines are cleared. The port is the polarity that the amplifier
-    takes: hold high closes a G hold leg and an out hold leg.
+    preset and the other forced lines are cleared. The hold lines have no forced state. The port is
+    the polarity that the amplifier takes: hold high closes a G hold leg and an out hold leg.
     """
     rows = [(name, name, f"{name}_b", "preset" if name == "start_hold" else "clear", name) for name in FORCED]
-    rows += [(f"hold{index}", f"hold{index}", f"hold_b{index}", "preset", f"hold{index}") for index in range(UNITS)]
+    rows += [(f"hold{index}", f"hold{index}", f"hold_b{index}", None, f"hold{index}") for index in range(UNITS)]
     return rows
 
 
@@ -106,7 +106,7 @@ def subcircuit():
         lines.append(f"b{name} {logic_net(name)} vss v = v({name}_u) * v(vccd, vss)")
     lines += ["", "* level shifters, the single lines forced by the detector"]
     for name, out, out_b, forced, _ in shifted():
-        if name in FORCED:
+        if forced:
             clear, preset = ("good_b", "vss") if forced == "clear" else ("vss", "good_b")
             lines.append(f"xshift_{name} {logic_net(name)} {out} {out_b} {clear} {preset} good vccd vdd vss gavot_shift")
         else:

@@ -31,26 +31,34 @@ OFF_CYCLES = 123
 SETTLE_CYCLES = 40
 START_US = 1.0
 REENABLE_CHANGES = [
-    (0, 0, "reenable", "rise in OFF"),
-    (12, 0, "reenable", "fall in BIAS"),
-    (4, 0, "reenable", "rise in STOP"),
-    (31, 0, "reenable", "fall in OPEN"),
-    (6, 0, "reenable", "rise in CLAMP"),
-    (55, 0, "reenable", "fall in TRICKLE"),
-    (55, 0, "reenable", "rise in OFF"),
-    (100, 0, "reenable", "fall in RAMP_UP"),
-    (30, 0, "reenable", "rise in TAIL"),
-    (44, 0, "reenable", "fall in SETTLE"),
-    (59, 0, "reenable", "rise in RAMP_DOWN"),
-    # The last clamp unit closes at the 85th edge after a fall in ON, and at the 100th after a fall
-    # in RELEASE; an edge lies 25.5 ns after a change on the falling edge.
-    (57, 0, "late_reenable", "fall in ON"),
-    (85, 35.5, "late_reenable", "rise in HOLD, 10 ns after the clamps close"),
-    (163, -35.5, "late_reenable", "fall in RELEASE"),
-    (100, 325.5, "late_reenable", "rise in HOLD, 300 ns after the clamps close"),
-    (195, -325.5, "late_reenable", "fall in ON"),
-    (85, 725.5, "late_reenable", "rise in HOLD, 700 ns after the clamps close"),
-    (195, -725.5, "reenable", "fall in ON"),
+    (0, None, "reenable", "rise in OFF"),
+    (1, None, "reenable", "fall in GRIP"),
+    (1, None, "reenable", "rise in LOOSE"),
+    (21, None, "reenable", "fall in BIAS"),
+    (1, None, "reenable", "rise in STOP"),
+    (21, None, "reenable", "fall in OPEN"),
+    (1, None, "reenable", "rise in CLAMP"),
+    (17, None, "reenable", "fall in TRICKLE"),
+    (1, None, "reenable", "rise in CLAMP"),
+    (8, None, "reenable", "fall in RAMP_UP"),
+    (2, None, "reenable", "rise in TAIL"),
+    (33, None, "reenable", "fall in SETTLE"),
+    (1, None, "reenable", "rise in RAMP_DOWN"),
+    (12, None, "reenable", "fall in RELEASE"),
+    (1, None, "reenable", "rise in GRAB"),
+    (31, None, "reenable", "fall in ON"),
+    # A late rise is counted to the falling edge just before the rising edge at which the last clamp
+    # unit closes, 92 cycles after a fall in ON and 3 after a fall in OPEN. The rise 300 ns after it
+    # enters BIAS at an edge that depends on the clock, so the fall in BIAS that follows puts the
+    # order back on the same cycle at 16, 20 and 25 MHz.
+    (92, 10, "late_reenable", "rise in STOP, 10 ns after the clamps close"),
+    (22, None, "late_reenable", "fall in OPEN"),
+    (3, 300, "late_reenable", "rise in STOP, 300 ns after the clamps close"),
+    (9, None, "late_reenable", "fall in BIAS"),
+    (1, None, "late_reenable", "rise in STOP"),
+    (21, None, "late_reenable", "fall in OPEN"),
+    (3, 700, "late_reenable", "rise in LOOSE, 700 ns after the clamps close"),
+    (19, None, "reenable", "fall in GRIP"),
 ]
 RECORDED = ("v(out)", "v(vmid)", "v(xdut.g)", "v(xdut.inm)", "v(xdut.seq_bias)", "v(xdut.clamp_n0)", "v(xdut.hold15)",
             "v(xdut.ramp31)")
@@ -240,14 +248,18 @@ def glitch(folder):
     return found
 
 
-def en_pwl(changes, start_us):
-    """An en source that changes as listed, each change a number of clock cycles and ns after the last.
+def en_pwl(changes, start_us, period=CLOCK_PERIOD):
+    """An en source that changes as listed, each change a number of clock periods after the last.
 
     Returns the source and the time of each change. A change with no ns lands on the clock's falling
-    edge, half a cycle from the edges that sample en."""
-    points, level, time, times = ["0 0"], 0, start_us * 1e-6, []
-    for cycles, extra_ns, *_ in changes:
-        time += cycles * CLOCK_PERIOD + extra_ns * 1e-9
+    edge, half a period before the edge that samples en. A change with ns lands that long after the
+    middle of the next rising edge, half a period and half of the clock's 1 ns edge later, and the
+    change after it is counted from the falling edge again."""
+    rising_edge = period / 2 + 0.5e-9
+    points, level, grid, times = ["0 0"], 0, start_us * 1e-6, []
+    for cycles, after_edge_ns, *_ in changes:
+        grid += cycles * period
+        time = grid if after_edge_ns is None else grid + rising_edge + after_edge_ns * 1e-9
         times.append(time)
         points.append(f"{time:.7g} {5 * level}")
         level = 1 - level

@@ -34,7 +34,7 @@ module gavot_seq (
   logic       clock_on, state_clk;
   state_t     state, next_state;
   logic [4:0] count, next_count;
-  logic       clamps_nearly_open, clamps_nearly_closed, legs_open, legs_closed;
+  logic       clamps_nearly_open, clamps_nearly_closed, legs_open, legs_closed, legs_turn;
   logic       ramp_nearly_full, ramp_nearly_empty;
 
   // thermometer ends, with one unit still to move where a state leaves with its last unit
@@ -46,8 +46,9 @@ module gavot_seq (
   assign ramp_nearly_empty    = !ramp[1];
 
   // Gate the clock of every flop, the synchronisers included. en_seen is set at once by en and
-  // cleared only on a gated edge, so the gate's enable falls only just after an edge and never
-  // cuts a clock pulse short. In OFF every flop but the first of each synchroniser holds its D.
+  // cleared only on a gated edge, so the gate's enable falls only just after an edge, while the
+  // gate's latch is closed. Its rise can come at any time and may shorten the first pulse, so in
+  // OFF every flop but the first of each synchroniser holds its D.
   assign clock_on = en_seen || en_meta || en_sync || state != OFF;
 
   sky130_fd_sc_hd__dlclkp_1 clock_gate (
@@ -69,9 +70,11 @@ module gavot_seq (
   );
 
   // synchronise en and the bias-good detector
+  // good_sync is cleared on entering OFF, so that it holds its D there like every later flop.
   always_ff @(posedge state_clk or negedge rst_n)
     if (!rst_n) {en_sync, en_meta, good_sync, good_meta} <= 4'b0000;
-    else        {en_sync, en_meta, good_sync, good_meta} <= {en_meta, en_1v8, good_meta, bias_good_1v8};
+    else        {en_sync, en_meta, good_sync, good_meta} <=
+                  {en_meta, en_1v8, good_meta && next_state != OFF, bias_good_1v8};
 
   // next state
   always_comb begin
@@ -110,8 +113,12 @@ module gavot_seq (
   end
 
   // Count cycles in the entered state; BIAS counts only cycles with the bias good.
+  // A turn between RELEASE and GRAB keeps counting, so the legs stay two cycles apart.
+  assign legs_turn = (state == RELEASE && next_state == GRAB) || (state == GRAB && next_state == RELEASE);
+
   always_comb
-    if (next_state != state || next_state == OFF || next_state == ON) next_count = '0;
+    if (legs_turn) next_count = count + 5'd1;
+    else if (next_state != state || next_state == OFF || next_state == ON) next_count = '0;
     else if (next_state == BIAS && !good_sync) next_count = '0;
     else next_count = count + 5'd1;
 

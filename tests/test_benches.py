@@ -79,18 +79,33 @@ def test_trim_header_refuses_a_header_without_temperature():
 
 
 def test_en_changes_land_on_the_clock_falling_edge():
-    enable, times = tester.en_pwl([(0, 0, "a", ""), (12, 0, "a", ""), (85, 35.5, "b", "")], 1.0)
+    enable, times = tester.en_pwl([(0, None, "a", ""), (12, None, "a", ""), (7, None, "b", "")], 1.0)
     assert times[0] == pytest.approx(1e-6)
     assert times[1] == pytest.approx(1.6e-6)
-    assert times[2] == pytest.approx(1.6e-6 + 85 * 50e-9 + 35.5e-9)
-    assert enable.startswith("pwl(0 0 1e-06 0 1.002e-06 5 1.6e-06 5 1.602e-06 0 ")
+    assert times[2] == pytest.approx(1.95e-6)
+    assert enable.startswith("pwl(0 0 1e-06 0 1.002e-06 5 1.6e-06 5 1.602e-06 0 1.95e-06 0 1.952e-06 5)")
 
 
-def test_reenable_changes_alternate_and_return_to_the_clock_phase():
+def test_late_changes_follow_the_rising_edge_and_the_next_returns_to_the_grid():
+    changes = [(0, None, "a", ""), (85, 10, "b", ""), (3, None, "a", "")]
+    for period in (62.5e-9, 50e-9, 40e-9):
+        _, times = tester.en_pwl(changes, 1.0, period)
+        assert times[1] == pytest.approx(1e-6 + 85 * period + period / 2 + 0.5e-9 + 10e-9)
+        assert times[2] == pytest.approx(1e-6 + 88 * period)
+    _, times = tester.en_pwl(changes, 1.0)
+    assert times[1] - times[0] == pytest.approx(85 * 50e-9 + 35.5e-9)
+
+
+def test_reenable_changes_alternate_and_cover_every_state():
     changes = tester.REENABLE_CHANGES
-    assert sum(extra for _, extra, *_ in changes) == pytest.approx(0)
     assert [label.split()[0] for *_, label in changes] == ["rise", "fall"] * (len(changes) // 2)
     assert {group for _, _, group, _ in changes} == {"reenable", "late_reenable"}
+    states = {label.split()[2].rstrip(",") for *_, label in changes}
+    assert states == {"OFF", "GRIP", "BIAS", "OPEN", "TRICKLE", "RAMP_UP", "SETTLE", "RELEASE", "ON", "GRAB",
+                      "RAMP_DOWN", "TAIL", "CLAMP", "STOP", "LOOSE"}
+    late = [after for _, after, *_ in changes if after is not None]
+    assert late == [10, 300, 700]
+    assert all(cycles >= 1 for cycles, *_ in changes[1:])
 
 
 def test_logic_link_is_lower_case_and_points_at_the_program(tmp_path):

@@ -5,19 +5,23 @@
 module reset_tb;
 
   localparam int SEED_RESETS = 4242;
-  localparam int RESETS = 240;
-  localparam int RESTART_LIMIT = 238;
+  localparam int RESETS = 300;
   localparam int STATE_LIMIT = 400;
   localparam int REPORTED = 20;
+  localparam int OUTPUT_BITS = 4 + 16 + 16 + 32;
 
-  typedef enum int {ANYWHERE, IN_ON, IN_RAMP_UP, CLOCK_STOPPED} target_e;
+  // the longest order, 138 cycles, and the edge on which the loop looks
+  localparam int RESTART_LIMIT = 140;
+
+  typedef enum int {ANYWHERE, IN_ON, IN_RAMP_UP, IN_BIAS_WAITING, CLOCK_STOPPED} target_e;
 
   logic        clk = 1'b0;
   logic        clock_running = 1'b1;
   logic        rst_n;
   logic        en = 1'b0;
+  logic        bias_good = 1'b0;
   realtime     period = 50.0;
-  logic        bias_on, start_hold;
+  logic        bias_on, start_hold, inm_hold, grip;
   logic [15:0] clamp, hold;
   logic [31:0] ramp;
 
@@ -26,9 +30,9 @@ module reset_tb;
   int          wrong_bits = 0;
   int          restart_misses = 0;
   int          target_misses = 0;
-  int          resets_by_target[4];
+  int          resets_by_target[5];
 
-  gavot_seq dut (.en_1v8(en), .*);
+  gavot_seq dut (.en_1v8(en), .bias_good_1v8(bias_good), .*);
   sequencer_checks checks (.*);
 
   always begin
@@ -41,11 +45,19 @@ module reset_tb;
   endfunction
 
   function automatic bit at_on();
-    return bias_on === 1'b1 && start_hold === 1'b0 && clamp === 16'h0 && hold === 16'h0 && ramp === '1;
+    return bias_on === 1'b1 && start_hold === 1'b0 && inm_hold === 1'b0 && grip === 1'b1
+           && clamp === 16'h0 && hold === 16'h0 && ramp === '1;
   endfunction
 
   function automatic bit at_off();
-    return bias_on === 1'b0 && start_hold === 1'b1 && clamp === 16'hffff && hold === 16'hffff && ramp === '0;
+    return bias_on === 1'b0 && start_hold === 1'b1 && inm_hold === 1'b0 && grip === 1'b0
+           && clamp === 16'hffff && hold === 16'hffff && ramp === '0;
+  endfunction
+
+  // waiting in BIAS for the bias good, with out held
+  function automatic bit held_waiting();
+    return bias_on === 1'b1 && start_hold === 1'b1 && inm_hold === 1'b1 && grip === 1'b1
+           && clamp === 16'hffff && hold === 16'hffff && ramp === '0;
   endfunction
 
   // a point inside the cycle, clear of both clock edges
@@ -55,13 +67,13 @@ module reset_tb;
 
   // count output bits that are unknown, or known but not at their OFF value
   task automatic check_off(string when);
-    logic [67:0] outputs, off;
+    logic [OUTPUT_BITS - 1:0] outputs, off;
     int unknown, wrong;
-    outputs = {bias_on, start_hold, clamp, hold, ramp};
-    off = {1'b0, 1'b1, 16'hffff, 16'hffff, 32'h0};
+    outputs = {bias_on, start_hold, inm_hold, grip, clamp, hold, ramp};
+    off = {1'b0, 1'b1, 1'b0, 1'b0, 16'hffff, 16'hffff, 32'h0};
     unknown = 0;
     wrong = 0;
-    for (int i = 0; i < 68; i++)
+    for (int i = 0; i < OUTPUT_BITS; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown++;
       else if (outputs[i] !== off[i]) wrong++;
     unknown_bits += unknown;
@@ -76,6 +88,7 @@ module reset_tb;
     case (target)
       IN_ON: begin
         en = 1'b1;
+        bias_good = 1'b1;
         cycles = 0;
         while (!at_on() && cycles < STATE_LIMIT) begin
           @(posedge clk);
@@ -86,6 +99,7 @@ module reset_tb;
       end
       IN_RAMP_UP: begin
         en = 1'b0;
+        bias_good = 1'b0;
         cycles = 0;
         while (!at_off() && cycles < STATE_LIMIT) begin
           @(posedge clk);
@@ -93,6 +107,7 @@ module reset_tb;
         end
         into_cycle();
         en = 1'b1;
+        bias_good = 1'b1;
         cycles = 0;
         while (ramp === '0 && cycles < STATE_LIMIT) begin
           @(posedge clk);
@@ -104,9 +119,21 @@ module reset_tb;
           @(posedge clk);
         end
       end
+      IN_BIAS_WAITING: begin
+        en = 1'b1;
+        bias_good = 1'b0;
+        cycles = 0;
+        while (!held_waiting() && cycles < STATE_LIMIT) begin
+          @(posedge clk);
+          cycles++;
+        end
+        if (!held_waiting()) target_misses++;
+        repeat (pick(0, 60)) @(posedge clk);
+      end
       default: begin
         repeat (pick(0, 4)) begin
-          en = ~en;
+          if (pick(0, 3) == 0) bias_good = ~bias_good;
+          else en = ~en;
           repeat (pick(1, 120)) @(posedge clk);
           into_cycle();
         end
@@ -139,6 +166,7 @@ module reset_tb;
     into_cycle();
     check_off("before release");
     en = pick(0, 1);
+    bias_good = pick(0, 1);
     rst_n = 1'b1;
     @(posedge clk);
     into_cycle();
@@ -146,6 +174,7 @@ module reset_tb;
 
     // the order must start again from OFF
     en = 1'b1;
+    bias_good = 1'b1;
     begin
       int cycles = 0;
       while (!at_on() && cycles < RESTART_LIMIT) begin
@@ -158,6 +187,7 @@ module reset_tb;
       end
     end
     en = pick(0, 1);
+    bias_good = pick(0, 1);
     repeat (pick(1, 150)) @(posedge clk);
   endtask
 
@@ -174,17 +204,19 @@ module reset_tb;
     into_cycle();
 
     for (int index = 0; index < RESETS; index++) begin
-      case (index % 8)
+      case (index % 10)
         0, 1, 2: reset_once(ANYWHERE);
         3, 4: reset_once(IN_ON);
         5, 6: reset_once(IN_RAMP_UP);
+        7, 8: reset_once(IN_BIAS_WAITING);
         default: reset_once(CLOCK_STOPPED);
       endcase
       if (index % 60 == 59) $display("reset bench: %0d resets done", index + 1);
     end
 
-    $display("reset bench: %0d anywhere, %0d in ON, %0d in RAMP_UP, %0d with the clock stopped",
-             resets_by_target[ANYWHERE], resets_by_target[IN_ON], resets_by_target[IN_RAMP_UP], resets_by_target[CLOCK_STOPPED]);
+    $display("reset bench: %0d anywhere, %0d in ON, %0d in RAMP_UP, %0d waiting in BIAS, %0d with the clock stopped",
+             resets_by_target[ANYWHERE], resets_by_target[IN_ON], resets_by_target[IN_RAMP_UP],
+             resets_by_target[IN_BIAS_WAITING], resets_by_target[CLOCK_STOPPED]);
     checks.report();
     $display("reset bench result: %0d unknown output bits, %0d wrong output bits, %0d restart misses, %0d target misses, %0d assertion failures",
              unknown_bits, wrong_bits, restart_misses, target_misses, checks.failures);
