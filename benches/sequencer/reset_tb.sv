@@ -120,8 +120,15 @@ module reset_tb;
         end
       end
       IN_BIAS_WAITING: begin
-        en = 1'b1;
+        en = 1'b0;
         bias_good = 1'b0;
+        cycles = 0;
+        while (!at_off() && cycles < STATE_LIMIT) begin
+          @(posedge clk);
+          cycles++;
+        end
+        into_cycle();
+        en = 1'b1;
         cycles = 0;
         while (!held_waiting() && cycles < STATE_LIMIT) begin
           @(posedge clk);

@@ -2,80 +2,108 @@
 
 The turn-on sequencer replaces the current-starved MIM delays of gavot_ctl with counted clock cycles, so that the enable order no longer moves with process, supply and temperature. Every control that moves out does so in small steps at the clock rate. A step train at 10 to 20 MHz puts its energy at and above the top of the transducer band (2 to 8 MHz), and an envelope of 1.6 us or longer puts its energy below 1 MHz. A single switch that moves out, even with a 60 ns edge, keeps about 85 % of a hard step's in-band peak, while a 16-unit thermometer stepped every 2 cycles keeps about 6 % of it. The in-band peak of each edge (out − vmid through a fourth-order Butterworth band-pass of 2 to 8 MHz) must stay within 3 mV at every corner.
 
-The enable order is the disable order run backwards. At enable, inm and G are held at vmid by the start hold while the bias, the servo and the core start, and the start hold is released while the output stage is still clamped. The clamps then open and the trickle brings both output gates to conduction with G held by the G hold. The G hold is released at trickle bias, and the stage bias ramps up with the loop closed. At disable, the stage bias ramps down first with the loop closed, then the clamps close while G and inm stay free, and only then are G and inm held and the bias turned off.
-
-The first cut held G through the whole ramp, as the analog order did. Its run at tt showed out moving by +14.6 and −7.2 mV halfway up the ramp, 11.3 mV in band, because the gp side's bias follows the gn side's through a turnaround that lags at low current, and a held G leaves that imbalance uncorrected. The bias current of the output stage only scales its followers, so G at trickle bias is within a few mV of G at full bias, and the loop can take over there.
+The output stage changes its bias or its clamps only while out is held at vmid by the out hold. At enable the out hold's common switch closes first, with the bias still off. The bias then starts with inm and G held, and the order waits until the bias-good detector reports the reference current. The clamps open, the trickle brings both output gates to conduction and the stage bias ramps up, all with out and G held. Only then do the G hold and out hold legs open together, step by step, so that the loop and not the stage sets out when it is let go. Disable runs the same steps backwards and opens the out hold last, so that the disabled output is free.
 
 ## Ports
 
-gavot_seq is synthesisable SystemVerilog on sky130hd at vccd (1.62 to 1.98 V). Its inputs are clk (20 MHz nominal, 16 to 25 MHz allowed), rst_n and en_1v8 (en shifted down, taken through two flops inside on the free-running clock). Every output comes from a flop.
+gavot_seq is synthesisable SystemVerilog on sky130_fd_sc_hd at vccd (1.62 to 1.98 V). Every output comes from a flop, and a 1 on clamp or hold closes that unit.
 
-| output | drives | level | function |
-|---|---|---|---|
-| bias_on | trim bias enable, ctl receivers | 5 V through a level shifter | 1 from the first cycle of the order to its last |
-| start_hold | inm start hold and G start hold | 5 V through a level shifter, slow edge of about 1 us | 1 holds inm and G at vmid |
-| clamp[15:0] | output-stage clamps | NMOS units at 1.8 V, PMOS units through level shifters | thermometer, one unit every 2 cycles (1.6 us each way) |
-| hold[15:0] | G hold legs | 5 V through level shifters | thermometer, one leg every 2 cycles (1.6 us each way) |
-| ramp[31:0] | output-stage bias reference | 1.8 V to NMOS switch gates | thermometer of 32 units of nref/32, one a cycle, before the 29 kOhm and 10 pF filter |
+| port | direction | function |
+|---|---|---|
+| clk | in | clock, 20 MHz nominal, 16 to 25 MHz allowed |
+| rst_n | in | 0 forces OFF at once |
+| en_1v8 | in | en, shifted down, taken through two flops inside |
+| bias_good_1v8 | in | the bias-good detector, shifted down, taken through two flops inside |
+| bias_on | out | 1 biases the core, the trim and the receivers |
+| start_hold | out | 1 closes the G start hold (G to vmid) |
+| inm_hold | out | 1 closes the inm hold (inm to vmid) |
+| grip | out | 1 closes the out hold's common switch; its slow edges of about 1 us are made on the 5 V side |
+| clamp[15:0] | out | clamp units, one unit a cycle |
+| hold[15:0] | out | G hold leg k and out hold leg k, on one line each, one leg every 2 cycles |
+| ramp[31:0] | out | ramp units of nref/32 each, one a cycle, before the 29 kOhm and 10 pF filter |
 
-Each thermometer is a shift register that shifts in a 1 or a 0 on each of its steps, so exactly one unit changes a step and no decoder can glitch. The legs and units are sized so that each step moves out by about the same amount.
+Each thermometer is a shift register that shifts in a 1 or a 0 on each of its steps, so exactly one unit changes a step and no decoder can glitch. Opening shifts a 0 in at unit 0 and closing shifts a 1 back in at unit 15, so the last unit opened is the first to close, and a thermometer that reverses halfway still changes one unit a step.
 
 ## Order
 
-Cycles are of a 20 MHz clock.
+| state | bias_on | start_hold | inm_hold | grip | clamp | hold | ramp | leaves when |
+|---|---|---|---|---|---|---|---|---|
+| OFF | 0 | 1 | 0 | 0 | closed | closed | 0 | en high |
+| GRIP | 0 | 1 | 1 | 1 | closed | closed | 0 | 20 cycles: out held before any bias moves |
+| BIAS | 1 | 1 | 1 | 1 | closed | closed | 0 | 20 cycles of bias good in a row |
+| OPEN | 1 | 0 | 0 | 1 | one unit opens a cycle | closed | 0 | every clamp unit open |
+| TRICKLE | 1 | 0 | 0 | 1 | open | closed | 0 | 6 cycles |
+| RAMP_UP | 1 | 0 | 0 | 1 | open | closed | one more unit a cycle | all 32 units on |
+| SETTLE | 1 | 0 | 0 | 1 | open | closed | all | 10 cycles: the ramp filter settles |
+| RELEASE | 1 | 0 | 0 | 1 | open | one leg opens every 2 cycles | all | every leg open |
+| ON | 1 | 0 | 0 | 1 | open | open | all | en low |
+| GRAB | 1 | 0 | 0 | 1 | open | one leg closes every 2 cycles | all | every leg closed |
+| RAMP_DOWN | 1 | 0 | 0 | 1 | open | closed | one less unit a cycle | every unit off |
+| TAIL | 1 | 0 | 0 | 1 | open | closed | 0 | 10 cycles |
+| CLAMP | 1 | 0 | 0 | 1 | one unit closes a cycle | closed | 0 | every clamp unit closed |
+| STOP | 1 for 5 cycles, then 0 | 1 | 1 | 1 | closed | closed | 0 | 10 cycles |
+| LOOSE | 0 | 1 | 1 | 0 | closed | closed | 0 | 20 cycles, then OFF |
 
-| state | bias_on | start_hold | clamp | hold | ramp | leaves when |
-|---|---|---|---|---|---|---|
-| OFF | 0 | 1 | closed | closed | 0 | en_sync = 1 |
-| BIAS | 1 | 1 | closed | closed | 0 | 20 cycles: bias, servo and core start with inm and G held |
-| OPEN | 1 | 0 | one unit opens every 2 cycles | closed | 0 | every clamp unit open (32 cycles) |
-| TRICKLE | 1 | 0 | open | closed | 0 | 30 cycles: the trickle brings the output gates to conduction |
-| RELEASE | 1 | 0 | open | one leg opens every 2 cycles | 0 | every leg open (32 cycles) |
-| RAMP_UP | 1 | 0 | open | open | one more unit a cycle | all 32 units on |
-| SETTLE | 1 | 0 | open | open | all | 20 cycles: the ramp filter settles |
-| ON | 1 | 0 | open | open | all | en_sync = 0 |
-| RAMP_DOWN | 1 | 0 | open | as found | one less unit a cycle | every unit off |
-| TAIL | 1 | 0 | open | as found | 0 | 20 cycles |
-| CLAMP | 1 | 0 | one unit closes every 2 cycles | as found, G free | 0 | every clamp unit closed |
-| HOLD | 1 | 0 | closed | one leg closes every 2 cycles | 0 | every leg closed |
-| STOP | 1 | 1 | closed | closed | 0 | 5 cycles |
+A change of en never skips a step. en falling in GRIP goes to LOOSE, and en rising in LOOSE goes back to GRIP. en falling in BIAS goes to STOP with the bias still on, and en rising in STOP goes back to BIAS. en falling in OPEN or TRICKLE goes to CLAMP, which closes only what is open, and en rising in CLAMP goes back to OPEN. en falling in RAMP_UP or SETTLE ramps down from the unit reached, and en rising in RAMP_DOWN or TAIL ramps up again. en falling in RELEASE or ON runs GRAB from the legs as found, and en rising in GRAB runs RELEASE from them. So the stage only ever changes its bias or its clamps with grip at 1 and every leg closed, and the legs only move on a stage that is unclamped and fully biased.
 
-Mode changes never skip a step:
+The bias good counts only in BIAS. Its count starts again at every false sample, so a bias that arrives late, or drops and comes back, keeps the order in BIAS with out held until it has been good for 20 cycles in a row. A bias lost after BIAS is a fault condition that the order does not follow. rst_n = 0 forces OFF at once. It is meant for chip power-up and is not covered by the glitch rows.
 
-- en falling in BIAS goes straight to STOP, with the start hold kept on.
-- en falling in OPEN or TRICKLE goes to CLAMP, which closes only what is open. HOLD then finds every leg closed and leaves at once, but for STOP only once the start hold has been off for 10 cycles. The wait only delays a disable that arrives in the first four cycles of OPEN, where the start hold would otherwise rise again after 4 to 9 cycles.
-- en falling in RELEASE goes to CLAMP with the legs as found, and HOLD closes those that had opened.
-- en falling in RAMP_UP or SETTLE ramps down from the unit reached.
-- en rising in RAMP_DOWN or TAIL ramps up again from the unit reached. Every leg is open there, because every path into RAMP_UP runs through RELEASE.
-- en rising in CLAMP or HOLD lets the disable run to the end of HOLD, with the clamps and legs all closed and G held, and then enters OPEN with the bias and the start hold as they are.
-- en rising in STOP goes to BIAS.
-- rst_n = 0 forces OFF at once. It is meant for chip power-up and is not covered by the glitch rows.
+Both orders are drawn below, in rising edges of clk from edge 0, the first edge that samples the change of en. The thermometer rows give the units open or on during each state.
 
-From OFF to ON takes 2 + 20 + 32 + 30 + 32 + 32 + 20 = 168 cycles (8.4 us at 20 MHz, 10.5 us at 16 MHz), and from ON to OFF 2 + 32 + 20 + 32 + 32 + 5 = 123 cycles. The longest order is en rising early in CLAMP, which takes 2 + 32 + 32 + 32 + 30 + 32 + 32 + 20 = 212 cycles, 13.2 us at 16 MHz; the testbench's longest was 211 cycles. Keep clk running for 14 us after the last change of en.
+```
+enable
+entry edge  -         2         22        42        58        64        96        106       138
+state       OFF       GRIP      BIAS      OPEN      TRICKLE   RAMP_UP   SETTLE    RELEASE   ON
+grip        __________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+inm_hold    __________/~~~~~~~~~~~~~~~~~~~\___________________________________________________________
+start_hold  ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\___________________________________________________________
+bias_on     ____________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+clamps open 0         0         0         0 to 15   16        16        16        16        16
+ramp units  0         0         0         0         0         0 to 31   32        32        32
+legs open   0         0         0         0         0         0         0         0 to 16   16
 
-BIAS and TRICKLE were 10 cycles in the first plan. The amplifier runs at tt showed the input buffer still driving about 1.4 mA into the inm hold 0.5 us after the bias started, and inm stepped by 110 mV when the hold let go, and the gp side reached conduction about 0.4 us after gn, which was after the ramp had begun. With clk stopped the state freezes. In OFF the sequencer gates the clock of its state flops, and only the two flops of en and the clock gate see the running clock.
+disable
+entry edge  -         2         34        66        76        92        102       122
+state       ON        GRAB      RAMP_DOWN TAIL      CLAMP     STOP      LOOSE     OFF
+grip        ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\___________________
+inm_hold    __________________________________________________/~~~~~~~~~~~~~~~~~~~\_________
+start_hold  __________________________________________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+bias_on     ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\________________________
+clamps open 16        16        16        16        16 to 1   0         0         0
+ramp units  32        32        32 to 1   0         0         0         0         0
+legs open   16        16 to 0   0         0         0         0         0         0
+```
+
+From OFF to ON takes 2 + 20 + 20 + 16 + 6 + 32 + 10 + 32 = 138 cycles (6.9 us at 20 MHz, 8.6 us at 16 MHz), and from ON to OFF 2 + 32 + 32 + 10 + 16 + 10 + 20 = 122 cycles (6.1 us at 20 MHz). A bias good that arrives late ends BIAS 21 edges after the first edge that samples it, and ON follows 96 cycles later. No order after the last change of en is longer than the one from OFF: a change in any other state starts from a point further along.
+
+The clock must keep running for 139 cycles after the last change of en or of the bias good (138 from the first edge that samples it), which is 8.7 us at 16 MHz, the longest order at the slowest clock. With clk stopped the state freezes where it is.
 
 ## Logic as built
 
-The sequencer is rtl/gavot_seq.sv. A 1 on clamp or hold closes that unit, so OFF holds every bit of both at 1. Opening shifts a 0 in at unit 0, so unit 0 opens first, and closing shifts a 1 back in at unit 15, which moves the boundary back down, so the last unit opened is the first to close and a thermometer that reverses halfway still changes one unit a step.
+The RTL is rtl/gavot_seq.sv. The dwell counts are localparams at the top (GRIP_LAST and the others, each the last count of its state), so that the amplifier runs can retune them. The 5-bit counter holds states of up to 32 cycles. The cycle timing that the table leaves open follows these rules, which the testbench's model follows too:
 
-The table leaves the cycle timing open. The RTL and the testbench's model follow these rules:
+- The first edge that samples a change of en_1v8 or bias_good_1v8 is edge 0. The second flop holds it after edge 1, and the order acts on it at edge 2.
+- bias_on, start_hold, inm_hold and grip take the levels of a state at the edge that enters it, except bias_on in STOP, which falls at the fifth edge after STOP is entered.
+- A state of N cycles (GRIP, TRICKLE, SETTLE, TAIL, STOP, LOOSE) is left at the Nth edge after the one that entered it. BIAS is left at the first edge at which the synchronised bias good has been true at 20 edges in a row, not counting the edge that entered BIAS.
+- OPEN, CLAMP, RAMP_UP and RAMP_DOWN move one unit at each of their edges, the one that leaves them included, and leave at the edge that moves their last unit.
+- RELEASE and GRAB move one leg at the 1st, 3rd, 5th and later odd edges after they are entered from another state, and leave one cycle after their last leg moves. A turn between RELEASE and GRAB keeps that pace, so two leg steps are always at least two cycles apart, whatever en does.
+- A change of en takes priority over the end of a state, and a step that is due at an edge is taken even when en turns the order at that edge.
 
-- The first clock edge that samples a change of en_1v8 is edge 0. The second en flop holds it after edge 1, and the order acts on it at edge 2, so ON is entered at edge 168 and OFF at edge 123.
-- bias_on and start_hold change at the edge that enters a state. A thermometer moves at the end of the first cycle of each of its steps. A clamp or hold state leaves one cycle after its last unit moves, while RAMP_UP and RAMP_DOWN leave with their last unit.
-- A step that is due at an edge is taken even when en changes the state at that edge, so the first clamp unit always opens one cycle after start_hold falls.
+Every flop, the two synchronisers included, runs on state_clk from the kit's latch-based clock gate (sky130_fd_sc_hd__dlclkp_1). Its enable is 1 while the state is not OFF, while either flop of the en synchroniser holds a 1, and while en_seen is set. en_seen is the kit's flop with both a set and a reset (sky130_fd_sc_hd__dfbbp_1), placed by hand because the synthesis front end takes one asynchronous load a process. en sets it at once, without a clock, and it samples en on state_clk, so the first gated edge after en falls clears it. In OFF with en low every term of the enable is 0, and only the gate's clock pin sees clk.
 
-The state, the dwell count and every output run on a clock gated by the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1). Its enable is 1 in every state but OFF, and in OFF while the synchronised en is 1, so only the two en flops and the gate see the free-running clock in OFF. Every flop is cleared or set by rst_n without a clock, so the outputs take their OFF values at once. The routed block holds 81 flops, the clock gate and about 300 other logic cells. To simulate the RTL, compile it with the kit's functional cell models (primitives.v and sky130_fd_sc_hd.v with FUNCTIONAL defined and UNIT_DELAY empty), as the testbenches do.
+The gate's latch is transparent while clk is low and holds while clk is high, and state_clk is clk gated by the latch's output. Every term of the enable but the set of en_seen comes from a flop on state_clk, so the enable can only fall just after a rising edge, while the latch holds, and a falling enable never shortens a pulse. The enable rises without a clock when en rises. If that happens within the latch's setup window at a rising edge of clk, the latch can resolve late and pass one shortened pulse, and only at that moment: the order is then in OFF with both en flops at 0. In that state every other flop holds its D. The state stays OFF and the count 0, every output flop takes its OFF level again, and en_sync takes the 0 of en_meta. good_sync is cleared on the edge that enters OFF and takes 0 there. en_seen has just been set by the same rise of en, so its D and Q are both 1. Only en_meta and good_meta, the first flop of each synchroniser, can take a new value or go metastable on the short pulse, which is what a synchroniser is built for, and the next full edge passes them on as usual. Once en_seen or en_meta holds the enable, the gate runs whole pulses until the order is back in OFF. So no shortened pulse reaches a flop whose D differs from its Q. (An en pulse as short as the latch's window can also leave en_seen either way; it feeds only the gate's enable, which it holds for at most one more cycle.)
 
-The flow script runs the stock OpenROAD flow on sky130hd at a 40 ns clock. It times the slow corner on the kit's ss_100C_1v60 Liberty and the fast one on ff_n40C_1v95, the views nearest to vccd of 1.62 and 1.98 V, whose temperatures lie outside 0 to 85 C. The constraints derate every delay by 5 % (0.95 early, 1.05 late), add 0.25 ns of setup uncertainty and ask for 0.05 ns of hold margin. en_1v8 and rst_n are false paths, because en goes through the two en flops and rst_n only sets the power-up state. The outputs carry an 8 ns output delay and 20 fF each. The core is sized for 35 % utilisation (a die of about 110 um square). The slack of each corner comes from the flow's own timing of the routed design with its extracted parasitics, and the routing violations from the detailed router's count, checked against its DRC report.
+Every flop is cleared or set by rst_n without a clock, en_seen included, so the outputs take their OFF levels at once. The routed block holds 82 flops, the clock gate, 9 clock buffers, 70 port buffers and about 360 other cells. To simulate the RTL, compile it with the kit's functional cell models (primitives.v and sky130_fd_sc_hd.v with FUNCTIONAL defined and UNIT_DELAY empty), as the testbenches do.
+
+The flow script runs the stock OpenROAD flow on sky130hd at a 40 ns clock. It times the slow corner on the kit's ss_100C_1v60 Liberty and the fast one on ff_n40C_1v95, the views nearest to vccd of 1.62 and 1.98 V, whose temperatures lie outside 0 to 85 C. The constraints derate every delay by 5 % (0.95 early, 1.05 late), add 0.25 ns of setup uncertainty and ask for 0.05 ns of hold margin. en_1v8, bias_good_1v8 and rst_n are false paths, because en and the bias good go through their synchronisers and rst_n only sets the power-up state. The outputs carry an 8 ns output delay and 20 fF each. The hand-placed cells need no constraint of their own: the clock tree is built below the gate (two buffers on every path), and the tool times the gate's enable against clk with the kit's clock-gating check. The core is sized for 35 % utilisation (a die of about 113 um square). The slack of each corner comes from the flow's own timing of the routed design with its extracted parasitics, and the routing violations from the detailed router's count, checked against its DRC report.
 
 ## 5 V side
 
-A vccd-good detector on vdd forces bias_on = 0 and start_hold = 1 while vccd is below about 1 V, which leaves the whole amplifier unbiased with inm and G at vmid. Its pull-up draws at most 100 nA. The clamp units are driven at vccd straight from the flops, so the detector also drives one NMOS clamp on gn and one PMOS clamp on gp, and a missing vccd closes both sides of the output stage.
+A vccd-good detector on vdd forces bias_on = 0, start_hold = 1, inm_hold = 0 and grip = 0 while vccd is below about 1 V, which leaves the whole amplifier unbiased with G at vmid and out free. Its pull-up draws at most 100 nA. The clamp units are driven at vccd straight from the flops, so the detector also drives one NMOS clamp on gn and one PMOS clamp on gp, and a missing vccd closes both sides of the output stage.
 
-The level shifters are cross-coupled g5v0d10v5 PMOS loads on vdd with g5v0d10v5 NMOS pull-downs driven from vccd. They are sized to switch within one clock cycle, with a factor of 2 of margin, at ss_cold with vccd = 1.62 V and vdd = 5.5 V, where the PMOS that must be overpowered is strongest. en reaches the 1.8 V domain through the 5 V receiver and two g5v0d10v5 inverters on vccd. The g8 and trim receivers stay as they are, gated by bias_on.
+The level shifters are cross-coupled g5v0d10v5 PMOS loads on vdd with g5v0d10v5 NMOS pull-downs driven from vccd. They are sized to switch within one clock cycle, with a factor of 2 of margin, at ss_cold with vccd = 1.62 V and vdd = 5.5 V, where the PMOS that must be overpowered is strongest. en, after the 5 V receiver, and bgood from the bias-good detector each reach the 1.8 V domain through a down-shifter of their own, two g5v0d10v5 inverters on vccd. The g8 and trim receivers stay as they are, gated by bias_on.
 
-The level shifter (gavot_shift), the en down-shifter (gavot_down) and the detector (gavot_vgood) are transistor schematics, measured alone by the shift bench. The hold lines use gavot_shift_bare, the same latch without enable and forced state, whose latch keeps its state while vccd is missing.
+The level shifter (gavot_shift), the down-shifter (gavot_down) and the detector (gavot_vgood) are transistor schematics, measured alone by the shift bench. The hold lines use gavot_shift_bare, the same latch without enable and forced state, whose latch keeps its state while vccd is missing.
 
 | cell | port | function |
 |---|---|---|
@@ -84,27 +112,28 @@ The level shifter (gavot_shift), the en down-shifter (gavot_down) and the detect
 | | enable | 5 V from good, and low opens both pull-downs |
 | | clear | 5 V from good_b where the off state is out low, otherwise tied to vss |
 | | preset | 5 V from good_b where the off state is out_b low, otherwise tied to vss |
-| gavot_down | in, out | en from the 5 V receiver, and the same at vccd for the two en flops |
+| gavot_down | in, out | en from the 5 V receiver or bgood from the detector, and the same at vccd for its synchroniser |
 | gavot_vgood | vccd | the sensed supply, which draws only gate current |
 | | good, good_b | 5 V, with good high while vccd is above the trip |
 
-The detector's pull-up is a diode-connected PMOS and eight PMOS of 0.42 by 20 um in series, gated by vccd, so it weakens as vccd rises. A single 0.42 by 20 um NMOS gated by vccd pulls against it, and a second one joins it while good is high, which gives the trip a hysteresis of about 0.2 V. The shifters of bias_on and start_hold take enable from good and their forced state from good_b.
+The detector's pull-up is a diode-connected PMOS and eight PMOS of 0.42 by 20 um in series, gated by vccd, so it weakens as vccd rises. A single 0.42 by 20 um NMOS gated by vccd pulls against it, and a second one joins it while good is high, which gives the trip a hysteresis of about 0.2 V. The shifters of bias_on, start_hold, inm_hold and grip take enable from good and their forced state from good_b.
 
 ## Co-simulation
 
-circuits/seq.sp defines gavot_sequencer: the gate-level netlist in ngspice's d_cosim with its bridges, the en down-shifter, the vccd-good detector and a level shifter on every line that goes to 5 V. `make cosim` synthesises rtl/gavot_seq.sv with Yosys over the kit's tt_025C_1v80 Liberty and compiles the netlist with Icarus into build/cosim/gavot_seq.vvp, which the deck's model seq_logic names. Run `make cosim` before a bench that runs the logic, because signoff builds nothing. `python3 -m gavot.seq_netlist` writes both circuits/seq.sp and the held stand-in benches/seq_held.sp.
+circuits/seq.sp defines gavot_sequencer: the gate-level netlist in ngspice's d_cosim with its bridges, the down-shifters of en and bgood, the vccd-good detector and a level shifter on every line that goes to 5 V. `make cosim` synthesises rtl/gavot_seq.sv with Yosys over the kit's tt_025C_1v80 Liberty and compiles the netlist with Icarus into build/cosim/gavot_seq.vvp, which the deck's model seq_logic names. Run `make cosim` before a bench that runs the logic, because signoff builds nothing. `python3 -m gavot.seq_netlist` writes both circuits/seq.sp and the held stand-in benches/seq_held.sp.
 
 | port | level | function |
 |---|---|---|
 | clk, rst_n | vccd | to the logic through adc bridges at half of vccd |
 | en | vdd | from the 5 V receiver, through gavot_down |
-| bias_on, bias_on_b, start_hold, start_hold_b | vdd | shifted, both polarities, forced to OFF while vccd is low |
-| hold0 to hold15 | vdd | shifted, high closes a G hold leg |
+| bgood | vdd | from the bias-good detector, through a gavot_down of its own |
+| bias_on, start_hold, inm_hold, grip, each with its complement (_b) | vdd | shifted, both polarities, forced while vccd is low: bias_on, inm_hold and grip cleared, start_hold preset |
+| hold0 to hold15 | vdd | shifted, high closes G hold leg k and out hold leg k |
 | clamp_n0 to clamp_n15 | vccd | clamp from the logic, high closes a clamp unit of each side |
 | ramp0 to ramp31 | vccd | ramp from the logic |
 | good, good_b | vdd | from gavot_vgood, for the detector's clamps |
 
-The dac bridges give 0 or 1, and a behavioural source scales each line by vccd, so the 1.8 V lines follow vccd at every corner and fall with it to 0 V. The logic itself draws nothing from vccd in ngspice. The subcircuit stays below about 100 ports, because ngspice 45 disconnects nodes named like a parameter (vccd, vdd) inside a larger subcircuit.
+The dac bridges give 0 or 1, and a behavioural source scales each line by vccd, so the 1.8 V lines follow vccd at every corner and fall with it to 0 V. The logic itself draws nothing from vccd in ngspice. The subcircuit has 81 ports and must stay below about 100, because ngspice 45 disconnects nodes named like a parameter (vccd, vdd) inside a larger subcircuit.
 
 The same netlist over the kit's transistor-level cells is written by `make seq-cells` (gavot/seq_cells.py) as a gavot_seq_logic with every cell on vccd, and the seq_cells bench runs it alone. It is far too slow for the amplifier: setup takes about 10 minutes and each time point about 0.2 s. A 2.5 us slice at tt gave 2.514 cycles from en to bias_on and 505 nA from vccd in OFF with clk running. `make seq-leakage` sums the cells' leakage from the kit's Liberty: 0.87 nA in tt_025C_1v80, 288 nA in tt_100C_1v80, 1,531 nA in ss_100C_1v60 and 2,381 nA in ff_100C_1v95.
 
@@ -114,52 +143,58 @@ A bench of its own (seq_cosim) ran the first cut of the sequencer with its shift
 
 | what | how | figure |
 |---|---|---|
-| function | a self-checking SystemVerilog bench in Icarus around a cycle model of the order, written apart from the RTL, with random en pulses down to one cycle, a change of en in every state and in every cycle of BIAS, and clocks of 16, 20 and 25 MHz | sequencer.failures |
-| independent assertions | at most one unit of each thermometer changes a step; the hold opens only with the ramp at 0 and every clamp unit open, after 30 cycles of open clamps; the ramp rises only with every hold leg open; the ramp changes only with every clamp unit open; the clamps close only with the ramp at 0 for 20 cycles; the hold closes only with every clamp unit closed; start_hold falls only with every clamp unit closed and the ramp at 0, after 20 cycles of bias_on, and one cycle before the first clamp unit opens; no start_hold level lasts less than 10 cycles; bias_on falls only with start_hold at 1 and every clamp unit and hold leg closed; ON or OFF is reached within 238 cycles of the last change of en. The assertions are off while rst_n is low and for one cycle after it | sequencer.failures |
-| planted table fault | a copy with TAIL of 0 cycles, which the bench must fail | the logic fault |
-| reset | an Icarus run that asserts rst_n at random points, including ON and RAMP_UP, and fails on any unknown output one cycle after it | sequencer_reset.unknown_outputs |
+| function | a self-checking SystemVerilog testbench in Icarus around a cycle model of the order, written apart from the RTL from the table and rules above, with random en pulses down to one cycle, a change of en in every state and in every cycle of the timed states, a late, dropping and absent bias good, and clocks of 16, 20 and 25 MHz | sequencer.failures |
+| independent assertions | each thermometer stays a thermometer and changes at most one unit a step, and the legs move at least two cycles apart; the ramp and the clamps move only with grip at 1 and every leg closed; the legs move only with grip at 1, every clamp unit open and the ramp full; the ramp first rises after 6 cycles of open clamps, the legs open after 10 cycles of full ramp, and the clamps close after 10 cycles of ramp at 0; bias_on changes only with every clamp unit and leg closed, the ramp at 0, start_hold and inm_hold at 1, and grip at 1 for at least 20 cycles; grip changes only with bias_on at 0, every clamp unit and leg closed and the ramp at 0; start_hold or inm_hold at 1 only on a clamped stage with every leg closed; start_hold at 1 with inm_hold at 0 (OFF) only with every other output idle; start_hold falls only after 20 cycles of bias_on with the bias good seen; within 138 cycles of the last change of en or bias good the outputs are at ON, at OFF, or (en high without bias good) held in BIAS. The assertions are off while rst_n is low and for two cycles after it | sequencer.failures |
+| gated clock | en changes 10 ps to 5 ns before and after both edges of clk while the gate opens and closes, each gated pulse at least 40 % of the period and in step with clk; a shortened pulse forced onto the gate in OFF as en rises changes no flop but the first of each synchroniser | sequencer.failures |
+| planted table fault | a copy with TAIL of 0 cycles, which the testbench must fail | the logic fault |
+| reset | an Icarus run that asserts rst_n at random points, including ON, RAMP_UP and the wait for bias good, and fails on any unknown or wrong output bit one cycle after it | sequencer_reset.unknown_outputs |
 | implementation | the kit's stock OpenROAD flow on sky130hd by one short script, clock period 40 ns (25 MHz), slow and fast corners with a 5 % derate | sequencer_flow slacks and route_violations |
 | in the amplifier, every corner | the gate-level netlist that Yosys makes from the RTL, run by ngspice's d_cosim in Icarus, its bridges at 1.8 V feeding the transistor level shifters and switches; clk at 20 MHz from a 1.8 V source with 1 ns edges through 50 Ohm; the in-band window runs to 2 us after OFF | glitch rows, inband_on_mv and inband_off_mv (at most 3 mV), the turn-on time (printed) |
 | transistor logic | the same netlist over the kit's sky130_fd_sc_hd SPICE cells (`make seq-cells`), alone at tt; in the amplifier it is not built, because the cells take about 10 minutes to set up and 0.2 s a time point | seq_cells bench (no row); the glitch row at tt is listed in signoff/pending |
-| mode changes | the reenable bench changes en once in each state of both orders at 20 MHz at every corner, placed by cycle count, and re-enables 10, 300 and 700 ns after the last clamp unit closes; a test runs the same changes on the RTL and checks the state each lands in; 16 and 25 MHz are not built | reenable.reenable_mv and late_reenable_mv |
+| mode changes | the reenable bench changes en once in each state of both orders, placed by cycle count, and re-enables 10, 300 and 700 ns after the last clamp unit closes; a test runs the same changes on the RTL at 16, 20 and 25 MHz, with the bias good held at 1 from GRIP on and with it following en, and checks the state each lands in | reenable.reenable_mv and late_reenable_mv |
 | standby | vdd and vccd summed, with vccd at 1.98 V and clk stopped, with clk running, and with vccd at 0 V, the logic in d_cosim (so without its own current) | standby rows |
 | CPU time | the run times of the logic benches in the CI run | recorded in the failures notes |
 
 ## Testbenches and results
 
-The function testbench (benches/sequencer) compares the RTL every cycle with a cycle model written from the table and rules above, and checks the assertions of the Verification table on the outputs alone. The model counts units, while the RTL shifts bits. At each clock (16, 20 and 25 MHz) the testbench changes en at every delay from 1 to 200 cycles after a rising and a falling edge, places a one-cycle pulse against the running order at every such delay in both directions, and then applies 300 random en changes 1 to 260 cycles apart. Every change lands 10 to 40 % or 60 to 90 % into a cycle, clear of both edges. The seeds are named in the testbench. Each clock also checks the model's totals of 168 and 123 cycles. A state or a cycle of BIAS in which no change of en arrives counts as a failed check, as does a run that does not settle. The dwell counts of the assertions start long at reset, because reset is chip power-up and the ramp filter has settled by then.
+The function testbench (benches/sequencer) compares the RTL every cycle with the cycle model and checks the assertions of the Verification table on the outputs alone. The model counts units, while the RTL shifts bits. At each clock (16, 20 and 25 MHz) the testbench first checks the model's totals of 138 and 122 cycles. It then changes en at every delay from 1 to 145 cycles after a rising and a falling edge, and places a one-cycle pulse against the running order at every such delay in both directions. The bias good then arrives at each of the first 40 cycles of BIAS and up to 320 cycles late, drops for 1, 2, 3, 7 and 25 cycles at each edge of BIAS, and stays away for 340 cycles before en falls or the bias good comes. The edge runs place en changes 10 ps to 5 ns before and after both clock edges, as one pulse across an edge, as pulses of 1 to 3 cycles, as a pulse between two edges and at the edge that enters OFF, and 24 short pulses are forced onto the gate in OFF. Last come 400 random changes 1 to 260 cycles apart, of en with the bias good following it, of en with the bias good late, and of the bias good alone. Every change away from the edge runs lands 10 to 40 % or 60 to 90 % into a cycle. The seeds are named in the testbench. A state without a change of en, a cycle of a timed state without one, a bias-good case that never happened and a run that does not settle each count as a failed check.
 
-The reset testbench asserts rst_n at random points off the clock edges, 90 times anywhere in random en traffic, 60 times in ON, 60 times in RAMP_UP and 30 times with the clock stopped, and once at power-up with every flop unknown. One cycle later it counts output bits that are unknown and bits at a wrong level. It then releases rst_n and checks that the order reaches ON again within 238 cycles. The assertions run alongside it.
+The reset testbench asserts rst_n at random points off the clock edges, 90 times anywhere in random en and bias-good traffic, 60 times in ON, 60 times in RAMP_UP, 60 times while the order waits in BIAS for the bias good and 30 times with the clock stopped, and once at power-up with every flop unknown. One cycle later it counts output bits that are unknown and bits at a wrong level. It then releases rst_n and checks that the order reaches ON again within 140 cycles. The assertions run alongside it.
 
 A compile error, a missing file or cell model, the testbench's cycle limit, a failing simulator or a missing result line fails the run rather than printing a figure.
 
 | run | command | figures | time |
 |---|---|---|---|
-| function | `signoff sim signoff/gavot.toml sequencer` | failures = 0 over 729,837 cycles, en changes arriving in all 13 states and all 20 cycles of BIAS, longest order 211 cycles after the last change of en | about 1 minute |
-| reset | `signoff sim signoff/gavot.toml sequencer_reset` | unknown_outputs = 0, wrong_outputs = 0 | about 6 s |
-| flow | `signoff sim signoff/gavot.toml sequencer_flow` | setup slack 28.13 ns (slow) and 30.51 ns (fast), hold slack 0.647 ns (slow) and 0.193 ns (fast), 0 routing violations | about 5 minutes |
-| planted fault | the function testbench on a copy patched with TAIL of 0 cycles | caught by the faults check of `signoff run` (sequencer.failures above 0); the count of the first plan's order was 248,777 | about 1 minute |
+| function | `signoff sim signoff/gavot.toml sequencer` | failures = 0 over 694,826 cycles, with en changes arriving in all 15 states and in every cycle of the timed states, the bias good late in BIAS 458 times and back after a drop 286 times, the narrowest gated pulse at 50 % of the period, 72 forced short pulses that changed no later flop, and the longest order 138 cycles after the last change of en or bias good | about 3 minutes |
+| reset | `signoff sim signoff/gavot.toml sequencer_reset` | unknown_outputs = 0, wrong_outputs = 0 over 301 resets | about 20 s |
+| flow | `signoff sim signoff/gavot.toml sequencer_flow` | setup slack 28.49 ns (slow) and 30.65 ns (fast), hold slack 0.726 ns (slow) and 0.224 ns (fast), 0 routing violations | about 5 minutes |
+| planted fault | the function testbench on a copy patched with TAIL of 0 cycles | failures = 133,361 (113,964 model mismatches and 19,397 failures of the assertion that the clamps close after 10 cycles of ramp at 0), which the faults check of `signoff run` counts as caught | about 3 minutes |
 
-The flow's routed netlist (6_final.v), compiled with the same cell models and a UNIT_DELAY of #0.1, was run by hand through both testbenches for the first plan's order and gave 0 failed checks and 0 unknown or wrong output bits. It has not been rerun for the present order, and it is not part of CI. `make sequencer` runs both testbenches and `make sequencer-flow` the flow, into build/.
+Outside CI, the Yosys netlist that the amplifier runs (build/cosim/gavot_seq_gates.v) was compiled with the same cell models at zero delay and run through both testbenches, with 0 failed checks and 0 unknown or wrong output bits. The flow's routed netlist (6_final.v) gave the same in the reset testbench and in the function testbench without its forced pulses, which need the RTL's vectors.
+
+`make sequencer` runs both testbenches and `make sequencer-flow` the flow, into build/.
 
 ## Wiring into the amplifier
 
-The top, gavot, takes the pins vccd, clk and rst_n and instantiates gavot_sequencer (the logic in d_cosim with its level shifters, the en down-shifter and the vccd-good detector) as its last instance. Every bench drives the three pins from benches/fixture.sp: vccd from the corner's parameter through 0.5 Ohm, and clk at 20 MHz and rst_n (low for the first 100 ns) from 1.8 V sources with 1 ns edges through 50 Ohm.
+The top, gavot, takes the pins vccd, clk and rst_n and instantiates gavot_sequencer (the logic in d_cosim with its level shifters, the down-shifters of en and bgood and the vccd-good detector) as its last instance. Every bench drives the three pins from benches/fixture.sp: vccd from the corner's parameter through 0.5 Ohm, and clk at 20 MHz and rst_n (low for the first 100 ns) from 1.8 V sources with 1 ns edges through 50 Ohm.
 
 | line | from | to | unit |
 |---|---|---|---|
-| en_rx | the 5 V en receiver in gavot_ctl | gavot_down, then the two en flops | |
+| en_rx | the 5 V en receiver in gavot_ctl | gavot_down, then the en synchroniser | |
+| bgood | en_rx through 1 kOhm, until the bias-good detector is drawn | gavot_down, then the bias-good synchroniser | |
 | bias_on, bias_on_b | a forced gavot_shift | two inverters in gavot_ctl, which drive the core, the trim and the receivers | |
-| start_hold, start_hold_b | a forced gavot_shift | two inverters in gavot_ctl, which drive the inm hold and the G start hold | |
+| start_hold, start_hold_b | a forced gavot_shift | two inverters in gavot_ctl, which drive the G start hold | |
+| inm_hold, inm_hold_b | a forced gavot_shift | two inverters in gavot_ctl, which drive the inm hold | |
+| grip, grip_b | a forced gavot_shift | a wire load each, until the out hold is drawn | |
 | hold0 to hold15 | a gavot_shift_bare each | a G hold leg each: an NMOS switch with a 5 V gate from ghold, in series with R2 k (k + 1) / 16 for leg k from 1 to 15; leg 0 is the switch alone | an equal share of the held error a step |
 | clamp_n0 to clamp_n15 | the logic at vccd | an NMOS clamp unit of 0.42 by 20 um on gn, and a second one into a PMOS mirror of 3.5 onto gp | 0.44 to 1.5 uA each on gn over the corners, 3.5 times that on gp |
 | ramp0 to ramp31 | the logic at vccd | a 1 uA NMOS mirror unit from nb, switched into the 32 um ramp diode, before the 29 kOhm and 10 pF filter | 1/32 of the ramp reference |
 | good, good_b | the detector | a PMOS clamp on gp and an NMOS clamp on gn, so that a missing vccd closes both sides | |
 | bias_on, bias_on_b | gavot_ctl's buffers | a PMOS that cuts the gp clamp mirror while the bias is off, and a PMOS that holds gp at vdd then | |
 
-The MIM delays, the slow inverters and the gates of the analog order are removed from gavot_ctl. Only bias_on and start_hold keep a forced state while vccd is low. The forced bias enable leaves the whole amplifier unbiased, so the thermometer lines can keep whatever their latches held.
+The MIM delays, the slow inverters and the gates of the analog order are removed from gavot_ctl. Only bias_on, start_hold, inm_hold and grip keep a forced state while vccd is low. The forced bias enable leaves the whole amplifier unbiased, so the thermometer lines can keep whatever their latches held.
 
-An operating point with d_cosim finds the logic in OFF, so the benches of the enabled amplifier (main, ac, loop, step, burst, quiescent, model, offset and the trim) include benches/seq_held.sp instead of circuits/seq.sp. It defines gavot_sequencer with every line held at its ON level by ideal sources. The units, switches and receivers are the amplifier's own, and only the logic, its 18 level shifters and the detector are left out, which would triple those benches' run time while they sit still. The glitch, reenable, late and standby benches include circuits/seq.sp and run the logic. The tester trims each part in a session on the held deck and then runs the edges in a session on the logic deck. Both decks hold the same devices in the same order up to the sequencer, which comes last, so each takes the same mismatch draws.
+An operating point with d_cosim finds the logic in OFF, so the benches of the enabled amplifier (main, ac, loop, step, burst, quiescent, model, offset and the trim) include benches/seq_held.sp instead of circuits/seq.sp. It defines gavot_sequencer with every line held at its ON level by ideal sources. The units, switches and receivers are the amplifier's own, and only the logic, its 20 level shifters and the detector are left out, which would triple those benches' run time while they sit still. The glitch, reenable, late and standby benches include circuits/seq.sp and run the logic. The tester trims each part in a session on the held deck and then runs the edges in a session on the logic deck. Both decks hold the same devices in the same order up to the sequencer, which comes last, so each takes the same mismatch draws.
 
 The glitch bench raises en at 1 us and lowers it at 11.5 us, 2 us after ON is reached, and runs to 2 us after OFF. It prints the peak edges on_mv and off_mv, the in-band peaks inband_on_mv and inband_off_mv of out − vmid through a fourth-order Butterworth band-pass of 2 to 8 MHz (project rows of at most 3 mV at every corner), the drift, and the turn-on time from en to the last hold leg open and out settled within 5 mV, and it fails unless the order reached ON before its quiet window. The reenable bench runs one transient a corner in which en changes once in each state of both orders, each change placed by its cycle count from the previous one, and then re-enables 10, 300 and 700 ns after the last clamp unit closes; it prints the worst peak of each group (reenable_mv and late_reenable_mv) and the in-band peak. The standby bench runs the logic with en low at 85 C and 5.5 V and prints the sum of the vdd and vccd currents with vccd at 1.98 V and clk running, with clk stopped, and with vccd at 0 V. The logic itself draws nothing through the bridges, and its own current is listed in signoff/pending with the cells' Liberty leakage and the transistor-level probe.
 
