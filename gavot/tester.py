@@ -38,8 +38,7 @@ LATE_UP_CYCLES = 126
 # en changes by sequencer state, in clock cycles from the last change, starting from OFF
 CLOCK_PERIOD = 50e-9
 EN_EDGE = 2e-9
-OFF_CYCLES = 123
-SETTLE_CYCLES = 40
+LAST_TO_OFF_CYCLES = 30
 START_US = 1.0
 REENABLE_CHANGES = [
     (0, None, "reenable", "rise in OFF"),
@@ -327,19 +326,19 @@ def en_pwl(changes, start_us, period=CLOCK_PERIOD):
     return f"pwl({' '.join(points)})", times
 
 
-def reenable(folder):
+def reenable(folder, period=CLOCK_PERIOD):
     """One run in which en changes in each state of the order both ways, then three late re-enables.
 
     reenable_mv is the peak of |out - vmid| after the changes by state and late_reenable_mv after the
     late re-enables, each from its first change to the next group's."""
-    enable, times = en_pwl(REENABLE_CHANGES, START_US)
-    stop = times[-1] + (OFF_CYCLES + SETTLE_CYCLES) * CLOCK_PERIOD
+    enable, times = en_pwl(REENABLE_CHANGES, START_US, period)
+    stop = times[-1] + LAST_TO_OFF_CYCLES * period + OFF_DWELL
     windows = {}
     for index, (_, _, group, _) in enumerate(REENABLE_CHANGES):
         start = times[index] if index else START_US * 1e-6
         end = times[index + 1] if index + 1 < len(times) else stop
         windows.setdefault(group, []).append((start, end))
-    found, time, record = edges(folder, enable, stop)
+    found, time, record = edges(folder, enable, stop, period)
     check_levels(record, time, stop - 0.3e-6, stop, "OFF")
     swing = record["v(out)"] - record["v(vmid)"]
     for group, spans in windows.items():
@@ -350,9 +349,17 @@ def reenable(folder):
     return found
 
 
+def reenable_16mhz(folder):
+    return reenable(folder, 62.5e-9)
+
+
+def reenable_25mhz(folder):
+    return reenable(folder, 40e-9)
+
+
 def main():
     procedures = {"offset": offset, "glitch": glitch, "glitch_16mhz": glitch_16mhz, "glitch_late_iref": glitch_late_iref,
-                  "reenable": reenable}
+                  "reenable": reenable, "reenable_16mhz": reenable_16mhz, "reenable_25mhz": reenable_25mhz}
     if len(sys.argv) != 2 or sys.argv[1] not in procedures:
         sys.exit(f"usage: python3 -m gavot.tester {'|'.join(procedures)}")
     ngspice.report("tester", procedures[sys.argv[1]], (SimulationError, measure.MeasurementError))
