@@ -18,7 +18,7 @@ ipb pb 0 20u
 xpbdio pb pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58
 
 * Pins and sequencer lines
-* The sequencer's 5 V lines come from the level shifters; here every hold line moves together.
+* Every hold line moves together here.
 ven en_s 0 {vdd}
 ren en_s en 1k
 vlow low 0 0
