@@ -91,7 +91,7 @@ def enable(run, corner, label):
     bottom.plot(time * 1e6, line["v(xdut.hold15)"] / 5 + 1, label="hold leg 15 (scaled)")
     bottom.plot(time * 1e6, line["v(xdut.ramp31)"] / 1.8 + 1, label="ramp unit 31 (scaled)")
     decorate(bottom, "time (us)", "V", 6)
-    top.set_title(f"en high at 0.3 us and low 1.2 us after ON, gain 8, {corner}, {SOURCE}, {label}", fontsize=7)
+    top.set_title(f"en high at 0.5 us and low 1.2 us after ON, gain 8, {corner}, {SOURCE}, {label}", fontsize=7)
     save(figure, "enable.png")
 
 

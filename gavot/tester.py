@@ -18,8 +18,9 @@ HIGHEST_CODE = 31
 LIMIT_MV = 1.5
 LSB_RANGE_MV = (0.3, 3.0)
 
-# sequencer runs: en rises at 0.3 us, falls 1.2 us after ON and the run ends 1.2 us after OFF
-EN_AT = 0.3e-6
+# sequencer runs: en rises at 0.5 us, falls 1.2 us after ON and the run ends 1.2 us after OFF
+# The band-pass starts 0.3 us before en, once the power-up reset has settled.
+EN_AT = 0.5e-6
 UP_CYCLES = 140
 DOWN_CYCLES = 124
 ON_DWELL = 1.2e-6
@@ -273,11 +274,13 @@ def order_figures(found, time, record, en_at, fall_at, stop):
     released = measure.first_crossing(time, -record["v(xdut.hold15)"], -0.5 * vdd, en_at, quiet[1])
     found["turn_on_us"] = (max(settled, released) - en_at) * 1e6
 
-    # G against its hold reference, from the start hold's release to the first leg opening
-    let_go = measure.first_crossing(time, -record["v(xdut.seq_start)"], -0.5 * vdd, en_at, quiet[1])
-    first_leg = measure.first_crossing(time, -record["v(xdut.hold0)"], -0.5 * vdd, let_go, quiet[1])
+    # G against its hold reference, from the first clamp unit opening to the first leg opening
+    # G steps from vmid down to the reference when the start hold lets go, before any clamp opens.
+    clamp = record["v(xdut.clamp_n0)"]
+    first_clamp = measure.first_crossing(time, -clamp, -0.5 * clamp.max(), en_at, quiet[1])
+    first_leg = measure.first_crossing(time, -record["v(xdut.hold0)"], -0.5 * vdd, first_clamp, quiet[1])
     departure = record["v(xdut.g)"] - record["v(xdut.xctl.ghold)"]
-    found["g_departure_mv"] = measure.window_peak(time, departure, let_go, first_leg) * 1e3
+    found["g_departure_mv"] = measure.window_peak(time, departure, first_clamp, first_leg) * 1e3
     return found
 
 
