@@ -29,6 +29,9 @@ OFF_DWELL = 1.2e-6
 SETTLED_V = 5e-3
 # The clock's edges set most time points, and 5 ns moved no figure by more than 0.3 % from 1 ns.
 MAX_STEP = "5n"
+# ngspice cuts trtol from 7 to 1 once a deck holds XSPICE devices; at 7 the runs take 30 % less time
+# and no figure moved by more than 1.6 % at tt.
+XTRTOL = 7
 BAND_LEAD = 0.3e-6
 
 # iref 5 us after en, and the order from bias good to ON
@@ -229,6 +232,7 @@ def edges(folder, enable, stop, period=CLOCK_PERIOD, iref_at=None):
         print(f"tester: en as {enable}, clock {1e-6 / period:.4g} MHz, run to {stop * 1e6:.4g} us through the sequencer",
               flush=True)
         session.command(f"save {' '.join(RECORDED)}")
+        session.command(f"option xtrtol={XTRTOL}")
         session.command(f"tran 1n {stop:.6g} 0 {MAX_STEP}")
         session.command(f"linearize {' '.join(RECORDED)}")
         session.command(f"wrdata edges.txt {' '.join(RECORDED)}")
