@@ -172,12 +172,13 @@ xhr15 g gleg15 vss sky130_fd_pr__res_high_po w=0.35 l=163.04
 xhn15 gleg15 hold15 ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * out hold, common switch
-* Its gate rises through two RC sections in about 1.1 us and falls in about 2 us, so that its overlap
-* and channel move the free out by under 2 mV. It sits on the out side of the legs, so that while
-* disabled out sees only its drain.
+* Its gate rises through two RC sections in about 0.6 us and falls in about 2 us, so that its overlap
+* and channel move the free out by under 3 mV. The rise must end within GRIP at 25 MHz (0.8 us),
+* before the bias starts; the slow fall is the edge that lets out go. It sits on the out side of the
+* legs, so that while disabled out sees only its drain.
 xgripp grip_up grip_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xgripn grip_down grip_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xgripru grip_up grip_soft vss sky130_fd_pr__res_high_po w=0.35 l=150
+xgripru grip_up grip_soft vss sky130_fd_pr__res_high_po w=0.35 l=30
 xgriprd grip_down grip_soft vss sky130_fd_pr__res_high_po w=0.35 l=400
 xgripc1 grip_soft vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xgripr2 grip_soft grip_gate vss sky130_fd_pr__res_high_po w=0.35 l=150
