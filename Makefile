@@ -53,8 +53,10 @@ sequencer-flow:
 CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 COSIM_PROGRAM := build/cosim/gavot_seq.vvp
 COSIM_NETLIST := build/cosim/gavot_seq_gates.v
+DRIVERS_NETLIST := build/cosim/gavot_seq_drivers.v
+DRIVERS_PROGRAM := build/cosim/gavot_seq_drivers.vvp
 
-cosim: $(COSIM_PROGRAM)
+cosim: $(COSIM_PROGRAM) $(DRIVERS_PROGRAM)
 
 $(COSIM_NETLIST): rtl/gavot_seq.sv flow/cosim/synth.tcl
 	@mkdir -p $(@D)
@@ -65,6 +67,14 @@ $(COSIM_NETLIST): rtl/gavot_seq.sv flow/cosim/synth.tcl
 $(COSIM_PROGRAM): $(COSIM_NETLIST) flow/cosim/timescale.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s gavot_seq -o $@ \
 	  flow/cosim/timescale.v $(COSIM_NETLIST) $(CELL_LIBRARY)/verilog/primitives.v $(CELL_LIBRARY)/verilog/sky130_fd_sc_hd.v
+
+# the netlist without the cells that drive its lines, which the glitch_drivers bench puts on transistors
+$(DRIVERS_NETLIST): $(COSIM_NETLIST) gavot/drivers.py
+	python3 -m gavot.drivers netlist $< $@
+
+$(DRIVERS_PROGRAM): $(DRIVERS_NETLIST) flow/cosim/timescale.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s gavot_seq_drivers -o $@ \
+	  flow/cosim/timescale.v $(DRIVERS_NETLIST) $(CELL_LIBRARY)/verilog/primitives.v $(CELL_LIBRARY)/verilog/sky130_fd_sc_hd.v
 
 # the same netlist over the kit's transistor-level cells, for the seq_cells bench
 SEQ_CELLS := build/seq_cells/gavot_seq_logic.sp

@@ -3,12 +3,15 @@
 import sys
 from pathlib import Path
 
-from gavot import measure, ngspice
+from gavot import logic_current, measure, ngspice
 from gavot.ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "build" / "cosim" / "gavot_seq_gates.v"
 VCCD_HIGH = 1.98
 WINDOW = "from=1u to=2u"
+CLOCK_RUNNING = "[ 0 1.8 20n 1n 1n 19n 40n ]"
+CLOCK_STOPPED = "[ 0 0 20n 1n 1n 19n 40n ]"
 
 # name: (vccd, clk running, g8 and trim pins left floating at mid-rail)
 CASES = {
@@ -49,8 +52,7 @@ def current(folder, case):
     deck = write_deck(folder, case)
     with Session(deck, Path(folder) / f"standby_{case}.log") as session:
         session.command(f"alter vccd dc = {vccd}")
-        if not running:
-            session.command("alter @vclk[pulse] = [ 0 0 25n 1n 1n 24n 50n ]")
+        session.command(f"alter @vclk[pulse] = {CLOCK_RUNNING if running else CLOCK_STOPPED}")
         if floating:
             mid = float(environment("SIGNOFF_VDD")) / 2
             for source in PINS:
@@ -66,10 +68,30 @@ def current(folder, case):
         return total, session.value("bias")
 
 
+def logic_share(folder):
+    """The logic's own vccd current in OFF for each case, in uA, from the kit's transistor cells."""
+    if not NETLIST.is_file():
+        raise SimulationError(f"{NETLIST} is missing; run make cosim")
+    drawn = logic_current.logic_current(NETLIST, folder, environment("SIGNOFF_HEADER"), VCCD_HIGH)
+    shares = {}
+    for case, (vccd, running, _) in CASES.items():
+        if vccd == 0:
+            shares[case] = 0.0
+        elif vccd == VCCD_HIGH:
+            shares[case] = drawn["running" if running else "stopped"] * 1e6
+        else:
+            raise SimulationError(f"the logic's current is taken at {VCCD_HIGH} V only, not at {vccd} V")
+    return shares
+
+
 def standby(folder):
+    """Each case's vdd and vccd current, the logic's own share added."""
+    shares = logic_share(folder)
     found, biases = {}, []
     for case in CASES:
-        found[f"{case}_ua"], bias = current(folder, case)
+        amplifier, bias = current(folder, case)
+        found[f"{case}_ua"] = amplifier + shares[case]
+        found[f"logic_{case}_ua"] = shares[case]
         biases.append(bias)
     if max(biases) > 0.5:
         raise measure.MeasurementError(f"the bias enable rose to {max(biases):.3g} V with en low")
@@ -81,7 +103,7 @@ def standby(folder):
 def main():
     if len(sys.argv) != 1:
         sys.exit("usage: python3 -m gavot.standby")
-    ngspice.report("standby", standby, (SimulationError, measure.MeasurementError))
+    ngspice.report("standby", standby, (SimulationError, measure.MeasurementError, *logic_current.ERRORS))
 
 
 if __name__ == "__main__":

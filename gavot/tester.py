@@ -5,7 +5,7 @@ import sys
 from contextlib import contextmanager
 from pathlib import Path
 
-from gavot import measure, ngspice
+from gavot import drivers, measure, ngspice
 from gavot.ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -82,11 +82,13 @@ def trim_header(text):
 def write_deck(folder, enable, logic=False):
     """A deck of the amplifier at gain 8, trimmed to the code parameter, with en as given.
 
-    With logic the sequencer runs in d_cosim from OFF. Without it the sequencer is held in ON, and en
-    starts at en_start, so the trim's operating points find the part enabled."""
+    With logic the sequencer runs in d_cosim from OFF, and logic may name the function that gives its
+    deck lines. Without it the sequencer is held in ON, and en starts at en_start, so the trim's
+    operating points find the part enabled."""
     header = trim_header(Path(environment("SIGNOFF_HEADER")).read_text())
     netlist = environment("SIGNOFF_NETLIST")
-    sequencer = ngspice.logic_lines(folder) if logic else [f".include {ROOT}/benches/seq_held.sp"]
+    lines = logic if callable(logic) else ngspice.logic_lines
+    sequencer = lines(folder) if logic else [f".include {ROOT}/benches/seq_held.sp"]
     deck = Path(folder) / ("tester_logic.sp" if logic else "tester.sp")
     deck.write_text("\n".join([
         "Gavot tester",
@@ -184,7 +186,7 @@ def trimmed(folder):
     return found
 
 
-def edges(folder, enable, stop, windows, quiet=None, bands=None):
+def edges(folder, enable, stop, windows, quiet=None, bands=None, logic=True):
     """Trim at 27 C and 4.5 V, then run en as given through the sequencer at the corner.
 
     The trim runs on the held deck and the edges on the logic deck, whose devices take the same
@@ -193,7 +195,7 @@ def edges(folder, enable, stop, windows, quiet=None, bands=None):
     there less the trimmed offset, in mV. bands maps each figure to the (start, stop) window whose
     peak of out - vmid through the 2 to 8 MHz band-pass it reports, in mV."""
     found = trimmed(folder)
-    deck = write_deck(folder, enable, logic=True)
+    deck = write_deck(folder, enable, logic=logic)
     with Session(deck, Path(folder) / "tester_logic.log") as session:
         at_corner(session, found["code"], enabled=False)
         print(f"tester: en as {enable}, run to {stop} through the sequencer", flush=True)
@@ -226,18 +228,24 @@ def edges(folder, enable, stop, windows, quiet=None, bands=None):
     return found, time, swing, columns[RECORDED.index("v(xdut.hold15)")]
 
 
-def glitch(folder):
+def glitch(folder, logic=True):
     """Enable at 1 us and disable at 11.5 us, 2 us after ON is reached."""
     found, time, swing, last_leg = edges(folder, "pulse({en_start} 5 1u 2n 2n 10.5u 60u)", f"{GLITCH_STOP}u",
                                {"on_mv": "from=1u to=11.5u", "off_mv": f"from=11.5u to={GLITCH_STOP}u"},
                                quiet="from=10.5u to=11.4u",
-                               bands={"inband_on_mv": (1e-6, 11.5e-6), "inband_off_mv": (11.5e-6, GLITCH_STOP * 1e-6)})
+                               bands={"inband_on_mv": (1e-6, 11.5e-6), "inband_off_mv": (11.5e-6, GLITCH_STOP * 1e-6)},
+                               logic=logic)
     # turn-on ends with the last hold leg open and out settled, whichever comes later
     final = measure.window_mean(time, swing, 10.5e-6, 11.4e-6)
     settled = measure.settled_after(time, swing, final, SETTLED_V, 1e-6, 11.4e-6)
     released = measure.first_crossing(time, -last_leg, -0.5 * float(environment("SIGNOFF_VDD")), 1e-6, 11.4e-6)
     found["turn_on_us"] = (max(settled, released) - 1e-6) * 1e6
     return found
+
+
+def glitch_drivers(folder):
+    """The glitch run with the cells that drive the sequencer's lines on the kit's transistors."""
+    return glitch(folder, logic=drivers.logic_lines)
 
 
 def en_pwl(changes, start_us):
@@ -277,7 +285,7 @@ def reenable(folder):
 
 
 def main():
-    procedures = {"offset": offset, "glitch": glitch, "reenable": reenable}
+    procedures = {"offset": offset, "glitch": glitch, "glitch_drivers": glitch_drivers, "reenable": reenable}
     if len(sys.argv) != 2 or sys.argv[1] not in procedures:
         sys.exit(f"usage: python3 -m gavot.tester {'|'.join(procedures)}")
     ngspice.report("tester", procedures[sys.argv[1]], (SimulationError, measure.MeasurementError))

@@ -38,3 +38,37 @@ def test_a_missing_logic_program_fails(signoff_environment, monkeypatch):
     monkeypatch.setattr(ngspice, "LOGIC_PROGRAM", signoff_environment / "missing.vvp")
     with pytest.raises(standby.SimulationError):
         standby.write_deck(signoff_environment, "running")
+
+
+def test_clk_runs_at_25_mhz_with_1_ns_edges_or_stops_low():
+    low, high, delay, rise, fall, width, period = standby.CLOCK_RUNNING.strip("[] ").split()
+    assert (low, high, rise, fall) == ("0", "1.8", "1n", "1n")
+    assert period == "40n" and width == "19n"
+    assert standby.CLOCK_STOPPED.split()[1:3] == ["0", "0"]
+
+
+def test_a_missing_netlist_fails_the_logic_share(signoff_environment, monkeypatch):
+    monkeypatch.setattr(standby, "NETLIST", signoff_environment / "missing.v")
+    with pytest.raises(standby.SimulationError, match="make cosim"):
+        standby.logic_share(signoff_environment)
+
+
+def test_each_case_adds_the_logic_share_of_its_clock(signoff_environment, monkeypatch):
+    drawn = {"running": 300e-9, "stopped": 20e-9, "clocked": 280e-9}
+    monkeypatch.setattr(standby.logic_current, "logic_current", lambda *arguments: drawn)
+    monkeypatch.setattr(standby, "current", lambda folder, case: ({"running": 0.05, "stopped": 0.04,
+                                                                   "unpowered": 0.01, "floating": 0.06}[case], 0.0))
+    found = standby.standby(signoff_environment)
+    assert found["running_ua"] == pytest.approx(0.35) and found["logic_running_ua"] == pytest.approx(0.3)
+    assert found["stopped_ua"] == pytest.approx(0.06) and found["logic_stopped_ua"] == pytest.approx(0.02)
+    assert found["unpowered_ua"] == pytest.approx(0.01) and found["logic_unpowered_ua"] == 0
+    assert found["idd_ua"] == pytest.approx(0.35) and found["idd_floating_ua"] == pytest.approx(0.36)
+
+
+def test_the_worst_case_is_taken_in_either_order(signoff_environment, monkeypatch):
+    monkeypatch.setattr(standby.logic_current, "logic_current",
+                        lambda *arguments: {"running": 10e-9, "stopped": 500e-9, "clocked": 5e-9})
+    monkeypatch.setattr(standby, "current", lambda folder, case: (0.05, 0.0))
+    assert standby.standby(signoff_environment)["idd_ua"] == pytest.approx(0.55)
+    monkeypatch.setattr(standby, "current", lambda folder, case: (2.0 if case == "unpowered" else 0.05, 0.0))
+    assert standby.standby(signoff_environment)["idd_ua"] == pytest.approx(2.0)
