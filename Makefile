@@ -76,13 +76,9 @@ $(DRIVERS_PROGRAM): $(DRIVERS_NETLIST) flow/cosim/timescale.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s gavot_seq_drivers -o $@ \
 	  flow/cosim/timescale.v $(DRIVERS_NETLIST) $(CELL_LIBRARY)/verilog/primitives.v $(CELL_LIBRARY)/verilog/sky130_fd_sc_hd.v
 
-# the same netlist over the kit's transistor-level cells, for the seq_cells bench
-SEQ_CELLS := build/seq_cells/gavot_seq_logic.sp
-
-seq-cells: $(SEQ_CELLS)
-
-$(SEQ_CELLS): $(COSIM_NETLIST) gavot/seq_cells.py
-	python3 -m gavot.seq_cells logic $< $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@
+# the same netlist over the kit's transistor-level cells at tt, against the netlist in Icarus
+seq-cells: setup cosim
+	signoff sim signoff/gavot.toml seq_cells --corner tt --samples 0 --out build/signoff/seq_cells
 
 # the netlist's summed cell leakage at tt and at the hottest ff and ss views near 1.98 and 1.62 V
 LEAKAGE_VIEWS := tt_025C_1v80 tt_100C_1v80 ff_100C_1v95 ss_100C_1v60

@@ -1,9 +1,8 @@
-"""Translation of the sequencer's gate-level netlist to the kit's SPICE cells, and the seq_cells bench."""
+"""Translation of the sequencer's gate-level netlist to the kit's SPICE cells."""
 
 import re
 
 import pytest
-import standin
 
 from gavot import seq_cells
 
@@ -45,7 +44,7 @@ def netlist(ramp30="ramp_nearly_full", extra="", driven_by="lib__dff"):
 
 
 def translate(text):
-    return seq_cells.translate(text, LIBRARY, "lib.spice")
+    return seq_cells.translate(text, LIBRARY, "lib.spice")[0]
 
 
 def instance_lines(spice):
@@ -53,12 +52,12 @@ def instance_lines(spice):
     return {line.split()[0]: line.split()[1:] for line in joined.splitlines() if line.startswith("x")}
 
 
-def test_ports_in_the_amplifier_order():
-    ports = seq_cells.ports()
+def test_ports_in_the_module_order_named_as_the_sequencer_lines():
+    _, ports = seq_cells.translate(netlist(), LIBRARY, "lib.spice")
     assert len(ports) == len(set(ports)) == 71
-    assert ports[:6] == ["clk", "rst_n", "en_1v8", "bias_on_1v8", "start_hold_1v8", "hold0_1v8"]
-    assert ports[20:22] == ["hold15_1v8", "clamp_n0"] and ports[37] == "ramp0"
-    assert ports[-3:] == ["ramp31", "vccd", "vss"]
+    assert ports[:6] == ["clk", "rst_n", "en_1v8", "bias_on_1v8", "start_hold_1v8", "clamp_n15"]
+    assert ports[20:22] == ["clamp_n0", "hold15_1v8"] and ports[37] == "ramp31"
+    assert ports[-3:] == ["ramp0", "vccd", "vss"]
 
 
 def test_pins_follow_the_library_order_and_power_goes_to_vccd_and_vss():
@@ -71,7 +70,7 @@ def test_pins_follow_the_library_order_and_power_goes_to_vccd_and_vss():
     assert instances["x_219_"][7] == "hold1_1v8"
     assert instances["x_265_"][7] == "ramp31"
     assert ".include lib.spice" in spice
-    assert re.search(r"^\.subckt gavot_seq_logic clk rst_n en_1v8 ", spice, re.MULTILINE)
+    assert re.search(r"^\.subckt gavot_seq_logic clk rst_n en_1v8 bias_on_1v8 ", spice, re.MULTILINE)
 
 
 def test_an_assign_names_the_net_by_its_port():
@@ -117,67 +116,11 @@ def test_a_garbled_netlist_fails(damage):
         translate(damage(netlist()))
 
 
-def test_wrong_ports_fail():
-    with pytest.raises(seq_cells.NetlistError, match="ports"):
-        translate(netlist().replace("output [31:0] ramp;", "output [30:0] ramp;"))
+def test_a_module_without_clk_fails():
+    with pytest.raises(seq_cells.NetlistError, match="clk"):
+        translate(netlist().replace("module gavot_seq(clk,", "module gavot_seq(clock,").replace("input clk;", "input clock;"))
 
 
-def test_committed_bench_matches_the_generator():
-    assert seq_cells.BENCH.read_text() == seq_cells.bench()
-
-
-# bench measurements on stand-ins
-FIGURES = ["on_bias_on_cycles", "on_hold_last_cycles", "off_bias_cycles", "on_order_error_cycles",
-           "off_order_error_cycles", "off_running_vccd_na", "on_running_vccd_na", "off_stopped_vccd_na"]
-
-
-def stand_in(bias_on=125, hold_last=6875, bias_off=6175, currents_ua=(1.0, 3.0, 0.5)):
-    """Ideal sources in place of the logic: bias_on and hold15 move at known delays from en, in ns."""
-    en_on = seq_cells.EN_RISE * 1000 + 1
-    en_off = seq_cells.EN_FALL * 1000 + 1
-    lines = [".param vccd=1.8"]
-    bias_points = [(0, 0), (en_on + bias_on, 0), (en_on + bias_on + 1, 1.8), (en_off + bias_off, 1.8),
-                   (en_off + bias_off + 1, 0)]
-    hold_points = [(0, 1.8)] + ([(en_on + hold_last, 1.8), (en_on + hold_last + 1, 0)] if hold_last else [])
-    for port, points in (("bias_on_1v8", bias_points), ("hold15_1v8", hold_points)):
-        lines.append(f"v_{port} {port} 0 pwl({' '.join(f'{time:g}n {level:g}' for time, level in points)})")
-    off_running, on_running, off_stopped = currents_ua
-    lines.append(f"bi_vccd vccd 0 i = time < {seq_cells.EN_RISE}u ? {off_running}u : "
-                 f"(time < {seq_cells.CLOCK_STOP}u ? {on_running}u : {off_stopped}u)")
-    return "\n".join(lines) + "\n"
-
-
-def stand_in_deck(circuit):
-    def skipped(word, kept):
-        return word.startswith(("x", ".include", "cl_", "rusage")) or (
-            word == "+" and not kept[-1].startswith(("save", "+")))
-    lines = standin.splice(seq_cells.bench().split("\n"), circuit, skipped)
-    return "\n".join(line for line in lines if line != "rusage time") + "\n"
-
-
-def run(tmp_path, circuit):
-    return standin.run(tmp_path, "seq_cells_stand_in.sp", stand_in_deck(circuit), FIGURES)
-
-
-def test_order_in_cycles(tmp_path):
-    figures, _ = run(tmp_path, stand_in())
-    assert figures["on_bias_on_cycles"] == pytest.approx(2.5, abs=0.02)
-    assert figures["on_hold_last_cycles"] == pytest.approx(137.5, abs=0.02)
-    assert figures["off_bias_cycles"] == pytest.approx(123.5, abs=0.02)
-    assert figures["on_order_error_cycles"] == pytest.approx(-0.5, abs=0.02)
-    assert figures["off_order_error_cycles"] == pytest.approx(0.5, abs=0.02)
-
-
-@pytest.mark.parametrize("currents", [(1.0, 3.0, 0.5), (0.5, 1.0, 3.0)])
-def test_vccd_current_by_window(tmp_path, currents):
-    figures, _ = run(tmp_path, stand_in(currents_ua=currents))
-    # the stand-in's ON level covers the whole of ON and the order around it
-    assert figures["off_running_vccd_na"] == pytest.approx(1000 * currents[0], rel=0.01)
-    assert figures["on_running_vccd_na"] == pytest.approx(1000 * currents[1], rel=0.01)
-    assert figures["off_stopped_vccd_na"] == pytest.approx(1000 * currents[2], rel=0.01)
-
-
-def test_a_hold_leg_that_never_opens_prints_no_cycles(tmp_path):
-    figures, output = run(tmp_path, stand_in(hold_last=None))
-    assert figures["on_hold_last_cycles"] is None
-    assert "failed" in output.lower() or "error" in output.lower()
+def test_an_open_output_pin_is_left_floating():
+    extra = "  lib__dff _999_ (\n    .CLK(clk),\n    .D(en_1v8),\n    .RESET_B(rst_n)\n  );"
+    assert instance_lines(translate(netlist(extra=extra)))["x_999_"][7].startswith("open_")
