@@ -204,6 +204,8 @@ def static_current(logic, counts, folder, header, library, vccd, label):
         session.command("set num_threads=1")
         session.command("option method=gear")
         session.command(f"tran {EDGE_NS / 5:g}n {STATIC_STOP_US:g}u 0 {STATIC_STOP_US / 50:g}u")
+
+        # sum each state's supply and the inputs it holds high, late and halfway through the hold
         totals = {"late": 0.0, "early": 0.0}
         for number, ((cell, pins), count) in enumerate(sorted(counts.items())):
             _, _, sources, expected = measures[number]
@@ -211,6 +213,8 @@ def static_current(logic, counts, folder, header, library, vccd, label):
                 drawn = sum(-average(session, f"i{number}_{index}_{window}", f"i({source})", start, end)
                             for index, source in enumerate(sources))
                 totals[window] += count * drawn
+
+            # check that the outputs sit where Icarus has them
             for node, level in expected.items():
                 seen = average(session, f"v{number}_{node}", f"v({node})", *late)
                 if abs(seen - level * vccd) > LEVEL_SHARE * vccd:
@@ -292,6 +296,8 @@ def clocked_current(logic, instances, values, changes, folder, header, library, 
         session.command("set num_threads=1")
         session.command("option method=gear")
         session.command(f"tran 0.02n {stop * 1e9:g}n 0 0.1n")
+
+        # average the supply and the inputs held high, then check every output's swing
         drawn = -average(session, "iclocked", "i(vclocked)", start, stop)
         drawn += sum(-average(session, f"iheld{index}", f"i({source})", start, stop) for index, source in enumerate(held))
         for node, level in steady.items():
@@ -317,16 +323,21 @@ def logic_current(netlist_path, folder, header, vccd):
     for path in (verilog, spice):
         if not path.is_file():
             raise CurrentError(f"the kit's {path} is missing")
+
+    # take every net's value in OFF from Icarus
     netlist, running, changes, stopped = logic_state.off_states(netlist_path, folder)
     logic = Logic(netlist, verilog.read_text(), spice.read_text())
     if not changes[netlist.net[(logic_state.CLOCK, None)]]:
         raise CurrentError("clk did not toggle in the state bench")
 
+    # write the netlist's cells over shared model cards
     library = folder / "logic_cells.spice"
     cells = sorted({cell for cell, _, _ in netlist.instances})
     print(f"logic current: {len(cells)} kinds of cell over shared model cards", flush=True)
     library.write_text(cell_models.shared_library(header, spice, cells))
 
+
+    # run the cells that see clk, then every other cell's state
     instances = logic.clocked(changes)
     if not instances:
         raise CurrentError("no cell sees the running clock in OFF")

@@ -19,6 +19,7 @@ QUIET_CYCLES = 40
 LIMIT_CYCLES = 2000
 STOPPED_LEAD_CYCLES = 4
 WINDOW_NS = 500
+MAX_STEP_NS = 5
 LOAD = "5f"
 
 
@@ -114,7 +115,9 @@ def deck(ports, outputs, header, subcircuit, rise, fall, done, found):
         "", ".control", "set num_threads=1",
         continued("save", ["v(vccd)", "i(vcc)", f"v({raised[0]})"]
                   + sorted({f"v({outputs[number]})" for number, _, _ in found.values()})),
-        f"tran 1n {stopped_window[1]:g}n",
+        "* Devices whose voltages have not moved keep their last evaluation, because most flops hold at an edge.",
+        "option bypass=1",
+        f"tran 0.1n {stopped_window[1]:g}n 0 {MAX_STEP_NS}n",
         "rusage time",
         "let vccd_half = v(vccd)[0]/2", "set vccd_half = $&vccd_half",
     ]

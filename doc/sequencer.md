@@ -104,9 +104,26 @@ circuits/seq.sp defines gavot_sequencer: the gate-level netlist in ngspice's d_c
 | ramp0 to ramp31 | vccd | ramp from the logic |
 | good, good_b | vdd | from gavot_vgood, for the detector's clamps |
 
-The dac bridges give 0 or 1, and a behavioural source scales each line by vccd, so the 1.8 V lines follow vccd at every corner and fall with it to 0 V. The logic itself draws nothing from vccd in ngspice. The subcircuit stays below about 100 ports, because ngspice 45 disconnects nodes named like a parameter (vccd, vdd) inside a larger subcircuit.
+The dac bridges give 0 or 1, and a behavioural source scales each line by vccd, so the 1.8 V lines follow vccd at every corner and fall with it to 0 V. The logic itself draws nothing from vccd in ngspice, so the standby bench adds its current from the kit's transistor cells (Logic on the kit's cells, below). The subcircuit stays below about 100 ports, because ngspice 45 disconnects nodes named like a parameter (vccd, vdd) inside a larger subcircuit.
 
-The same netlist over the kit's transistor-level cells is written by `make seq-cells` (gavot/seq_cells.py) as a gavot_seq_logic with every cell on vccd, and the seq_cells bench runs it alone. It is far too slow for the amplifier: setup takes about 10 minutes and each time point about 0.2 s. A 2.5 us slice at tt gave 2.514 cycles from en to bias_on and 505 nA from vccd in OFF with clk running. `make seq-leakage` sums the cells' leakage from the kit's Liberty: 0.87 nA in tt_025C_1v80, 288 nA in tt_100C_1v80, 1,531 nA in ss_100C_1v60 and 2,381 nA in ff_100C_1v95.
+### Logic on the kit's cells
+
+Every instance of a kit cell copies all the binned model cards of each of its transistors, so the setup of a deck grows with the square of its transistor count: 1,280 transistors took 48 s and 4,375 about 10 minutes. The benches that put the kit's cells into a deck (standby, glitch_drivers and seq_cells) take them from gavot/cell_models.py instead. It gives every transistor size of the cells its own copy of the kit's cards, with the width and length written into their expressions, and turns each transistor into a plain M line on those cards. For dfrtp_1 the leakage and the clock-to-Q delay agree with the kit's own subcircuits within 0.1 % (a test checks this), and setup takes seconds. The kit draws its mismatch once per instance, which shared cards cannot do, so they refuse a header whose MC_MM_SWITCH is not 0, and these benches run on nominal devices only.
+
+The standby bench takes the logic's own vccd current in OFF from the kit's cells at the corner's process, 85 C and vccd = 1.98 V (gavot/logic_current.py). An Icarus run of the gate-level netlist (reset, en and bias_good low, clk at 25 MHz, then clk stopped low) gives every net's value in OFF and counts the nets that toggle while clk runs, and it fails unless every output sits at its OFF level. Each distinct cell state (the cell, its pin values and the bit that a flop or latch holds) is simulated once, on a supply of its own, and weighted by its instance count. A flop is loaded by one clock edge with D at the bit it holds and then left at its OFF inputs, and the run holds for 1 ms so that the stacked nodes settle. The cells that clk still reaches in OFF (the clock gate alone) run as connected, with clk at 25 MHz and 1 ns edges through 50 Ohm, and their average current over four cycles takes the place of their static share while clk runs. A cell without a Verilog or SPICE model, a net that Icarus leaves unknown, a cell output that does not reach its Icarus level, a static current that moves by more than 2 % over the hold, or a failed simulation fails the run. The logic's share takes about 15 s of CPU a corner.
+
+| at 85 C and vccd = 1.98 V | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| logic, clk running at 25 MHz (nA) | 334 | 238 | 238 | 473 |
+| of which the clock gate (nA) | 325 | 231 | 231 | 423 |
+| logic, clk stopped (nA) | 9.8 | 7.4 | 7.4 | 50 |
+| standby idd_ua, amplifier and logic, at 5.5 V (uA) | 0.400 | 0.317 | 0.317 | 0.566 |
+
+The ss_hot and ss_cold columns are the same run, because the standby rows sit at 85 C and 5.5 V. The kit's Liberty gives far more leakage than its transistor models: `make seq-leakage` sums 0.89 nA in tt_025C_1v80, 296 nA in tt_100C_1v80, 1,566 nA in ss_100C_1v60 and 2,433 nA in ff_100C_1v95. A single inv_1 at tt and 1.8 V draws 10 pA on the models against 643 pA in tt_100C_1v80 at 100 C, and 2 to 3 pA against 3 pA at 25 C, so the two views part in their temperature slope. ngspice's gmin of 1e-12 S across each junction adds about 1.8 pA a transistor, 3.7 nA of the 9.8 nA at tt, which the figure keeps.
+
+SEQ_CELLS_RESULTS
+
+GLITCH_DRIVERS_RESULTS
 
 A bench of its own (seq_cosim) ran the first cut of the sequencer with its shifters at every locked corner, and its order delays agreed with the cycle counts within 0.6 cycles. It was removed when the sequencer went into the amplifier, whose glitch, reenable and standby benches run the same netlist.
 
@@ -120,9 +137,10 @@ A bench of its own (seq_cosim) ran the first cut of the sequencer with its shift
 | reset | an Icarus run that asserts rst_n at random points, including ON and RAMP_UP, and fails on any unknown output one cycle after it | sequencer_reset.unknown_outputs |
 | implementation | the kit's stock OpenROAD flow on sky130hd by one short script, clock period 40 ns (25 MHz), slow and fast corners with a 5 % derate | sequencer_flow slacks and route_violations |
 | in the amplifier, every corner | the gate-level netlist that Yosys makes from the RTL, run by ngspice's d_cosim in Icarus, its bridges at 1.8 V feeding the transistor level shifters and switches; clk at 20 MHz from a 1.8 V source with 1 ns edges through 50 Ohm; the in-band window runs to 2 us after OFF | glitch rows, inband_on_mv and inband_off_mv (at most 3 mV), the turn-on time (printed) |
-| transistor logic | the same netlist over the kit's sky130_fd_sc_hd SPICE cells (`make seq-cells`), alone at tt; in the amplifier it is not built, because the cells take about 10 minutes to set up and 0.2 s a time point | seq_cells bench (no row); the glitch row at tt is listed in signoff/pending |
+| transistor logic | the same netlist over the kit's sky130_fd_sc_hd SPICE cells alone at tt, against the netlist in Icarus (`make seq-cells`); in the amplifier at tt, the cells that drive the lines on the kit's transistors and the rest in d_cosim | seq_cells and glitch_drivers benches (no rows) |
 | mode changes | the reenable bench changes en once in each state of both orders at 20 MHz at every corner, placed by cycle count, and re-enables 10, 300 and 700 ns after the last clamp unit closes; a test runs the same changes on the RTL and checks the state each lands in; 16 and 25 MHz are not built | reenable.reenable_mv and late_reenable_mv |
-| standby | vdd and vccd summed, with vccd at 1.98 V and clk stopped, with clk running, and with vccd at 0 V, the logic in d_cosim (so without its own current) | standby rows |
+| standby | vdd and vccd summed at 85 C and 5.5 V, with vccd at 1.98 V and clk running at 25 MHz, with clk stopped, and with vccd at 0 V, the logic's own vccd current in OFF added from the kit's transistor cells | standby rows, and the logic's share of each case (printed) |
+| disabled output | with en low and the sequencer held at its OFF levels, an AC current source beside the fixture's element (its Norton equivalent), against the element alone, from 2 to 8 MHz at gains 2 and 8, every corner | disabled.loss_db, at most 1 dB |
 | CPU time | the run times of the logic benches in the CI run | recorded in the failures notes |
 
 ## Testbenches and results
@@ -161,7 +179,7 @@ The MIM delays, the slow inverters and the gates of the analog order are removed
 
 An operating point with d_cosim finds the logic in OFF, so the benches of the enabled amplifier (main, ac, loop, step, burst, quiescent, model, offset and the trim) include benches/seq_held.sp instead of circuits/seq.sp. It defines gavot_sequencer with every line held at its ON level by ideal sources. The units, switches and receivers are the amplifier's own, and only the logic, its 18 level shifters and the detector are left out, which would triple those benches' run time while they sit still. The glitch, reenable, late and standby benches include circuits/seq.sp and run the logic. The tester trims each part in a session on the held deck and then runs the edges in a session on the logic deck. Both decks hold the same devices in the same order up to the sequencer, which comes last, so each takes the same mismatch draws.
 
-The glitch bench raises en at 1 us and lowers it at 11.5 us, 2 us after ON is reached, and runs to 2 us after OFF. It prints the peak edges on_mv and off_mv, the in-band peaks inband_on_mv and inband_off_mv of out − vmid through a fourth-order Butterworth band-pass of 2 to 8 MHz (project rows of at most 3 mV at every corner), the drift, and the turn-on time from en to the last hold leg open and out settled within 5 mV, and it fails unless the order reached ON before its quiet window. The reenable bench runs one transient a corner in which en changes once in each state of both orders, each change placed by its cycle count from the previous one, and then re-enables 10, 300 and 700 ns after the last clamp unit closes; it prints the worst peak of each group (reenable_mv and late_reenable_mv) and the in-band peak. The standby bench runs the logic with en low at 85 C and 5.5 V and prints the sum of the vdd and vccd currents with vccd at 1.98 V and clk running, with clk stopped, and with vccd at 0 V. The logic itself draws nothing through the bridges, and its own current is listed in signoff/pending with the cells' Liberty leakage and the transistor-level probe.
+The glitch bench raises en at 1 us and lowers it at 11.5 us, 2 us after ON is reached, and runs to 2 us after OFF. It prints the peak edges on_mv and off_mv, the in-band peaks inband_on_mv and inband_off_mv of out − vmid through a fourth-order Butterworth band-pass of 2 to 8 MHz (project rows of at most 3 mV at every corner), the drift, and the turn-on time from en to the last hold leg open and out settled within 5 mV, and it fails unless the order reached ON before its quiet window. The reenable bench runs one transient a corner in which en changes once in each state of both orders, each change placed by its cycle count from the previous one, and then re-enables 10, 300 and 700 ns after the last clamp unit closes; it prints the worst peak of each group (reenable_mv and late_reenable_mv) and the in-band peak. The standby bench runs the logic with en low at 85 C and 5.5 V and prints the sum of the vdd and vccd currents with vccd at 1.98 V and clk running at 25 MHz, with clk stopped, and with vccd at 0 V. Since the bridges draw nothing, each case adds the logic's own current from the kit's cells (Logic on the kit's cells), which it prints as logic_running_ua, logic_stopped_ua and logic_unpowered_ua (0, since the logic has no supply then). The disabled bench (benches/disabled.sp) holds the sequencer at its OFF levels with the held stand-in, drives an AC current beside the fixture's element and prints the largest loss of out − vmid against the element alone from 2 to 8 MHz, at gains 2 and 8 (loss_g2_db and loss_g8_db) and the worse of the two (loss_db).
 
 ## Amplifier runs
 
@@ -181,5 +199,11 @@ The clean-clone CI run of 670486b gave these figures with the logic in d_cosim, 
 | standby, vccd 1.98 V and clk running, at 85 C and 5.5 V (uA) | 0.0641 | 0.0783 | 0.0783 | 0.0896 |
 | standby, clk stopped (uA) | 0.0641 | 0.0783 | 0.0783 | 0.0896 |
 | standby, vccd at 0 V (uA) | 0.0194 | 0.0132 | 0.0132 | 0.0339 |
+
+The disabled bench ran on the sequencer interface for the out hold (5c6cb09), before the out hold was drawn, with `signoff sim signoff/gavot.toml disabled --samples 0`. Gains 2 and 8 gave the same loss at every corner.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| loss_db, element signal into the disabled output, 2 to 8 MHz (dB) | 0.875 | 0.827 | 0.846 | 0.923 |
 
 In the clean-clone CI run of cfb94d9 the spec part of `signoff run signoff/gavot.toml` took 40 minutes on 8 cores, most of it in the 19 glitch runs (about 5 to 6 minutes each) and the 4 reenable runs (about 20 minutes each), so the whole CI job takes about 45 minutes. The held stand-in and the logic deck take the same mismatch draws: on two mismatch samples at the trim conditions (`signoff sim signoff/gavot.toml glitch --corner tt --at temp=27 --at vdd=4.5 --samples 2`), the ON offset of the logic deck matched the trimmed offset of the held deck within 3e-6 mV.
