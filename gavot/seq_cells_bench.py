@@ -115,8 +115,6 @@ def deck(ports, outputs, header, subcircuit, rise, fall, done, found):
         "", ".control", "set num_threads=1",
         continued("save", ["v(vccd)", "i(vcc)", f"v({raised[0]})"]
                   + sorted({f"v({outputs[number]})" for number, _, _ in found.values()})),
-        "* Devices whose voltages have not moved keep their last evaluation, because most flops hold at an edge.",
-        "option bypass=1",
         f"tran 0.1n {stopped_window[1]:g}n 0 {MAX_STEP_NS}n",
         "rusage time",
         "let vccd_half = v(vccd)[0]/2", "set vccd_half = $&vccd_half",

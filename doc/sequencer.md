@@ -143,16 +143,29 @@ The standby bench takes the logic's own vccd current in OFF from the kit's cells
 
 | at 85 C and vccd = 1.98 V | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| logic, clk running at 25 MHz (nA) | 334 | 238 | 238 | 473 |
+| logic, clk running at 25 MHz (nA) | 334 | 238 | 238 | 475 |
 | of which the clock gate (nA) | 325 | 231 | 231 | 423 |
-| logic, clk stopped (nA) | 9.8 | 7.4 | 7.4 | 50 |
-| standby idd_ua, amplifier and logic, at 5.5 V (uA) | 0.400 | 0.317 | 0.317 | 0.566 |
+| logic, clk stopped (nA) | 9.8 | 7.4 | 7.4 | 52 |
+| standby idd_ua, amplifier and logic, at 5.5 V (uA) | 0.400 | 0.317 | 0.317 | 0.568 |
 
-The ss_hot and ss_cold columns are the same run, because the standby rows sit at 85 C and 5.5 V. The kit's Liberty gives far more leakage than its transistor models: `make seq-leakage` sums 0.89 nA in tt_025C_1v80, 296 nA in tt_100C_1v80, 1,566 nA in ss_100C_1v60 and 2,433 nA in ff_100C_1v95. A single inv_1 at tt and 1.8 V draws 10 pA on the models against 643 pA in tt_100C_1v80 at 100 C, and 2 to 3 pA against 3 pA at 25 C, so the two views part in their temperature slope. ngspice's gmin of 1e-12 S across each junction adds about 1.8 pA a transistor, 3.7 nA of the 9.8 nA at tt, which the figure keeps.
+The figures are from `signoff sim signoff/gavot.toml standby --samples 0` on the sequencer's new order (b47f581). The ss_hot and ss_cold columns agree, because the standby rows sit at 85 C and 5.5 V. The kit's Liberty gives far more leakage than its transistor models: `make seq-leakage` sums 0.89 nA in tt_025C_1v80, 296 nA in tt_100C_1v80, 1,566 nA in ss_100C_1v60 and 2,433 nA in ff_100C_1v95. A single inv_1 at tt and 1.8 V draws 10 pA on the models against 643 pA in tt_100C_1v80 at 100 C, and 2 to 3 pA against 3 pA at 25 C, so the two views part in their temperature slope. ngspice's gmin of 1e-12 S across each junction adds about 1.8 pA a transistor, 3.7 nA of the 9.8 nA at tt, which the figure keeps.
 
 SEQ_CELLS_RESULTS
 
-GLITCH_DRIVERS_RESULTS
+The glitch_drivers bench (`python3 -m gavot.tester glitch_drivers`) runs the glitch procedure with every line from the logic into the analog driven by the kit's cell that drives it in the gate-level netlist: the 68 output flops (dfrtp_1 and dfstp_1) sit on vccd over shared cards, their inputs come from d_cosim through dac bridges scaled by vccd, and their outputs go back into the logic through adc bridges. `make cosim` writes the netlist without those flops (build/cosim/gavot_seq_drivers.v, by gavot/drivers.py), whose ports are the logic's inputs, the 68 outputs taken back and the 69 nets that feed the flops (their D inputs and the gated clock), and compiles it for d_cosim. The flops' reset and set pins take rst_n from the subcircuit's own node. The deck lines come from gavot/drivers.py, which fails unless the compiled split is the split of the present netlist. The run takes about 50 minutes of CPU at tt against about 4 for the glitch bench. Setup takes seconds, and the time goes to the flops' 2,036 transistors, evaluated at about 60 time points around each clock edge. Letting unchanged devices keep their last evaluation (ngspice's bypass) saved 11 % of the time but moved on_mv by 4 %, so it is not used.
+
+| figure at tt, `--samples 0` | glitch (logic in d_cosim) | glitch_drivers |
+|---|---|---|
+| on_mv (mV) | 54.5 | 53.8 |
+| off_mv (mV) | 10.9 | 10.9 |
+| inband_on_mv (mV) | 19.9 | 18.5 |
+| inband_off_mv (mV) | 3.90 | 3.89 |
+| drift_mv (mV) | 2.38 | 2.38 |
+| turn_on_us (us) | 6.88 | 6.88 |
+| g_departure_mv (mV) | 29.7 | 29.9 |
+| CPU time (minutes) | 4.2 | 49 |
+
+Both ran on the merge of the sequencer's new order (b47f581) before the out hold was drawn, which is why the edges are large. The lines from the kit's flops move the in-band peak at enable by 1.4 mV and the other figures by at most 0.7 mV, so the bridges are a fair stand-in for the drivers.
 
 A bench of its own (seq_cosim) ran the first cut of the sequencer with its shifters at every locked corner, and its order delays agreed with the cycle counts within 0.6 cycles. It was removed when the sequencer went into the amplifier, whose glitch, reenable and standby benches run the same netlist.
 
@@ -235,7 +248,7 @@ The clean-clone CI run of 670486b gave these figures with the logic in d_cosim, 
 | standby, clk stopped (uA) | 0.0641 | 0.0783 | 0.0783 | 0.0896 |
 | standby, vccd at 0 V (uA) | 0.0194 | 0.0132 | 0.0132 | 0.0339 |
 
-The disabled bench ran on the sequencer interface for the out hold (5c6cb09), before the out hold was drawn, with `signoff sim signoff/gavot.toml disabled --samples 0`. Gains 2 and 8 gave the same loss at every corner.
+The disabled bench ran on the sequencer's new order (b47f581), before the out hold was drawn, with `signoff sim signoff/gavot.toml disabled --samples 0`. Gains 2 and 8 gave the same loss at every corner.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
