@@ -139,7 +139,7 @@ The dac bridges give 0 or 1, and a behavioural source scales each line by vccd, 
 
 Every instance of a kit cell copies all the binned model cards of each of its transistors, so the setup of a deck grows with the square of its transistor count: 1,280 transistors took 48 s and 4,375 about 10 minutes. The benches that put the kit's cells into a deck (standby, glitch_drivers and seq_cells) take them from gavot/cell_models.py instead. It gives every transistor size of the cells its own copy of the kit's cards, with the width and length written into their expressions, and turns each transistor into a plain M line on those cards. For dfrtp_1 the leakage and the clock-to-Q delay agree with the kit's own subcircuits within 0.1 % (a test checks this), and setup takes seconds. The kit draws its mismatch once per instance, which shared cards cannot do, so they refuse a header whose MC_MM_SWITCH is not 0, and these benches run on nominal devices only.
 
-The standby bench takes the logic's own vccd current in OFF from the kit's cells at the corner's process, 85 C and vccd = 1.98 V (gavot/logic_current.py). An Icarus run of the gate-level netlist (reset, en and bias_good low, clk at 25 MHz, then clk stopped low) gives every net's value in OFF and counts the nets that toggle while clk runs, and it fails unless every output sits at its OFF level. Each distinct cell state (the cell, its pin values and the bit that a flop or latch holds) is simulated once, on a supply of its own, and weighted by its instance count. A flop is loaded by one clock edge with D at the bit it holds and then left at its OFF inputs, and the run holds for 1 ms so that the stacked nodes settle. The cells that clk still reaches in OFF (the clock gate alone) run as connected, with clk at 25 MHz and 1 ns edges through 50 Ohm, and their average current over four cycles takes the place of their static share while clk runs. A cell without a Verilog or SPICE model, a net that Icarus leaves unknown, a cell output that does not reach its Icarus level, a static current that moves by more than 2 % over the hold, or a failed simulation fails the run. The logic's share takes about 15 s of CPU a corner.
+The standby bench takes the logic's own vccd current in OFF from the kit's cells at the corner's process, 85 C and vccd = 1.98 V (gavot/logic_current.py). An Icarus run of the gate-level netlist (reset, en and bias_good low, clk at 25 MHz, then clk stopped low) gives every net's value in OFF and counts the nets that toggle while clk runs, and it fails unless every output sits at its OFF level. Each distinct cell state (the cell, its pin values and the bit that a flop or latch holds) is simulated once, on a supply of its own, and weighted by its instance count. A flop is loaded by one clock edge with D at the bit it holds and then left at its OFF inputs, and the run holds for 1 ms so that the stacked nodes settle. The cells that clk still reaches in OFF (the clock gate alone) run as connected, with clk at 25 MHz from a source at vccd with 1 ns edges through 50 Ohm, and their average current over four cycles takes the place of their static share while clk runs. A cell without a Verilog or SPICE model, a net that Icarus leaves unknown, a cell output that does not reach its Icarus level, a static current that moves by more than 2 % over the hold, or a failed simulation fails the run. The logic's share takes about 15 s of CPU a corner.
 
 | at 85 C and vccd = 1.98 V | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
