@@ -146,9 +146,9 @@ The standby bench takes the logic's own vccd current in OFF from the kit's cells
 | logic, clk running at 25 MHz (nA) | 334 | 238 | 238 | 475 |
 | of which the clock gate (nA) | 325 | 231 | 231 | 423 |
 | logic, clk stopped (nA) | 9.8 | 7.4 | 7.4 | 52 |
-| standby idd_ua, amplifier and logic, at 5.5 V (uA) | 0.400 | 0.317 | 0.317 | 0.568 |
+| standby idd_ua, amplifier and logic, at 5.5 V (uA) | 0.399 | 0.307 | 0.307 | 0.570 |
 
-The figures are from `signoff sim signoff/gavot.toml standby --samples 0` on the sequencer's new order (b47f581). The ss_hot and ss_cold columns agree, because the standby rows sit at 85 C and 5.5 V. The kit's Liberty gives far more leakage than its transistor models: `make seq-leakage` sums 0.89 nA in tt_025C_1v80, 296 nA in tt_100C_1v80, 1,566 nA in ss_100C_1v60 and 2,433 nA in ff_100C_1v95. A single inv_1 at tt and 1.8 V draws 10 pA on the models against 643 pA in tt_100C_1v80 at 100 C, and 2 to 3 pA against 3 pA at 25 C, so the two views part in their temperature slope. ngspice's gmin of 1e-12 S across each junction adds about 1.8 pA a transistor, 3.7 nA of the 9.8 nA at tt, which the figure keeps.
+The figures are from `signoff sim signoff/gavot.toml standby --samples 0` with the out hold drawn (54b777a). The ss_hot and ss_cold columns agree, because the standby rows sit at 85 C and 5.5 V. The kit's Liberty gives far more leakage than its transistor models: `make seq-leakage` sums 0.89 nA in tt_025C_1v80, 296 nA in tt_100C_1v80, 1,566 nA in ss_100C_1v60 and 2,433 nA in ff_100C_1v95. A single inv_1 at tt and 1.8 V draws 10 pA on the models against 643 pA in tt_100C_1v80 at 100 C, and 2 to 3 pA against 3 pA at 25 C, so the two views part in their temperature slope. ngspice's gmin of 1e-12 S across each junction adds about 1.8 pA a transistor, 3.7 nA of the 9.8 nA at tt, which the figure keeps.
 
 SEQ_CELLS_RESULTS
 
@@ -248,10 +248,10 @@ The clean-clone CI run of 670486b gave these figures with the logic in d_cosim, 
 | standby, clk stopped (uA) | 0.0641 | 0.0783 | 0.0783 | 0.0896 |
 | standby, vccd at 0 V (uA) | 0.0194 | 0.0132 | 0.0132 | 0.0339 |
 
-The disabled bench ran on the sequencer's new order (b47f581), before the out hold was drawn, with `signoff sim signoff/gavot.toml disabled --samples 0`. Gains 2 and 8 gave the same loss at every corner.
+The disabled bench ran with the out hold drawn (54b777a), with `signoff sim signoff/gavot.toml disabled --samples 0`. Gains 2 and 8 gave the same loss at every corner, and before the out hold was drawn the loss was 0.04 dB lower.
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| loss_db, element signal into the disabled output, 2 to 8 MHz (dB) | 0.875 | 0.827 | 0.846 | 0.923 |
+| loss_db, element signal into the disabled output, 2 to 8 MHz (dB) | 0.916 | 0.869 | 0.889 | 0.963 |
 
 In the clean-clone CI run of cfb94d9 the spec part of `signoff run signoff/gavot.toml` took 40 minutes on 8 cores, most of it in the 19 glitch runs (about 5 to 6 minutes each) and the 4 reenable runs (about 20 minutes each), so the whole CI job takes about 45 minutes. The held stand-in and the logic deck take the same mismatch draws: on two mismatch samples at the trim conditions (`signoff sim signoff/gavot.toml glitch --corner tt --at temp=27 --at vdd=4.5 --samples 2`), the ON offset of the logic deck matched the trimmed offset of the held deck within 3e-6 mV.
