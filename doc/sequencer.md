@@ -152,20 +152,20 @@ The figures are from `signoff sim signoff/gavot.toml standby --samples 0` with t
 
 SEQ_CELLS_RESULTS
 
-The glitch_drivers bench (`python3 -m gavot.tester glitch_drivers`) runs the glitch procedure with every line from the logic into the analog driven by the kit's cell that drives it in the gate-level netlist: the 68 output flops (dfrtp_1 and dfstp_1) sit on vccd over shared cards, their inputs come from d_cosim through dac bridges scaled by vccd, and their outputs go back into the logic through adc bridges. `make cosim` writes the netlist without those flops (build/cosim/gavot_seq_drivers.v, by gavot/drivers.py), whose ports are the logic's inputs, the 68 outputs taken back and the 69 nets that feed the flops (their D inputs and the gated clock), and compiles it for d_cosim. The flops' reset and set pins take rst_n from the subcircuit's own node. The deck lines come from gavot/drivers.py, which fails unless the compiled split is the split of the present netlist. The run takes about 50 minutes of CPU at tt against about 4 for the glitch bench. Setup takes seconds, and the time goes to the flops' 2,036 transistors, evaluated at about 60 time points around each clock edge. Letting unchanged devices keep their last evaluation (ngspice's bypass) saved 11 % of the time but moved on_mv by 4 %, so it is not used.
+The glitch_drivers bench (`python3 -m gavot.tester glitch_drivers`) runs the glitch procedure with every line from the logic into the analog driven by the kit's cell that drives it in the gate-level netlist: the 68 output flops (dfrtp_1 and dfstp_1) sit on vccd over shared cards, their inputs come from d_cosim through dac bridges scaled by vccd, and their outputs go back into the logic through adc bridges. `make cosim` writes the netlist without those flops (build/cosim/gavot_seq_drivers.v, by gavot/drivers.py), whose ports are the logic's inputs, the 68 outputs taken back and the 69 nets that feed the flops (their D inputs and the gated clock), and compiles it for d_cosim. The flops' reset and set pins take rst_n from the subcircuit's own node. The deck lines come from gavot/drivers.py, which fails unless the compiled split is the split of the present netlist. The run takes about 52 minutes of CPU at tt against about 4 for the glitch bench. Setup takes seconds, and the time goes to the flops' 2,036 transistors, evaluated at about 60 time points around each clock edge. Letting unchanged devices keep their last evaluation (ngspice's bypass) saved 11 % of the time but moved on_mv by 4 %, so it is not used.
 
 | figure at tt, `--samples 0` | glitch (logic in d_cosim) | glitch_drivers |
 |---|---|---|
-| on_mv (mV) | 54.5 | 53.8 |
-| off_mv (mV) | 10.9 | 10.9 |
-| inband_on_mv (mV) | 19.9 | 18.5 |
-| inband_off_mv (mV) | 3.90 | 3.89 |
+| on_mv (mV) | 2.88 | 2.88 |
+| off_mv (mV) | 3.34 | 3.38 |
+| inband_on_mv (mV) | 1.70 | 1.70 |
+| inband_off_mv (mV) | 0.656 | 0.655 |
 | drift_mv (mV) | 2.38 | 2.38 |
 | turn_on_us (us) | 6.88 | 6.88 |
-| g_departure_mv (mV) | 29.7 | 29.9 |
-| CPU time (minutes) | 4.2 | 49 |
+| g_departure_mv (mV) | 11.7 | 11.5 |
+| CPU time (minutes) | 4.4 | 52 |
 
-Both ran on the merge of the sequencer's new order (b47f581) before the out hold was drawn, which is why the edges are large. The lines from the kit's flops move the in-band peak at enable by 1.4 mV and the other figures by at most 0.7 mV, so the bridges are a fair stand-in for the drivers.
+Both ran with the out hold drawn (54b777a). The kit's flops move off_mv by 0.04 mV and the other figures by less, so the bridges are a fair stand-in for the drivers. Before the out hold was drawn, when the edges were ten times larger, they moved the in-band peak at enable by 1.4 mV of 19.9.
 
 A bench of its own (seq_cosim) ran the first cut of the sequencer with its shifters at every locked corner, and its order delays agreed with the cycle counts within 0.6 cycles. It was removed when the sequencer went into the amplifier, whose glitch, reenable and standby benches run the same netlist.
 
