@@ -53,8 +53,10 @@ sequencer-flow:
 CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 COSIM_PROGRAM := build/cosim/gavot_seq.vvp
 COSIM_NETLIST := build/cosim/gavot_seq_gates.v
+DRIVERS_NETLIST := build/cosim/gavot_seq_drivers.v
+DRIVERS_PROGRAM := build/cosim/gavot_seq_drivers.vvp
 
-cosim: $(COSIM_PROGRAM)
+cosim: $(COSIM_PROGRAM) $(DRIVERS_PROGRAM)
 
 $(COSIM_NETLIST): rtl/gavot_seq.sv flow/cosim/synth.tcl
 	@mkdir -p $(@D)
@@ -66,13 +68,17 @@ $(COSIM_PROGRAM): $(COSIM_NETLIST) flow/cosim/timescale.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s gavot_seq -o $@ \
 	  flow/cosim/timescale.v $(COSIM_NETLIST) $(CELL_LIBRARY)/verilog/primitives.v $(CELL_LIBRARY)/verilog/sky130_fd_sc_hd.v
 
-# the same netlist over the kit's transistor-level cells, for the seq_cells bench
-SEQ_CELLS := build/seq_cells/gavot_seq_logic.sp
+# the netlist without the cells that drive its lines, which the glitch_drivers bench puts on transistors
+$(DRIVERS_NETLIST): $(COSIM_NETLIST) gavot/drivers.py
+	python3 -m gavot.drivers netlist $< $@
 
-seq-cells: $(SEQ_CELLS)
+$(DRIVERS_PROGRAM): $(DRIVERS_NETLIST) flow/cosim/timescale.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s gavot_seq_drivers -o $@ \
+	  flow/cosim/timescale.v $(DRIVERS_NETLIST) $(CELL_LIBRARY)/verilog/primitives.v $(CELL_LIBRARY)/verilog/sky130_fd_sc_hd.v
 
-$(SEQ_CELLS): $(COSIM_NETLIST) gavot/seq_cells.py
-	python3 -m gavot.seq_cells logic $< $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@
+# the same netlist over the kit's transistor-level cells at tt, against the netlist in Icarus
+seq-cells: setup cosim
+	signoff sim signoff/gavot.toml seq_cells --corner tt --samples 0 --out build/signoff/seq_cells
 
 # the netlist's summed cell leakage at tt and at the hottest ff and ss views near 1.98 and 1.62 V
 LEAKAGE_VIEWS := tt_025C_1v80 tt_100C_1v80 ff_100C_1v95 ss_100C_1v60

@@ -5,7 +5,7 @@ import sys
 from contextlib import contextmanager
 from pathlib import Path
 
-from gavot import measure, ngspice
+from gavot import drivers, measure, ngspice
 from gavot.ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -104,12 +104,13 @@ def trim_header(text):
 def write_deck(folder, enable, logic=False, extra=()):
     """A deck of the amplifier at gain 8, trimmed to the code parameter, with en as given.
 
-    With logic the sequencer runs in d_cosim from OFF. Without it the sequencer is held in ON, and en
-    starts at en_start, so the trim's operating points find the part enabled. extra lines go after
-    the fixture."""
+    With logic the sequencer runs in d_cosim from OFF, and logic may name the function that gives its
+    deck lines. Without it the sequencer is held in ON, and en starts at en_start, so the trim's
+    operating points find the part enabled. extra lines go after the fixture."""
     header = trim_header(Path(environment("SIGNOFF_HEADER")).read_text())
     netlist = environment("SIGNOFF_NETLIST")
-    sequencer = ngspice.logic_lines(folder) if logic else [f".include {ROOT}/benches/seq_held.sp"]
+    lines = logic if callable(logic) else ngspice.logic_lines
+    sequencer = lines(folder) if logic else [f".include {ROOT}/benches/seq_held.sp"]
     deck = Path(folder) / ("tester_logic.sp" if logic else "tester.sp")
     deck.write_text("\n".join([
         "Gavot tester",
@@ -213,7 +214,7 @@ def clock_source(period):
     return f"alter @vclk[pulse] = [ 0 1.8 {period / 2:.6g} 1n 1n {period / 2 - 1e-9:.6g} {period:.6g} ]"
 
 
-def edges(folder, enable, stop, period=CLOCK_PERIOD, iref_at=None):
+def edges(folder, enable, stop, period=CLOCK_PERIOD, iref_at=None, logic=True):
     """Trim at 27 C and 4.5 V, then run en as given through the sequencer at the corner.
 
     The trim runs on the held deck and the edges on the logic deck, whose devices take the same
@@ -223,7 +224,7 @@ def edges(folder, enable, stop, period=CLOCK_PERIOD, iref_at=None):
     extra = []
     if iref_at is not None:
         extra = [f"ilate 0 iref pwl(0 0 {iref_at:.6g} 0 {iref_at + IREF_EDGE:.6g} 20u)"]
-    deck = write_deck(folder, enable, logic=True, extra=extra)
+    deck = write_deck(folder, enable, logic=logic, extra=extra)
     with Session(deck, Path(folder) / "tester_logic.log") as session:
         at_corner(session, found["code"], enabled=False)
         session.command(clock_source(period))
@@ -288,7 +289,7 @@ def order_figures(found, time, record, en_at, fall_at, stop):
     return found
 
 
-def order_run(folder, period, iref_late=False):
+def order_run(folder, period, iref_late=False, logic=True):
     """One enable and disable through the sequencer at the clock period, iref late or on time."""
     up = UP_CYCLES * period
     if iref_late:
@@ -296,12 +297,17 @@ def order_run(folder, period, iref_late=False):
     fall_at = EN_AT + up + ON_DWELL
     stop = fall_at + DOWN_CYCLES * period + OFF_DWELL
     enable = f"pulse({{en_start}} 5 {EN_AT:.6g} 2n 2n {fall_at - EN_AT:.6g} 100u)"
-    found, time, record = edges(folder, enable, stop, period, EN_AT + IREF_LATE if iref_late else None)
+    found, time, record = edges(folder, enable, stop, period, EN_AT + IREF_LATE if iref_late else None, logic)
     return order_figures(found, time, record, EN_AT, fall_at, stop)
 
 
 def glitch(folder):
     return order_run(folder, CLOCK_PERIOD)
+
+
+def glitch_drivers(folder):
+    """The glitch run with the cells that drive the sequencer's lines on the kit's transistors."""
+    return order_run(folder, CLOCK_PERIOD, logic=drivers.logic_lines)
 
 
 def glitch_16mhz(folder):
@@ -366,7 +372,7 @@ def reenable_25mhz(folder):
 
 def main():
     procedures = {"offset": offset, "glitch": glitch, "glitch_16mhz": glitch_16mhz, "glitch_late_iref": glitch_late_iref,
-                  "reenable": reenable, "reenable_16mhz": reenable_16mhz, "reenable_25mhz": reenable_25mhz}
+                  "glitch_drivers": glitch_drivers, "reenable": reenable, "reenable_16mhz": reenable_16mhz, "reenable_25mhz": reenable_25mhz}
     if len(sys.argv) != 2 or sys.argv[1] not in procedures:
         sys.exit(f"usage: python3 -m gavot.tester {'|'.join(procedures)}")
     ngspice.report("tester", procedures[sys.argv[1]], (SimulationError, measure.MeasurementError))
