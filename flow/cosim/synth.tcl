@@ -15,6 +15,10 @@ yosys dfflibmap -dont_use *lpflow* -liberty $liberty
 yosys abc -dont_use *lpflow* -liberty $liberty
 yosys opt_clean -purge
 
+# output ports buffered, as the flow's port buffering does
+yosys iopadmap -bits -outpad sky130_fd_sc_hd__buf_4 A:X
+yosys opt_clean -purge
+
 # constants from tie cells, so that no output is a bare 1'b0 or 1'b1
 yosys hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 yosys setundef -zero
