@@ -486,3 +486,109 @@ After the first amplifier runs, the changes (G released at trickle bias before t
      - minor
      - Stated in the datasheet.
      - glitch.turn_on_us.
+
+Review of the sequencer in the amplifier
+----------------------------------------
+
+The landing that wired the sequencer into the amplifier was read with its netlists, benches and glitch records, its CI was rerun on a clean clone, and cases its benches did not run were run beside it (the design review, "Review of the sequencer in the amplifier", findings 24 to 36). Findings 30, 32 and 35 belong to the next piece of work, on the servo rows and the tester, and are listed here with what has been done so far. The plan was changed (the document Turn-on sequencer, Order and 5 V side), and the changed plan went to a fresh reviewer before it was built; that review follows this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 24
+     - At enable the two output gates reach conduction at different times, and the follower that conducts first drives the free out alone: 27.9 mV at ff_cold (40.4 mV on mismatch sample 3), 11.7 mV in band at ss_hot, with G held and nothing to correct it.
+     - serious
+     - The out hold: a common switch and 16 legs from out to vmid in gavot_ctl, stepped with the G hold legs on the same hold lines, so the stage changes its bias or its clamps only with out held. The order gained GRIP and LOOSE around the bias.
+     - glitch_on, glitch_off, inband_on, inband_off at every corner; glitch_on_mismatch, glitch_off_mismatch, inband_on_mismatch, inband_off_mismatch on five samples at tt, ss_hot and ff_cold; glitch_reenable and glitch_reenable_late at every corner. Figures in the README's table of results.
+   * - 25
+     - An out hold on the hold lines alone would stay closed in OFF and short the element to vmid while disabled.
+     - serious
+     - The common switch takes grip, which is 0 in OFF, and the inm hold is open in OFF.
+     - disabled_loss at every corner (at most 1 dB from 2 to 8 MHz, gains 2 and 8).
+   * - 26
+     - The input buffer drives several mA into inm for about 100 ns at each bias edge, and moves out if the out hold closes during BIAS or is open in STOP.
+     - serious
+     - GRIP (20 cycles) before BIAS and LOOSE (20 cycles) after STOP, with the bias off, and the common switch's gate moved through two RC sections (about 0.6 us rising, 2 us falling).
+     - The in-band rows at every corner; the sequencer's assertions that bias_on changes only with grip at 1 for at least 20 cycles and that grip changes only with bias_on at 0; block_ctl prints grip_rise_us and grip_fall_us.
+   * - 27
+     - With iref 5 us late the order reached the ramp on an unbiased stage, and out sat 1.0 to 1.5 V from vmid until RELEASE.
+     - serious
+     - A bias-good detector in gavot_ctl (a 1:1 copy of the reference current into a PMOS trip with hysteresis, trips between about 9 and 12 uA rising); BIAS ends only after 20 cycles of bias good in a row.
+     - glitch_late_iref at every corner (at most 30 mV); the sequencer testbench's late, dropping and absent bias-good cases; block_ctl prints trip_rise_ua and trip_fall_ua.
+   * - 28
+     - The standby rows left out the logic's own vccd current, which the d_cosim bridges do not draw.
+     - serious
+     - One clock gate (sky130_fd_sc_hd__dlclkp_1) ahead of every flop, enabled by en; the standby bench adds the logic's current in OFF from the kit's transistor cells at each corner, clk running at 25 MHz and stopped.
+     - standby and standby_floating at every corner; the logic's share is printed as logic_running_ua and logic_stopped_ua.
+   * - 29
+     - The held stand-in drove its OFF-level lines to -4 V and -0.8 V, because ngspice drops braces inside a B source.
+     - moderate
+     - The B sources are parenthesised, and the stand-in's test simulates it in both states.
+     - tests/test_seq_netlist.py.
+   * - 30
+     - The servo rows come from a bench with an ideal loop around the input buffer.
+     - moderate
+     - Not done here: servo rows on the drawn core with the real stages around it are the next piece of work.
+     - servo_pm and the start-up rows still run on block_inbuf.
+   * - 31
+     - The document Turn-on sequencer described an order the RTL did not run.
+     - moderate
+     - The document's Order section and its two drawn orders were rewritten from rtl/gavot_seq.sv as built, and every ramp and clamp change now happens with out held.
+     - The document was read against the RTL; the sequencer testbench checks the same order against a cycle model written apart from the RTL.
+   * - 32
+     - The tester reads .meas windows without checking that they lie inside the run, misses a transient-fallback operating point in the trim, and never tries the neighbouring codes.
+     - moderate
+     - Not done here: it is the next piece of work.
+     - None yet.
+   * - 33
+     - vccd lost while enabled closes every G hold leg at once with out free.
+     - moderate
+     - A fault condition with no glitch bound. The datasheet and the README's pin table require vccd to stay up until the order is back in OFF.
+     - The shift bench's detector figures; the datasheet's pin rules.
+   * - 34
+     - At 16 MHz the legs step at 8 MHz, the top of the band, and the in-band rows ran only at 20 MHz.
+     - minor
+     - Rows at 16 MHz.
+     - glitch16_on, glitch16_off, inband16_on and inband16_off at tt and ss_hot (the corners with the thinnest margins at 20 MHz; the other two are left out for CI time).
+   * - 35
+     - Stale texts: a pending reason, the README's note on transient-fallback operating points, the pin table without vccd, clk and rst_n, and a turn-on time over the 7 us goal unsaid.
+     - minor
+     - The pending list was rewritten from the last run; the pin table has the three pins; turn-on is a stretch row of at most 7 us. The note on transient-fallback operating points is left for the next piece of work, with the tester.
+     - turn_on (stretch); the README read against the run's report.
+   * - 36
+     - G fell from about 2.5 to 0.85 V when the start hold let go, for 0.7 to 0.9 us, with the G hold legs closed.
+     - moderate
+     - A buffered class-AB G hold reference, G hold leg 0 at 100/0.5 closed only once the start hold lets go, and the start hold about 40 ns behind its line, so that leg 0 holds G before the start hold opens.
+     - g_hold_departure at every corner (at most 50 mV from the first clamp unit's opening to the first leg's).
+
+Review of the plan as built
+---------------------------
+
+The plan as built (the out hold, the bias-good detector, the buffered G hold, GRIP and LOOSE, the clock gate, the 16 and 25 MHz runs) went to a fresh reviewer with the specification and nothing else. The reviewer worked the numbers from the plan and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - With the out hold's capacitance on out and inm held open, the disabled output would cost 0.96 dB at 8 MHz at the low-resistance corner, against 1 dB.
+     - serious
+     - None: the figure meets 1 dB with little to spare. Opening R1 in OFF would leave more margin and was not done.
+     - disabled_loss at every corner.
+   * - At 25 MHz GRIP lasts 0.8 us, while the common switch's gate took about 1.1 us to rise, so the bias could start with the out hold not yet closed.
+     - moderate
+     - The gate's rising resistor went from 150 to 30 um of length, so it rises in about 0.6 us; the fall stays about 2 us.
+     - glitch_reenable_25mhz and glitch_reenable_late_25mhz at tt and ss_hot; block_ctl.grip_rise_us.
+   * - In ON the common switch adds about 1.2 to 1.6 pF on out.
+     - minor
+     - None: it sits inside the loop like the element's 20 pF.
+     - ac, loop, step and model rows, whose held stand-in has grip at 1.

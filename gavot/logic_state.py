@@ -1,6 +1,5 @@
 """Net values of the sequencer's gate-level netlist in OFF, from Icarus"""
 
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -24,12 +23,7 @@ class StateError(Exception):
 
 
 def kit_models():
-    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
-    files = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
-    for path in files:
-        if not path.is_file():
-            raise StateError(f"the kit's cell model {path} is missing")
-    return files
+    return seq_cells.kit_verilog_models(StateError)
 
 
 class Netlist:
@@ -40,15 +34,7 @@ class Netlist:
             self.module, self.ports, self.instances, aliases = seq_cells.parse_verilog(text)
         except seq_cells.NetlistError as error:
             raise StateError(str(error)) from None
-        parent = {}
-
-        def root(bit):
-            while parent.get(bit, bit) != bit:
-                bit = parent[bit]
-            return bit
-
-        for left, right in aliases:
-            parent[root(left)] = root(right)
+        root = seq_cells.net_roots(aliases)
         bits = {bit for _, _, pins in self.instances for bit in pins.values() if bit}
         bits |= {bit for left, right in aliases for bit in (left, right)}
         bits |= set(self.port_bits())

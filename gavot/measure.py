@@ -180,11 +180,20 @@ def inband(time, values, step=1e-9, band=BAND_HZ):
     return grid, signal.sosfilt(sections, resampled - resampled[0])
 
 
+# A window end may pass the record's end by float rounding of the stop time, never by more.
+ROUNDING_S = 1e-12
+
+
+def check_window(time, start, stop):
+    """Fail unless [start, stop] is a window inside the record, to within ROUNDING_S."""
+    if start < time[0] - ROUNDING_S or stop > time[-1] + ROUNDING_S or stop <= start:
+        raise MeasurementError(f"the window {start:g} to {stop:g} s lies outside the record")
+
+
 def inband_peak(time, values, start, stop, step=1e-9, band=BAND_HZ):
     """Peak of |values| in band over the window [start, stop]."""
     time = np.asarray(time, dtype=float)
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasurementError(f"the window {start:g} to {stop:g} s lies outside the record")
+    check_window(time, start, stop)
     grid, filtered = inband(time, values, step, band)
     inside = (grid >= start) & (grid <= stop)
     return float(np.max(np.abs(filtered[inside])))
@@ -193,8 +202,7 @@ def inband_peak(time, values, start, stop, step=1e-9, band=BAND_HZ):
 def window_mean(time, values, start, stop):
     """Time average of values over [start, stop]."""
     time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasurementError(f"the window {start:g} to {stop:g} s lies outside the record")
+    check_window(time, start, stop)
     grid = np.linspace(start, stop, 2001)
     return float(np.mean(np.interp(grid, time, values)))
 
@@ -202,8 +210,9 @@ def window_mean(time, values, start, stop):
 def settled_after(time, values, final, tolerance, start, stop):
     """The time after which values stay within tolerance of final up to stop, or start if they never leave it."""
     time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    if start < time[0] or stop > time[-1] or stop <= start or tolerance <= 0:
-        raise MeasurementError(f"the window {start:g} to {stop:g} s lies outside the record")
+    check_window(time, start, stop)
+    if tolerance <= 0:
+        raise MeasurementError(f"the settling tolerance {tolerance:g} is not positive")
     inside = (time >= start) & (time <= stop)
     outside = np.flatnonzero(inside & (np.abs(values - final) > tolerance))
     if outside.size == 0:
@@ -217,8 +226,7 @@ def settled_after(time, values, final, tolerance, start, stop):
 def window_peak(time, values, start, stop):
     """Peak of |values| over [start, stop], with the ends interpolated."""
     time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasurementError(f"the window {start:g} to {stop:g} s lies outside the record")
+    check_window(time, start, stop)
     inside = (time > start) & (time < stop)
     ends = np.interp([start, stop], time, values)
     return float(max(np.max(np.abs(values[inside]), initial=0.0), *np.abs(ends)))
@@ -227,8 +235,7 @@ def window_peak(time, values, start, stop):
 def first_crossing(time, values, level, start, stop):
     """The first time in [start, stop] at which values rise through level, interpolated."""
     time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasurementError(f"the window {start:g} to {stop:g} s lies outside the record")
+    check_window(time, start, stop)
     inside = np.flatnonzero((time >= start) & (time <= stop))
     below = values[inside[:-1]] < level
     above = values[inside[1:]] >= level

@@ -1,5 +1,6 @@
 """Sequencer logic over the kit's transistor-level cells"""
 
+import os
 import re
 from pathlib import Path
 
@@ -169,6 +170,30 @@ def parse_module(token_list):
     return module, declared, instances, aliases
 
 
+def net_roots(aliases):
+    """A function that gives each bit the one bit that stands for its net, bits joined by assign as one."""
+    parent = {}
+
+    def root(bit):
+        while parent.get(bit, bit) != bit:
+            bit = parent[bit]
+        return bit
+
+    for left, right in aliases:
+        parent[root(left)] = root(right)
+    return root
+
+
+def kit_verilog_models(error):
+    """The kit's functional cell models, primitives first; error is raised when one is missing."""
+    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    files = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+    for path in files:
+        if not path.is_file():
+            raise error(f"the kit's cell model {path} is missing")
+    return files
+
+
 def spice_name(name, index):
     text = name if index is None else f"{name}_{index}"
     return re.sub(r"[^A-Za-z0-9_]", "_", text)
@@ -184,18 +209,10 @@ def translate(verilog_text, library_text, library_path):
             raise NetlistError(f"module {module} has no input {name}")
 
     # merge nets joined by assign
-    parent = {}
-
-    def root(bit):
-        while parent.get(bit, bit) != bit:
-            bit = parent[bit]
-        return bit
-
-    for left, right in aliases:
-        parent[root(left)] = root(right)
-
+    root = net_roots(aliases)
     groups = {}
-    for bit in list(parent) + [pin for _, _, pins in instances for pin in pins.values() if pin] + list(names):
+    aliased = [bit for pair in aliases for bit in pair]
+    for bit in aliased + [pin for _, _, pins in instances for pin in pins.values() if pin] + list(names):
         groups.setdefault(root(bit), set()).add(bit)
 
     # name each net, by its port where it has one

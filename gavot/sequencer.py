@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from gavot import seq_cells
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "gavot_seq.sv"
 BENCH_DIR = ROOT / "benches" / "sequencer"
@@ -29,12 +31,7 @@ class BenchError(Exception):
 
 def cell_models():
     """The kit's functional models, for the clock gate cell."""
-    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
-    files = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
-    for path in files:
-        if not path.is_file():
-            raise BenchError(f"the kit's cell model {path} is missing")
-    return files
+    return seq_cells.kit_verilog_models(BenchError)
 
 
 def read_result(lines, pattern):

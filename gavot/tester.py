@@ -307,7 +307,10 @@ def glitch(folder):
 
 def glitch_drivers(folder):
     """The glitch run with the cells that drive the sequencer's lines on the kit's transistors."""
-    return order_run(folder, CLOCK_PERIOD, logic=drivers.logic_lines)
+    found = order_run(folder, CLOCK_PERIOD, logic=drivers.logic_lines)
+    found["peak_mv"] = max(found["on_mv"], found["off_mv"])
+    found["inband_peak_mv"] = max(found["inband_on_mv"], found["inband_off_mv"])
+    return found
 
 
 def glitch_16mhz(folder):

@@ -331,3 +331,14 @@ def test_first_crossing_without_an_edge_fails():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(measure.MeasurementError):
         measure.first_crossing(time, np.zeros(11), 0.9, 0, 1e-6)
+
+
+def test_a_window_end_past_the_record_by_rounding_alone_is_taken():
+    time = np.linspace(0, 24.2e-6, 24201)
+    values = np.zeros_like(time)
+    values[-1] = 1.0
+    # 21.125 us + 30 cycles of 62.5 ns + 1.2 us, as the reenable run at 16 MHz adds it
+    stop = 2.1125e-05 + 30 * 62.5e-9 + 1.2e-6
+    assert measure.window_peak(time, values, 21.125e-6, stop + 0.5e-12) == pytest.approx(1.0)
+    with pytest.raises(measure.MeasurementError, match="outside the record"):
+        measure.window_peak(time, values, 21.125e-6, 24.2e-6 + 1e-9)

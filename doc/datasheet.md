@@ -17,8 +17,15 @@ Every figure in this datasheet comes from the signoff run named in the table of 
 | g8 | 5 V logic | | 1 selects gain 8, 0 gain 2 |
 | trim[4:0] | 5 V logic | | offset trim, offset binary, about 1.6 mV input-referred per code at 27 C and 4.5 V, code 16 is no correction |
 | vccd | supply | 1.62 to 1.98 V | logic supply of the turn-on sequencer; with vccd below about 1 V the macro stays off |
-| clk | 1.8 V logic | 16 to 25 MHz, 20 MHz nominal | sequencer clock; keep it running for 14 us after the last change of en |
+| clk | 1.8 V logic | 16 to 25 MHz, 20 MHz nominal | sequencer clock |
 | rst_n | 1.8 V logic | | 0 forces the off state at once; for chip power-up only, not glitch-free |
+
+Timing rules for the system that drives the pins:
+
+- clk must keep running for 139 cycles after the last change of en, and after iref reaches the part: 8.7 us at 16 MHz, 7.0 us at 20 MHz. With clk stopped the order freezes where it is.
+- vccd must stay up from en rising until the order is back in OFF, 122 cycles after en falls. Losing vccd while enabled closes the holds at once with out free; it is a fault condition with no glitch bound.
+- iref must reach 20 uA for the amplifier to turn on. Until the bias-good detector sees it, the order waits in BIAS with out held at vmid.
+- en may change at any time; the order never skips a step.
 
 g8 and trim[4:0] are read only while the bias is on, so a pin left floating draws no current with en low, and the gain and code hold until the output stage is clamped at disable.
 
@@ -26,20 +33,54 @@ g8 and trim[4:0] are read only while the bias is on, so a pin left floating draw
 
 Drive inp about vmid. The output follows at 1 + R2/R1, with R2 = 10 kOhm and R1 = 10 kOhm at gain 2 or 1.43 kOhm at gain 8.
 
-The sequencer runs the enable and disable orders in cycles of clk. At 20 MHz:
+The sequencer runs the enable and disable orders in cycles of clk, and out is held at vmid by the out hold whenever the output stage changes its bias or its clamps. At 20 MHz:
 
 | step | cycles | time | what moves |
 |---|---|---|---|
 | en to the order | 2 | 0.1 us | en passes two flops on clk |
-| BIAS | 20 | 1.0 us | bias, servo and core start, inm and G held at vmid |
-| OPEN | 32 | 1.6 us | the 16 clamp units open, one every 2 cycles |
-| TRICKLE | 30 | 1.5 us | a trickle brings the output gates to conduction, G held |
+| GRIP | 20 | 1.0 us | the out hold's common switch closes (its gate rises in about 0.6 us), the bias still off |
+| BIAS | 20 or more | 1.0 us | bias, servo and core start with inm and G held at vmid; the state lasts until the bias-good detector has seen iref for 20 cycles in a row |
+| OPEN | 16 | 0.8 us | the start holds let go, G stays on the G hold and out on the out hold, and the 16 clamp units open one a cycle |
+| TRICKLE | 6 | 0.3 us | a trickle brings the output gates to conduction |
 | RAMP_UP | 32 | 1.6 us | the stage bias ramps up one of 32 units a cycle |
-| SETTLE | 20 | 1.0 us | the ramp filter settles |
-| RELEASE | 32 | 1.6 us | the 16 G hold legs open, and the loop closes on a fully biased stage |
-| en low to OFF | 123 | 6.2 us | ramp down with the loop closed, 20 cycles, clamps close, legs close, bias off |
+| SETTLE | 10 | 0.5 us | the ramp filter settles |
+| RELEASE | 32 | 1.6 us | the 16 G hold legs and 16 out hold legs open in pairs, one pair every 2 cycles, and the loop takes out over |
+| en high to ON | 138 | 6.9 us | |
+| en low to the order | 2 | 0.1 us | en passes the same two flops |
+| GRAB | 32 | 1.6 us | the legs close again in pairs, one pair every 2 cycles |
+| RAMP_DOWN, TAIL | 42 | 2.1 us | the stage bias ramps down, then 10 cycles of wait |
+| CLAMP | 16 | 0.8 us | the clamp units close one a cycle |
+| STOP | 10 | 0.5 us | the start holds close, and the bias goes off after 5 cycles |
+| LOOSE | 20 | 1.0 us | the out hold's common switch opens (its gate falls in about 2 us) |
+| en low to OFF | 122 | 6.1 us | |
 
-ON is reached 168 cycles after en rises, 8.4 us at 20 MHz. You can change en at any point of either order, and the sequencer never skips a step. clk must run for 14 us after the last change of en, because the longest order takes 212 cycles, 13.2 us at 16 MHz. With clk stopped the order freezes where it is.
+The timing diagram below counts rising edges of clk from edge 0, the first edge that samples the change of en. The thermometer rows give the units open or on in each state.
+
+```
+enable
+entry edge  -         2         22        42        58        64        96        106       138
+state       OFF       GRIP      BIAS      OPEN      TRICKLE   RAMP_UP   SETTLE    RELEASE   ON
+grip        __________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+inm_hold    __________/~~~~~~~~~~~~~~~~~~~\___________________________________________________________
+start_hold  ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\___________________________________________________________
+bias_on     ____________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+clamps open 0         0         0         0 to 15   16        16        16        16        16
+ramp units  0         0         0         0         0         0 to 31   32        32        32
+legs open   0         0         0         0         0         0         0         0 to 16   16
+
+disable
+entry edge  -         2         34        66        76        92        102       122
+state       ON        GRAB      RAMP_DOWN TAIL      CLAMP     STOP      LOOSE     OFF
+grip        ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\___________________
+inm_hold    __________________________________________________/~~~~~~~~~~~~~~~~~~~\_________
+start_hold  __________________________________________________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+bias_on     ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\________________________
+clamps open 16        16        16        16        16 to 1   0         0         0
+ramp units  32        32        32 to 1   0         0         0         0         0
+legs open   16        16 to 0   0         0         0         0         0         0
+```
+
+ON is reached 138 cycles after en rises, 6.9 us at 20 MHz and 8.6 us at 16 MHz. The turn_on row gives the measured time from en to the last hold leg open with out settled. A change of en partway through either order never skips a step: en falling partway up turns the order back from the step it has reached, with out held again before the stage moves.
 
 ![Enable and disable at gain 8](figures/enable.png)
 
@@ -141,8 +182,8 @@ The input buffer and the transimpedance stage with C_G are drawn as one cell, ga
 
 ## Supply
 
-The quiescent power at 5.0 V and typical process, and the supply current with en low at 85 C and 5.5 V (vdd and vccd summed, with vccd at 1.98 V and clk running or stopped, or vccd at 0 V, and with the logic pins driven or left at mid-rail) are in the table of results. The standby figures hold the amplifier, the level shifters and the vccd-good detector. They leave out the logic's own vccd current: the kit's Liberty gives its cells 0.29 uA of leakage at 100 C in the typical view and 2.38 uA in the fast one, and the cells drew 0.5 uA at 27 C with clk running, so budget up to about 3 uA from vccd at 85 C in the fast corner.
+The quiescent power at 5.0 V and typical process, and the supply current with en low at 85 C and 5.5 V (vdd and vccd summed, with vccd at 1.98 V and clk running at 25 MHz or stopped, or vccd at 0 V, and with the logic pins driven or left at mid-rail) are in the table of results. The standby figures hold the amplifier, the level shifters, the detectors and the logic's own vccd current in OFF, which comes from the kit's transistor cells at each corner. With clk running the clock gate draws most of the logic's share, so stopping clk while disabled saves it. The kit's Liberty views give the logic far more leakage at 100 C than its transistor models do (the document Turn-on sequencer, Logic on the kit's cells); the figures here follow the transistor models.
 
 ## Turn-on sequencer
 
-The sequencer's logic (rtl/gavot_seq.sv) passes its self-checking testbench, its reset test and the stock OpenROAD flow on sky130hd at a 40 ns clock. In the amplifier, its gate-level netlist runs in ngspice's d_cosim with transistor level shifters, an en down-shifter and a vccd-good detector, which holds the macro off while vccd is below about 1 V. The in-band edge at enable does not meet the 3 mV project row yet; see the table of results. The plan, the order and the results of its benches are in the document Turn-on sequencer.
+The sequencer's logic (rtl/gavot_seq.sv) passes its self-checking testbench, its reset test and the stock OpenROAD flow on sky130hd at a 40 ns clock. In the amplifier, its gate-level netlist runs in ngspice's d_cosim with transistor level shifters, the down-shifters of en and of the bias good and a vccd-good detector, which holds the macro off while vccd is below about 1 V. The glitch_drivers row runs the netlist's port buffers, which drive every line out of the logic, on the kit's transistor cells at tt. The plan, the order and the results of its benches are in the document Turn-on sequencer.

@@ -219,7 +219,7 @@ Attempt 3 found the cause of the largest edge at ss_hot: with a standing unit of
 - The two output gates reach conduction at different times in TRICKLE, and the follower that conducts first drives out alone, by 10 to 28 mV at ff_cold where gp arrives first. Their slews come from the trickle currents and gate charges, which move apart over the corners.
 - At the first units of the ramp, and at ss_hot halfway up it, out moves by 12 to 24 mV with G held, as the gp side's turnaround follows the gn side. A geometric ramp did not change it, so it is not the size of the first steps.
 
-A fix needs the output stage's bias path reworked so that both sides follow one current from the trickle up, which is beyond this session. inband_on stays listed in signoff/pending with these attempts.
+A fix needs the output stage's bias path reworked so that both sides follow one current from the trickle up, which is beyond this session. inband_on stayed listed in signoff/pending with these attempts until the out hold (below, The out hold) held out while the stage changes its bias, which met it at every corner without a change to the stage.
 
 ## The logic in a folder with capitals
 
@@ -248,4 +248,28 @@ The clean-clone CI run of cfb94d9 failed glitch_reenable (32.9 mV), glitch_reena
 | 5 | the kept design with the turnaround at twice its current | 18.9, 22.7, 29.0 |
 | 6 | attempt 1 with the turnaround at three times its current | 18.3, 24.1, 28.9 |
 
-Attempt 1 took 4 mV off ff_cold and put 1 mV on ss_hot, which would not bring sample 3 under 30 mV, and it doubled inband_on at tt, so the kept design stays. The arrival of the two gates needs a trickle that tracks their charge over the corners, the same rework that the in-band row needs.
+Attempt 1 took 4 mV off ff_cold and put 1 mV on ss_hot, which would not bring sample 3 under 30 mV, and it doubled inband_on at tt, so the kept design stays. The arrival of the two gates needs a trickle that tracks their charge over the corners, the same rework that the in-band row needs. The out hold (below) met these rows instead: with out held at vmid while the gates reach conduction, the edge no longer reaches out.
+
+## The out hold
+
+The design review of the sequencer in the amplifier (findings 24 to 27 and 36) showed that neither edge could meet its rows while out was free during the stage's bias and clamp changes. The order gained GRIP and LOOSE, a bias-good wait and an out hold (the document Turn-on sequencer, Order). These were met on the way. Figures are from `signoff sim signoff/gavot.toml glitch --samples 0` on the extracted core with the other blocks as schematic, nominal devices, gain 8, during the sizing on 2026-12-20.
+
+- The new order run without the out hold drawn (grip going nowhere) gave on_mv 54.6 and inband_on_mv 19.9 mV at tt, against 12.4 and 5.3 on the old order: the new states only help once out is held.
+- The first sizes of the out hold, the bias-good detector and a buffered G hold reference (aded498) gave off_mv 10.3 mV at ff_cold and 17.8 and 20.3 mV at ss_cold and ss_hot. G left its hold reference by up to 0.53 V at tt while the start hold let go (the departure then measured from the start of OPEN). In 3a9d658 the common switch went to 600 um, with its gate moved through two RC sections; the out hold legs were sized again from the measured hand-over, with equal shares of the held error a step; G hold leg 0 got its own buffer, closing in about 15 ns and opening in about 60 ns; the start hold follows its line about 40 ns late, so that leg 0 has closed before the start hold opens; the en pull-down's gate is filtered from nref, because en's edge reached nb through its channel; and the bias-good detector stays on while the bias is on, because its copy's drain swing kicked nref when it turned off with the bias running. off_mv became 3.3, 7.5, 10.5 and 5.5 mV at tt, ss_cold, ss_hot and ff_cold.
+- GRIP went from 20 to 30 cycles with the first sizes and back to 20 with the final ones (3a9d658).
+- A reviewer of the as-built plan found that at 25 MHz GRIP lasts 0.8 us, while the common switch's gate took about 1.1 us to rise, so the bias could start before the out hold had closed. The gate's rising resistor went from 150 to 30 um of length, so it rises in about 0.6 us (10 to 90 %, block_ctl.grip_rise_us) and falls in about 2 us. The reenable row at 25 MHz runs this case at tt and ss_hot.
+- G's departure from its hold reference is now taken from the first clamp unit's opening to the first leg's opening, where the hold reference must hold G; the row g_hold_departure asks for at most 50 mV.
+
+## Run time of the glitch runs
+
+The glitch, reenable and mismatch rows make up most of the sign-off's CPU time. Measured on single runs at tt with `signoff sim`:
+
+- A maximum time step of 5 ns took a glitch run from about 5.5 to 3.5 minutes, with the figures within 2 % of the 1 ns run's.
+- ngspice sets the transient tolerance factor trtol to 1, in place of its usual 7, in a deck that holds XSPICE devices such as d_cosim, and `option xtrtol=7` gives it back. That took 30 % more off the run, the figures within 1.6 %.
+- A clock with tanh edges in place of the pulse source, tried to spare the solver the 1 ns corners, made the run slower, and was taken back.
+- The glitch run with the sequencer's line drivers on the kit's transistors (glitch_drivers) took 52 minutes at tt when the netlist's output ports were driven straight from its flops, because the flops then went onto transistors with their clock. The flow buffers every output port (its routed netlist drives each through a buffer), so `make cosim` now does the same with sky130_fd_sc_hd__buf_4, and only those buffers go onto transistors.
+
+## Interface slips
+
+- The first commit of the sequencer interface for the out hold named a wire load cw_good in circuits/seq.sp, which clashed with the detector's line of the same name; the down-shifted bias good got a name of its own.
+- The model's load bench (benches/model_loads.sp) still instantiated the top with the old port list after bgood, inm_hold and grip were added, and failed to parse; its ports were updated with the top's.

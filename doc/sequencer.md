@@ -152,20 +152,11 @@ The figures are from `signoff sim signoff/gavot.toml standby --samples 0` with t
 
 SEQ_CELLS_RESULTS
 
-The glitch_drivers bench (`python3 -m gavot.tester glitch_drivers`) runs the glitch procedure with every line from the logic into the analog driven by the kit's cell that drives it in the gate-level netlist: the 68 output flops (dfrtp_1 and dfstp_1) sit on vccd over shared cards, their inputs come from d_cosim through dac bridges scaled by vccd, and their outputs go back into the logic through adc bridges. `make cosim` writes the netlist without those flops (build/cosim/gavot_seq_drivers.v, by gavot/drivers.py), whose ports are the logic's inputs, the 68 outputs taken back and the 69 nets that feed the flops (their D inputs and the gated clock), and compiles it for d_cosim. The flops' reset and set pins take rst_n from the subcircuit's own node. The deck lines come from gavot/drivers.py, which fails unless the compiled split is the split of the present netlist. The run takes about 52 minutes of CPU at tt against about 4 for the glitch bench. Setup takes seconds, and the time goes to the flops' 2,036 transistors, evaluated at about 60 time points around each clock edge. Letting unchanged devices keep their last evaluation (ngspice's bypass) saved 11 % of the time but moved on_mv by 4 %, so it is not used.
+The glitch_drivers bench (`python3 -m gavot.tester glitch_drivers`) runs the glitch procedure at tt with every line from the logic into the analog driven by the kit's cell that drives it in the gate-level netlist. `make cosim` buffers every output port of the netlist with sky130_fd_sc_hd__buf_4, as the flow does when it buffers the ports of the routed block, so those cells are the 68 port buffers. They sit on vccd over shared cards; their inputs come from d_cosim through dac bridges scaled by vccd, and their outputs go back into the logic through adc bridges. `make cosim` writes the netlist without the buffers (build/cosim/gavot_seq_drivers.v, by gavot/drivers.py), whose ports are the logic's inputs, the 68 outputs taken back and the nets that feed the buffers, and compiles it for d_cosim. The deck lines come from gavot/drivers.py, which fails unless the compiled split is the split of the present netlist. The bench prints peak_mv, the worse of on_mv and off_mv, and inband_peak_mv, the worse in-band peak, for the project rows transistor_logic_glitch and transistor_logic_inband at tt.
 
-| figure at tt, `--samples 0` | glitch (logic in d_cosim) | glitch_drivers |
-|---|---|---|
-| on_mv (mV) | 2.88 | 2.88 |
-| off_mv (mV) | 3.34 | 3.38 |
-| inband_on_mv (mV) | 1.70 | 1.70 |
-| inband_off_mv (mV) | 0.656 | 0.655 |
-| drift_mv (mV) | 2.38 | 2.38 |
-| turn_on_us (us) | 6.88 | 6.88 |
-| g_departure_mv (mV) | 11.7 | 11.5 |
-| CPU time (minutes) | 4.4 | 52 |
+Before the ports were buffered, the cells that drive the lines were the 68 output flops, whose 2,036 transistors with their clock took the run to about 52 minutes of CPU at tt (runs of 54b777a). With the buffers it takes about 9 minutes. Letting unchanged devices keep their last evaluation (ngspice's bypass) saved 11 % of the time with the flops but moved on_mv by 4 %, so it is not used.
 
-Both ran with the out hold drawn (54b777a). The kit's flops move off_mv by 0.04 mV and the other figures by less, so the bridges are a fair stand-in for the drivers. Before the out hold was drawn, when the edges were ten times larger, they moved the in-band peak at enable by 1.4 mV of 19.9.
+GLITCH_DRIVERS_TABLE
 
 A bench of its own (seq_cosim) ran the first cut of the sequencer with its shifters at every locked corner, and its order delays agreed with the cycle counts within 0.6 cycles. It was removed when the sequencer went into the amplifier, whose glitch, reenable and standby benches run the same netlist.
 
@@ -212,12 +203,12 @@ The top, gavot, takes the pins vccd, clk and rst_n and instantiates gavot_sequen
 | line | from | to | unit |
 |---|---|---|---|
 | en_rx | the 5 V en receiver in gavot_ctl | gavot_down, then the en synchroniser | |
-| bgood | en_rx through 1 kOhm, until the bias-good detector is drawn | gavot_down, then the bias-good synchroniser | |
+| bgood | the bias-good detector in gavot_ctl, a 1:1 copy of the reference current into a PMOS trip | gavot_down, then the bias-good synchroniser | |
 | bias_on, bias_on_b | a forced gavot_shift | two inverters in gavot_ctl, which drive the core, the trim and the receivers | |
 | start_hold, start_hold_b | a forced gavot_shift | two inverters in gavot_ctl, which drive the G start hold | |
 | inm_hold, inm_hold_b | a forced gavot_shift | two inverters in gavot_ctl, which drive the inm hold | |
-| grip, grip_b | a forced gavot_shift | a wire load each, until the out hold is drawn | |
-| hold0 to hold15 | a gavot_shift_bare each | a G hold leg each: an NMOS switch with a 5 V gate from ghold, in series with R2 k (k + 1) / 16 for leg k from 1 to 15; leg 0 is the switch alone | an equal share of the held error a step |
+| grip_b | a forced gavot_shift | gavot_ctl, where an inverter drives the common switch's gate through two RC sections (about 0.6 us rising, 2 us falling); grip itself drives only its shifter's load | |
+| hold0 to hold15 | a gavot_shift_bare each | a G hold leg each (an NMOS switch to ghold, in series with a resistor for legs 1 to 15; leg 0 is 100/0.5 alone, closed only while the start hold is open) and an out hold leg each (an NMOS from the common node to vmid, its gate through 200 kOhm) | an equal share of the held error a step |
 | clamp_n0 to clamp_n15 | the logic at vccd | an NMOS clamp unit of 0.42 by 20 um on gn, and a second one into a PMOS mirror of 3.5 onto gp | 0.44 to 1.5 uA each on gn over the corners, 3.5 times that on gp |
 | ramp0 to ramp31 | the logic at vccd | a 1 uA NMOS mirror unit from nb, switched into the 32 um ramp diode, before the 29 kOhm and 10 pF filter | 1/32 of the ramp reference |
 | good, good_b | the detector | a PMOS clamp on gp and an NMOS clamp on gn, so that a missing vccd closes both sides | |
@@ -227,7 +218,7 @@ The MIM delays, the slow inverters and the gates of the analog order are removed
 
 An operating point with d_cosim finds the logic in OFF, so the benches of the enabled amplifier (main, ac, loop, step, burst, quiescent, model, offset and the trim) include benches/seq_held.sp instead of circuits/seq.sp. It defines gavot_sequencer with every line held at its ON level by ideal sources. The units, switches and receivers are the amplifier's own, and only the logic, its 20 level shifters and the detector are left out, which would triple those benches' run time while they sit still. The glitch, reenable, late and standby benches include circuits/seq.sp and run the logic. The tester trims each part in a session on the held deck and then runs the edges in a session on the logic deck. Both decks hold the same devices in the same order up to the sequencer, which comes last, so each takes the same mismatch draws.
 
-The glitch bench raises en at 1 us and lowers it at 11.5 us, 2 us after ON is reached, and runs to 2 us after OFF. It prints the peak edges on_mv and off_mv, the in-band peaks inband_on_mv and inband_off_mv of out − vmid through a fourth-order Butterworth band-pass of 2 to 8 MHz (project rows of at most 3 mV at every corner), the drift, and the turn-on time from en to the last hold leg open and out settled within 5 mV, and it fails unless the order reached ON before its quiet window. The reenable bench runs one transient a corner in which en changes once in each state of both orders, each change placed by its cycle count from the previous one, and then re-enables 10, 300 and 700 ns after the last clamp unit closes; it prints the worst peak of each group (reenable_mv and late_reenable_mv) and the in-band peak. The standby bench runs the logic with en low at 85 C and 5.5 V and prints the sum of the vdd and vccd currents with vccd at 1.98 V and clk running at 25 MHz, with clk stopped, and with vccd at 0 V. Since the bridges draw nothing, each case adds the logic's own current from the kit's cells (Logic on the kit's cells), which it prints as logic_running_ua, logic_stopped_ua and logic_unpowered_ua (0, since the logic has no supply then). The disabled bench (benches/disabled.sp) holds the sequencer at its OFF levels with the held stand-in, drives an AC current beside the fixture's element and prints the largest loss of out − vmid against the element alone from 2 to 8 MHz, at gains 2 and 8 (loss_g2_db and loss_g8_db) and the worse of the two (loss_db).
+The glitch bench raises en at 0.5 us, after the power-up reset, lowers it 1.2 us after the enable order's 140 cycles and runs to 1.2 us after the disable order's 124 cycles. It prints the peak edges on_mv and off_mv, the in-band peaks inband_on_mv and inband_off_mv of out − vmid through a fourth-order Butterworth band-pass of 2 to 8 MHz (project rows of at most 3 mV at every corner), the drift, the turn-on time from en to the last hold leg open and out settled within 5 mV, and g_departure_mv, G's largest departure from its hold reference between the first clamp unit's opening and the first leg's, and it fails unless the order reached ON and OFF. glitch_16mhz runs the same at a 16 MHz clock, and glitch_late_iref with iref arriving 5 us after en. The reenable bench runs one transient a corner in which en changes once in each state of both orders, each change placed by its cycle count from the previous one, and then re-enables 10, 300 and 700 ns after the last clamp unit closes; it prints the worst peak of each group (reenable_mv and late_reenable_mv) and the in-band peak. The standby bench runs the logic with en low at 85 C and 5.5 V and prints the sum of the vdd and vccd currents with vccd at 1.98 V and clk running at 25 MHz, with clk stopped, and with vccd at 0 V. Since the bridges draw nothing, each case adds the logic's own current from the kit's cells (Logic on the kit's cells), which it prints as logic_running_ua, logic_stopped_ua and logic_unpowered_ua (0, since the logic has no supply then). The disabled bench (benches/disabled.sp) holds the sequencer at its OFF levels with the held stand-in, drives an AC current beside the fixture's element and prints the largest loss of out − vmid against the element alone from 2 to 8 MHz, at gains 2 and 8 (loss_g2_db and loss_g8_db) and the worse of the two (loss_db).
 
 ## Amplifier runs
 
