@@ -228,15 +228,17 @@ def translate(verilog_text, library_text, library_path):
         for bit in members:
             node[bit] = name
 
-    # check that flops drive every output
-    driver = {}
+    # check that every output is a flop's Q, directly or through one port buffer
+    driver, buffered = {}, {}
     for cell, instance, pins in instances:
         if pins.get("Q"):
             driver[node[pins["Q"]]] = cell
+        if "__buf_" in cell and pins.get("X") and pins.get("A"):
+            buffered[node[pins["X"]]] = node[pins["A"]]
     outputs = [names[bit] for bit in names if bit[0] in {name for name, kind, _ in declared if kind == "output"}]
     for port in outputs:
-        if "__df" not in driver.get(port, ""):
-            raise NetlistError(f"output {port} is not driven by a flop's Q")
+        if "__df" not in driver.get(buffered.get(port, port), ""):
+            raise NetlistError(f"output {port} is not driven by a flop's Q, directly or through a buffer")
 
     ports = list(names.values()) + ["vccd", "vss"]
     lines = [

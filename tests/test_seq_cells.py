@@ -14,6 +14,9 @@ X0 Q D VPWR VPB pfet w=1 l=1
 + VPWR Y
 X0 Y A VGND VNB nfet w=1 l=1
 .ends
+.subckt lib__buf_4 A VGND VNB VPB VPWR X
+X0 X A VGND VNB nfet w=1 l=1
+.ends
 """
 
 OUTPUTS = ["bias_on", "start_hold"] + [f"{name}[{index}]" for name, width in (("clamp", 16), ("hold", 16), ("ramp", 32))
@@ -83,6 +86,21 @@ def test_an_assign_names_the_net_by_its_port():
 def test_an_output_not_driven_by_a_flop_fails():
     with pytest.raises(seq_cells.NetlistError, match="hold3_1v8 is not driven by a flop"):
         translate(netlist(driven_by="lib__inv"))
+
+
+def test_an_output_through_a_port_buffer_from_a_flop_is_taken():
+    extra = "\n".join(["  wire held;", "  lib__dff _900_ (", "    .CLK(count[2]),", "    .D(en_1v8),", "    .Q(held),",
+                        "    .RESET_B(rst_n)", "  );", "  lib__buf_4 _901_ (", "    .A(held),", "    .X(bias_on)", "  );"])
+    text = netlist(extra=extra).replace("    .Q(bias_on),", "    .Q(spare),").replace("  wire clk;", "  wire clk;\n  wire spare;")
+    assert "x_901_" in instance_lines(translate(text))
+
+
+def test_an_output_through_a_buffer_from_a_gate_fails():
+    extra = "\n".join(["  wire gated;", "  lib__inv _900_ (", "    .A(en_1v8),", "    .Y(gated)", "  );",
+                        "  lib__buf_4 _901_ (", "    .A(gated),", "    .X(bias_on)", "  );"])
+    text = netlist(extra=extra).replace("    .Q(bias_on),", "    .Q(spare),").replace("  wire clk;", "  wire clk;\n  wire spare;")
+    with pytest.raises(seq_cells.NetlistError, match="not driven by a flop"):
+        translate(text)
 
 
 def test_shorted_ports_fail():
