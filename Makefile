@@ -20,7 +20,19 @@ $(VENV)/done: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-test: pytest signoff
+# pytest and the core's short sign-off run beside the long one, each into its log, printed when all end
+test: setup extracted cosim
+	@[ "$(sort $(CONFIGS))" = "signoff/gavot.toml signoff/gavot_core.toml" ] || { echo "test: make test runs gavot.toml and gavot_core.toml, and signoff/ holds $(CONFIGS)"; exit 1; }
+	@mkdir -p build/logs
+	@$(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1 & pytest_job=$$!; \
+	signoff run -j 2 signoff/gavot_core.toml > build/logs/gavot_core.log 2>&1 & core_job=$$!; \
+	echo "signoff run signoff/gavot.toml"; \
+	signoff run -j $(JOBS) signoff/gavot.toml; main_status=$$?; \
+	wait $$pytest_job; pytest_status=$$?; wait $$core_job; core_status=$$?; \
+	echo "pytest -q tests"; cat build/logs/pytest.log; \
+	echo "signoff run signoff/gavot_core.toml"; cat build/logs/gavot_core.log; \
+	echo "test: pytest exit $$pytest_status, gavot.toml exit $$main_status, gavot_core.toml exit $$core_status"; \
+	[ $$pytest_status -eq 0 ] && [ $$main_status -eq 0 ] && [ $$core_status -eq 0 ]
 
 pytest: setup cosim
 	$(PYTHON) -m pytest -q tests

@@ -179,7 +179,7 @@ echo "ri_ohm = $&ri_ohm"
 
 * 75 mV sine at 5 MHz and start-up from both rails
 echo "inbuf: transient"
-tran 0.5n 6u 0 0.5n
+tran 0.5n 6u 0 1n
 meas tran low_out find v(xlow.replica_out) at=5u
 meas tran low_inm find v(inm4) at=5u
 meas tran low_inm_4u find v(inm4) at=4u

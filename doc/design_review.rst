@@ -559,7 +559,7 @@ The landing that wired the sequencer into the amplifier was read with its netlis
    * - 35
      - Stale texts: a pending reason, the README's note on transient-fallback operating points, the pin table without vccd, clk and rst_n, and a turn-on time over the 7 us goal unsaid.
      - minor
-     - The pending list was rewritten from the last run; the pin table has the three pins; turn-on is a stretch row of at most 7 us. The note on transient-fallback operating points is left for the next piece of work, with the tester.
+     - The pending list was rewritten from the last run; the pin table has the three pins; turn-on is a stretch row of at most 7 us; the note on transient-fallback operating points now says what the logs of the sign-off run of c8e4c95 show.
      - turn_on (stretch); the README read against the run's report.
    * - 36
      - G fell from about 2.5 to 0.85 V when the start hold let go, for 0.7 to 0.9 us, with the G hold legs closed.

@@ -88,7 +88,7 @@ make setup
 make test
 ```
 
-`make test` builds the sequencer's gate-level netlist for d_cosim (`make cosim`), runs pytest, draws the core into `build/layout/gavot_core.gds` and extracts it with `make extracted`, and then runs `signoff run` on each configuration in `signoff/`. While sizing, run one bench at one corner with `make sim BENCH=ac CORNER=tt`. The open items are listed in `signoff/pending`, which CI prints.
+`make test` builds the sequencer's gate-level netlist for d_cosim (`make cosim`), draws the core into `build/layout/gavot_core.gds` and extracts it with `make extracted`, and then runs `signoff run` on signoff/gavot.toml, with pytest and the short `signoff run` of signoff/gavot_core.toml beside it; their logs are printed when all three end, and it fails if any of them fails. While sizing, run one bench at one corner with `make sim BENCH=ac CORNER=tt`. The open items are listed in `signoff/pending`, which CI prints.
 
 ## Pins
 
@@ -159,7 +159,7 @@ The benches are plain ngspice decks in `benches/`, fed through the planned sourc
 | shift | the level shifter at 25 MHz from a 1.8 V source through 50 Ohm, loaded by three gates on each output: rising and falling delay, static current of shifter, down-shifter and detector, the detector's trip on a slow vccd sweep each way, and the detector output and shifter state with vccd at 0 V and after vdd rises alone (no rows yet) |
 | sequencer | the turn-on sequencer's self-checking testbench in Icarus (`benches/sequencer/`, run by `gavot/sequencer.py`): failed checks against its cycle model, the order assertions and the coverage of every state |
 | sequencer_reset | output bits of the sequencer left unknown one cycle after rst_n falls, and bits at a wrong level, which fail the run |
-| seq_cells | the same netlist over the kit's sky130_fd_sc_hd transistor cells alone (`make seq-cells`, far too slow for CI): the order's cycle counts and the vccd current with clk running and stopped (no rows) |
+| seq_cells | the same netlist over the kit's sky130_fd_sc_hd transistor cells alone at tt (`make seq-cells`, too slow for CI): the first and last output change after each en edge, in cycles, against the same netlist in Icarus, and the vccd current with clk running in OFF and ON and with clk stopped in OFF (no rows; the result is in the document Turn-on sequencer) |
 | sequencer_flow | the sequencer through the stock OpenROAD flow on sky130hd (`flow/gavot_seq/`, run by `gavot/flow.py`, about 5 minutes): worst setup and hold slack at the slow and fast corners with a 5 % derate, and routing violations |
 
 ## Planted faults
@@ -196,7 +196,7 @@ The fast-NMOS, slow-PMOS failures are listed in signoff/pending (crossed_fs_hot)
 
 In the drawn core, M1, M2, M8 and their replicas sit in p-well pockets over one deep n-well tied to vdd. Magic extracts the pocket junctions as capacitance to vdd and writes no diode, so the core's schematic holds none. The kit's pwell-to-deep-nwell diode is not used anywhere, because its series resistance scales to about 2e-12 Ohm at the drawn area and the solver then fails (Design failures, "Isolated p-well junctions stop the transient, cause"). The output stage and the G hold reference, which are not drawn yet, keep their p-well junctions as estimated capacitors to vdd.
 
-signoff notes that the operating points of some main, ac, loop and step runs converged only through ngspice's transient fallback, so a node may be unsettled there. The cause has not been looked into yet.
+In the sign-off run of c8e4c95 no operating point of the main, ac, loop, step, burst or quiescent runs needed ngspice's transient fallback (their logs were searched for it). Of the 33 runs with the logic in d_cosim, the five at tt on nominal devices did (glitch, glitch_16mhz and the three reenable runs): gmin and source stepping failed there, and the transient operating point finished the job, from which the order starts in OFF. Why only tt fails the stepping has not been looked into.
 
 Three documents sit under doc/: Design failures holds the design history with each failure and its fix, the design review holds the review findings, and the Gavot datasheet holds the main curves.
 

@@ -82,6 +82,8 @@ legs open   16        16 to 0   0         0         0         0         0       
 
 ON is reached 138 cycles after en rises, 6.9 us at 20 MHz and 8.6 us at 16 MHz. The turn_on row gives the measured time from en to the last hold leg open with out settled. A change of en partway through either order never skips a step: en falling partway up turns the order back from the step it has reached, with out held again before the stage moves.
 
+With en low and the order in OFF, the out hold and the inm hold are open and the stage is off, so out presents the feedback network and a few tenths of a pF. An element that also receives through the same node loses at most the disabled_loss figure of the table of results (a signal from the element into out, 2 to 8 MHz, the worse of gains 2 and 8).
+
 ![Enable and disable at gain 8](figures/enable.png)
 
 The plot shows out − vmid at each edge, the same through a fourth-order Butterworth band-pass of 2 to 8 MHz (the in-band part, which the glitch bench prints as inband_on_mv and inband_off_mv), and the gain node with the ramp and clamp lines. The plot comes from the glitch bench, which runs the sequencer's gate-level netlist in ngspice's d_cosim with the transistor level shifters.

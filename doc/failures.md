@@ -267,6 +267,7 @@ The glitch, reenable and mismatch rows make up most of the sign-off's CPU time. 
 - A maximum time step of 5 ns took a glitch run from about 5.5 to 3.5 minutes, with the figures within 2 % of the 1 ns run's.
 - ngspice sets the transient tolerance factor trtol to 1, in place of its usual 7, in a deck that holds XSPICE devices such as d_cosim, and `option xtrtol=7` gives it back. That took 30 % more off the run, the figures within 1.6 %.
 - A clock with tanh edges in place of the pulse source, tried to spare the solver the 1 ns corners, made the run slower, and was taken back.
+- A maximum step of 10 ns took 203 s of CPU at tt against 173 s at 5 ns, though on a machine loaded a little more; on_mv moved by 0.1 %, off_mv by 3 % and g_departure_mv from 0.55 to 0.40 mV. The clock's edges and not the step limit set most time points. ngspice's KLU solver (`.options klu`) was still running after 214 s when the same run on its default solver had ended in 173 s beside it, and was stopped. Neither was kept.
 - The glitch run with the sequencer's line drivers on the kit's transistors (glitch_drivers) took 52 minutes at tt when the netlist's output ports were driven straight from its flops, because the flops then went onto transistors with their clock. The flow buffers every output port (its routed netlist drives each through a buffer), so `make cosim` now does the same with sky130_fd_sc_hd__buf_4, and only those buffers go onto transistors.
 
 ## Interface slips

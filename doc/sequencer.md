@@ -17,7 +17,7 @@ gavot_seq is synthesisable SystemVerilog on sky130_fd_sc_hd at vccd (1.62 to 1.9
 | bias_on | out | 1 biases the core, the trim and the receivers |
 | start_hold | out | 1 closes the G start hold (G to vmid) |
 | inm_hold | out | 1 closes the inm hold (inm to vmid) |
-| grip | out | 1 closes the out hold's common switch; its slow edges of about 1 us are made on the 5 V side |
+| grip | out | 1 closes the out hold's common switch; its slow edges (about 0.6 us rising, 2 us falling) are made on the 5 V side |
 | clamp[15:0] | out | clamp units, one unit a cycle |
 | hold[15:0] | out | G hold leg k and out hold leg k, on one line each, one leg every 2 cycles |
 | ramp[31:0] | out | ramp units of nref/32 each, one a cycle, before the 29 kOhm and 10 pF filter |
@@ -118,6 +118,18 @@ The level shifter (gavot_shift), the down-shifter (gavot_down) and the detector 
 
 The detector's pull-up is a diode-connected PMOS and eight PMOS of 0.42 by 20 um in series, gated by vccd, so it weakens as vccd rises. A single 0.42 by 20 um NMOS gated by vccd pulls against it, and a second one joins it while good is high, which gives the trip a hysteresis of about 0.2 V. The shifters of bias_on, start_hold, inm_hold and grip take enable from good and their forced state from good_b.
 
+## Out hold and bias good
+
+The out hold in gavot_ctl is a common switch of 600/0.5 um from out to a common node, and 16 legs from that node to vmid, leg k on hold line k beside G hold leg k. The common switch takes grip through an inverter and two RC sections, so its gate rises in about 0.6 us, inside GRIP at 25 MHz (0.8 us), and falls in about 2 us, the edge that lets out go at the end of the disable order; its overlap and channel charge then move the free out by a few mV at most (block_ctl prints grip_kick_mv). With j legs open the hold stands for
+
+    R_hold(j) = R_cl(j) (1 - h) / h,   h = h0 (16 - j) / 16
+
+from out to vmid, where h is the share of the stage's error still held and R_cl(j) the amplifier's output resistance with the G hold at the same step and out free, plus 8 times the source resistance of vmid. So each leg hands the loop an equal share of the error, and the widths come from R_cl(j) at tt; each leg's on-resistance at ss_cold and its capacitance on the common node are written beside it in circuits/ctl.sp. While disabled, out sees only the common switch's drain, about 0.23 pF. In ON the open common switch and legs add about 1.2 to 1.6 pF on out, inside the loop with the element's 20 pF.
+
+The G hold reference ghold is a class-AB buffer of vmid + Vgs_n − Vsg_p, because when the start hold lets go the core's top Wilson leaves its zero-current state and G must be held against far more current than the buffer's bias. G hold leg 0 (100/0.5 um, no resistor) closes only while the start hold is open, and the start hold follows its line about 40 ns late, so that leg 0 holds G before the start hold lets go (finding 36 of the design review; glitch.g_departure_mv).
+
+The bias-good detector copies the reference current 1:1 into a 100 um high-resistance poly resistor from vdd, and a PMOS turns on once the drop passes its threshold, at about 11 uA at tt; a fifth more current joins while bgood is high, for hysteresis. block_ctl prints the trip currents each way (trip_rise_ua, trip_fall_ua). The detector runs while en or the bias is on, so it turns on and off only while the bias line is cut from iref. Its output reaches the logic through a down-shifter and a synchroniser of its own, and BIAS ends only after 20 clock cycles of bias good in a row.
+
 ## Co-simulation
 
 circuits/seq.sp defines gavot_sequencer: the gate-level netlist in ngspice's d_cosim with its bridges, the down-shifters of en and bgood, the vccd-good detector and a level shifter on every line that goes to 5 V. `make cosim` synthesises rtl/gavot_seq.sv with Yosys over the kit's tt_025C_1v80 Liberty and compiles the netlist with Icarus into build/cosim/gavot_seq.vvp, which the deck's model seq_logic names. Run `make cosim` before a bench that runs the logic, because signoff builds nothing. `python3 -m gavot.seq_netlist` writes both circuits/seq.sp and the held stand-in benches/seq_held.sp.
@@ -143,12 +155,11 @@ The standby bench takes the logic's own vccd current in OFF from the kit's cells
 
 | at 85 C and vccd = 1.98 V | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| logic, clk running at 25 MHz (nA) | 334 | 238 | 238 | 475 |
-| of which the clock gate (nA) | 325 | 231 | 231 | 423 |
-| logic, clk stopped (nA) | 9.8 | 7.4 | 7.4 | 52 |
-| standby idd_ua, amplifier and logic, at 5.5 V (uA) | 0.399 | 0.307 | 0.307 | 0.570 |
+| logic, clk running at 25 MHz (nA) | 337 | 240 | 240 | 496 |
+| logic, clk stopped (nA) | 12.4 | 9.0 | 9.0 | 72.4 |
+| standby idd_ua, amplifier and logic, at 5.5 V (uA) | 0.402 | 0.309 | 0.309 | 0.590 |
 
-The figures are from `signoff sim signoff/gavot.toml standby --samples 0` with the out hold drawn (54b777a). The ss_hot and ss_cold columns agree, because the standby rows sit at 85 C and 5.5 V. The kit's Liberty gives far more leakage than its transistor models: `make seq-leakage` sums 0.89 nA in tt_025C_1v80, 296 nA in tt_100C_1v80, 1,566 nA in ss_100C_1v60 and 2,433 nA in ff_100C_1v95. A single inv_1 at tt and 1.8 V draws 10 pA on the models against 643 pA in tt_100C_1v80 at 100 C, and 2 to 3 pA against 3 pA at 25 C, so the two views part in their temperature slope. ngspice's gmin of 1e-12 S across each junction adds about 1.8 pA a transistor, 3.7 nA of the 9.8 nA at tt, which the figure keeps.
+The figures are from the sign-off run of c8e4c95 on a clean clone, with the port buffers in the netlist. In the run of 54b777a, before the ports were buffered, the clock gate drew 325, 231 and 423 nA of the running figure at tt, ss and ff, so it draws most of the logic's share while clk runs. The ss_hot and ss_cold columns agree, because the standby rows sit at 85 C and 5.5 V. The kit's Liberty gives far more leakage than its transistor models: `make seq-leakage` summed 0.89 nA in tt_025C_1v80, 296 nA in tt_100C_1v80, 1,566 nA in ss_100C_1v60 and 2,433 nA in ff_100C_1v95 for the netlist before its ports were buffered. A single inv_1 at tt and 1.8 V draws 10 pA on the models against 643 pA in tt_100C_1v80 at 100 C, and 2 to 3 pA against 3 pA at 25 C, so the two views part in their temperature slope. ngspice's gmin of 1e-12 S across each junction adds about 1.8 pA a transistor (3.7 nA of the 9.8 nA at tt before the ports were buffered), which the figure keeps.
 
 SEQ_CELLS_RESULTS
 
@@ -222,27 +233,40 @@ The glitch bench raises en at 0.5 us, after the power-up reset, lowers it 1.2 us
 
 ## Amplifier runs
 
-The clean-clone CI run of 670486b gave these figures with the logic in d_cosim, on the extracted core with the other blocks as schematic, nominal devices, gain 8. The in-band row at enable and the ff_cold re-enable rows are not met; they are listed in signoff/pending with their attempts.
+The sign-off run of c8e4c95 on a clean clone (2026-12-21, `signoff run -j 7 signoff/gavot.toml`) gave these figures with the logic in d_cosim, on the extracted core with the other blocks as schematic, nominal devices, gain 8, clk at 20 MHz unless named. The design has not changed since that commit. Every row that these figures feed is met; offset_drift_mismatch, which is not in this table, is not (signoff/pending).
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| on_mv, peak at enable (mV) | 12.4 | 23.9 | 8.65 | 28 |
-| off_mv, peak at disable (mV) | 5.92 | 12.5 | 9.92 | 10.8 |
-| inband_on_mv (mV) | 5.26 | 11.7 | 4.52 | 10.2 |
-| inband_off_mv (mV) | 1.8 | 2.5 | 1.85 | 2.61 |
+| on_mv, peak at enable (mV) | 2.88 | 10.3 | 7.19 | 5.20 |
+| off_mv, peak at disable (mV) | 3.39 | 10.4 | 7.41 | 5.43 |
+| inband_on_mv (mV) | 1.50 | 2.00 | 1.85 | 1.58 |
+| inband_off_mv (mV) | 0.660 | 0.911 | 0.711 | 0.628 |
 | drift_mv (mV) | 2.38 | 1.69 | 1.28 | 7.58 |
-| turn_on_us, en to the last hold leg open and out settled (us) | 8.38 | 8.38 | 8.38 | 8.38 |
-| reenable_mv (mV) | 26.7 | 18.5 | 20.5 | 32.9 |
-| late_reenable_mv (mV) | 24.4 | 15.5 | 20.1 | 33.7 |
-| reenable_inband_mv (mV) | 12.4 | 11.6 | 10.6 | 13.4 |
-| standby, vccd 1.98 V and clk running, at 85 C and 5.5 V (uA) | 0.0641 | 0.0783 | 0.0783 | 0.0896 |
-| standby, clk stopped (uA) | 0.0641 | 0.0783 | 0.0783 | 0.0896 |
-| standby, vccd at 0 V (uA) | 0.0194 | 0.0132 | 0.0132 | 0.0339 |
+| turn_on_us, en to the last hold leg open and out settled (us) | 6.88 | 6.88 | 6.88 | 6.88 |
+| g_departure_mv, G from its hold reference through OPEN to RELEASE (mV) | 0.55 | 19.1 | 13.8 | 8.12 |
+| reenable_mv (mV) | 3.39 | 10.4 | 7.41 | 5.76 |
+| late_reenable_mv (mV) | 0.42 | 1.29 | 0.46 | 0.36 |
+| reenable_inband_mv (mV) | 1.23 | 1.47 | 1.63 | 1.48 |
+| glitch_late_iref peak_mv, iref 5 us after en (mV) | 3.39 | 10.4 | 7.41 | 5.43 |
+| glitch_late_iref turn_on_us (us) | 10.9 | 10.9 | 10.9 | 11.0 |
+| disabled loss_db, 2 to 8 MHz, worse gain (dB) | 0.916 | 0.869 | 0.888 | 0.963 |
+| standby idd_ua, vccd 1.98 V and clk at 25 MHz, 85 C and 5.5 V (uA) | 0.402 | 0.309 | 0.309 | 0.590 |
+| of which the logic (uA) | 0.337 | 0.240 | 0.240 | 0.496 |
+| standby, clk stopped (uA) | 0.0773 | 0.0779 | 0.0779 | 0.167 |
+| standby, vccd at 0 V (uA) | 0.0214 | 0.0144 | 0.0144 | 0.0379 |
 
-The disabled bench ran with the out hold drawn (54b777a), with `signoff sim signoff/gavot.toml disabled --samples 0`. Gains 2 and 8 gave the same loss at every corner, and before the out hold was drawn the loss was 0.04 dB lower.
+At 16 and 25 MHz the rows run at tt and ss_hot, the corner with the thinnest margins at 20 MHz, to keep CI within its time.
 
-| figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| loss_db, element signal into the disabled output, 2 to 8 MHz (dB) | 0.916 | 0.869 | 0.889 | 0.963 |
+| figure | tt | ss_hot |
+|---|---|---|
+| 16 MHz on_mv, off_mv (mV) | 2.89, 3.39 | 10.3, 10.4 |
+| 16 MHz inband_on_mv, inband_off_mv (mV) | 1.31, 0.646 | 1.51, 0.949 |
+| 16 MHz turn_on_us (us) | 8.60 | 8.60 |
+| 16 MHz reenable_mv, late_reenable_mv (mV) | RE16_TT | RE16_SS_HOT |
+| 25 MHz reenable_mv, late_reenable_mv (mV) | 3.41, 0.45 | 10.4, 4.45 |
 
-In the clean-clone CI run of cfb94d9 the spec part of `signoff run signoff/gavot.toml` took 40 minutes on 8 cores, most of it in the 19 glitch runs (about 5 to 6 minutes each) and the 4 reenable runs (about 20 minutes each), so the whole CI job takes about 45 minutes. The held stand-in and the logic deck take the same mismatch draws: on two mismatch samples at the trim conditions (`signoff sim signoff/gavot.toml glitch --corner tt --at temp=27 --at vdd=4.5 --samples 2`), the ON offset of the logic deck matched the trimmed offset of the held deck within 3e-6 mV.
+On the five mismatch samples at tt, ss_hot and ff_cold, each trimmed at 27 C and 4.5 V, the worst figures were 14.2 mV at enable and 11.7 mV at disable (ff_cold, sample 2), 2.08 mV in band at enable (ss_hot, sample 1) and 0.94 mV in band at disable (ss_hot, sample 3). The drift on sample 4 at ff_cold was 8.93 mV against 8 mV, the one row still open.
+
+The spec part of that run took 1,807 s with 7 jobs beside one other simulation on this 8-core machine, and the runs of gavot.toml, the planted faults included, used 11,822 s of CPU (197 minutes). The 19 glitch runs took about 4,200 s of it, the reenable runs at three clocks about 2,000 s, and the late-iref runs about 940 s. A glitch run takes about 175 s alone: about 15 s for the trim on the held deck, and the rest for 16.1 us of transient with the logic, most of whose time points sit at the clock's edges. Two trials to cut it further did not: a maximum step of 10 ns in place of 5 ns, and ngspice's KLU solver in place of its default, each took longer at tt (the failures notes, Run time of the glitch runs).
+
+The held stand-in and the logic deck take the same mismatch draws: on two mismatch samples at the trim conditions (`signoff sim signoff/gavot.toml glitch --corner tt --at temp=27 --at vdd=4.5 --samples 2`), the ON offset of the logic deck matched the trimmed offset of the held deck within 3e-6 mV, in a run made before the out hold was drawn.
