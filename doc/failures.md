@@ -232,6 +232,7 @@ These were met while running the sequencer's gate-level netlist over the kit's s
 - The bench at tt ran past its 30-minute limit. About 7.5 minutes went to subcircuit and parameter expansion and 2 minutes to parsing, with 2.7 GB of memory, because each of the 4,375 instances of the kit's nfet_01v8 and pfet_01v8_hvt copies the 48 binned model cards of its subcircuit. Each time point then took about 0.2 s, about 5 iterations on 23,601 equations, the body nodes of rbodymod=1 included. The time step was left free and the clock-stopped tail shortened, and the limit raised to 90 minutes. A second run at tt stopped after its operating point without writing figures, so the bench has no full run on record.
 - A probe of the same deck cut to 2.5 us, run by hand with `ngspice -b`, took 19 minutes (9.8 of setup, 690 s of transient for 3,411 time points). It gave 2.514 cycles from en to bias_on, against 2.58 after the level shifters in the co-simulation, and 505 nA from vccd in OFF with clk running at tt.
 - `rusage cputime` prints nothing in ngspice 45, and `@rusage[...]` is an error that voids a run. The bench's post script reads the "Total analysis time" line of `rusage time`.
+- On the netlist with its ports buffered (37dfff5), the bench at tt was stopped after 87 minutes of CPU, still in its transient, to leave the machine to the last CI run, and gave no figures. Its first try on that netlist failed at once on the check that wanted every output on a flop's Q (Interface slips).
 - The kit's Liberty views disagree on leakage: ss_100C_1v60 gives 1,531 nA for the netlist and tt_100C_1v80 288 nA, so the slow view leaks five times more than the typical one at the same temperature.
 
 ## Enable edge at ff_cold, attempts
@@ -272,5 +273,12 @@ The glitch, reenable and mismatch rows make up most of the sign-off's CPU time. 
 
 ## Interface slips
 
+- The reenable run at 16 MHz stopped at tt and ss_hot in the sign-off run of c8e4c95 with "the window 2.1125e-05 to 2.42e-05 s lies outside the record": the window's end, summed in Python from the cycle counts, passed the end of ngspice's linearised record by float rounding alone. The windows of gavot/measure.py now take an end that passes the record by at most 1 ps, and a test runs that very sum. The previous submission's CI run failed in its spec part, where this error and four pending rows that had since been met (a row under which nothing fails must leave the pending list) would each fail it.
+- With the port buffers in the netlist, the transistor-cell bench (seq_cells) refused it, because its check wanted every output on a flop's Q; the check now takes one port buffer between the flop and the output, and refuses a buffer after a gate (two tests).
+
 - The first commit of the sequencer interface for the out hold named a wire load cw_good in circuits/seq.sp, which clashed with the detector's line of the same name; the down-shifted bias good got a name of its own.
 - The model's load bench (benches/model_loads.sp) still instantiated the top with the old port list after bgood, inm_hold and grip were added, and failed to parse; its ports were updated with the top's.
+
+## CI time
+
+The clean-clone CI run of 37dfff5 passed but took 31 minutes 48 s on this 8-core machine, over the 30 minutes asked for: 1,622 s of spec runs packed eight at a time, 155 s of planted faults, about 60 s of the core's sign-off after it, and about 70 s of set-up, builds and pytest before it. The spec runs added up to 12,420 s (207 minutes), the glitch family 8,300 s of it. The time per run could not be cut much (Run time of the glitch runs), so the changes were to the order and the overlap: the rows of the longest runs come first in signoff/gavot.toml, since the runs start in the order of their rows; `make test` runs pytest and the core's sign-off beside the main one; and the input buffer's start-up transient runs at a 1 ns step in place of 0.5 ns, which took its run from about 146 to 102 s with its row figures unchanged and its tone's HD2 (no row) moved from −95.2 to −95.0 dBc.

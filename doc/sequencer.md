@@ -161,13 +161,24 @@ The standby bench takes the logic's own vccd current in OFF from the kit's cells
 
 The figures are from the sign-off run of c8e4c95 on a clean clone, with the port buffers in the netlist. In the run of 54b777a, before the ports were buffered, the clock gate drew 325, 231 and 423 nA of the running figure at tt, ss and ff, so it draws most of the logic's share while clk runs. The ss_hot and ss_cold columns agree, because the standby rows sit at 85 C and 5.5 V. The kit's Liberty gives far more leakage than its transistor models: `make seq-leakage` summed 0.89 nA in tt_025C_1v80, 296 nA in tt_100C_1v80, 1,566 nA in ss_100C_1v60 and 2,433 nA in ff_100C_1v95 for the netlist before its ports were buffered. A single inv_1 at tt and 1.8 V draws 10 pA on the models against 643 pA in tt_100C_1v80 at 100 C, and 2 to 3 pA against 3 pA at 25 C, so the two views part in their temperature slope. ngspice's gmin of 1e-12 S across each junction adds about 1.8 pA a transistor (3.7 nA of the 9.8 nA at tt before the ports were buffered), which the figure keeps.
 
-SEQ_CELLS_RESULTS
+The seq_cells bench (`make seq-cells`) runs the whole netlist, 497 cells after the port buffers went in, over the kit's cells at tt against the same netlist in Icarus, with en raised at 1 us and lowered at 9.95 us and OFF reached at 18.15 us. It has no full run on record. On the netlist with its ports buffered (commit 37dfff5) it was started with `signoff sim signoff/gavot.toml seq_cells --corner tt --samples 0`, and was stopped after 87 minutes of CPU, still in its 19 us transient, so that the last CI run could have the machine to itself; it printed nothing before that. The earlier runs on the netlist without the buffers are in the failures notes (The logic over the kit's transistor cells). The glitch_drivers rows below put the cells that drive the analog on transistors in the amplifier, and the standby rows the cells that carry the current in OFF, so what is left only to this bench is the timing of the logic's inner cells, which the flow's static timing covers.
 
 The glitch_drivers bench (`python3 -m gavot.tester glitch_drivers`) runs the glitch procedure at tt with every line from the logic into the analog driven by the kit's cell that drives it in the gate-level netlist. `make cosim` buffers every output port of the netlist with sky130_fd_sc_hd__buf_4, as the flow does when it buffers the ports of the routed block, so those cells are the 68 port buffers. They sit on vccd over shared cards; their inputs come from d_cosim through dac bridges scaled by vccd, and their outputs go back into the logic through adc bridges. `make cosim` writes the netlist without the buffers (build/cosim/gavot_seq_drivers.v, by gavot/drivers.py), whose ports are the logic's inputs, the 68 outputs taken back and the nets that feed the buffers, and compiles it for d_cosim. The deck lines come from gavot/drivers.py, which fails unless the compiled split is the split of the present netlist. The bench prints peak_mv, the worse of on_mv and off_mv, and inband_peak_mv, the worse in-band peak, for the project rows transistor_logic_glitch and transistor_logic_inband at tt.
 
 Before the ports were buffered, the cells that drive the lines were the 68 output flops, whose 2,036 transistors with their clock took the run to about 52 minutes of CPU at tt (runs of 54b777a). With the buffers it takes about 9 minutes. Letting unchanged devices keep their last evaluation (ngspice's bypass) saved 11 % of the time with the flops but moved on_mv by 4 %, so it is not used.
 
-GLITCH_DRIVERS_TABLE
+| figure at tt, `--samples 0` | glitch (logic in d_cosim) | glitch_drivers (port buffers on the kit's cells) |
+|---|---|---|
+| on_mv (mV) | 2.876 | 2.879 |
+| off_mv (mV) | 3.392 | 3.371 |
+| inband_on_mv (mV) | 1.503 | 1.501 |
+| inband_off_mv (mV) | 0.660 | 0.662 |
+| drift_mv (mV) | 2.378 | 2.378 |
+| turn_on_us (us) | 6.879 | 6.879 |
+| g_departure_mv (mV) | 0.549 | 0.562 |
+| run time (s, one thread, beside seven other runs) | 231 | 580 |
+
+Both columns are from the clean-clone CI run of 37dfff5. The kit's buffers move off_mv by 0.02 mV and the other figures by less, so the bridges are a fair stand-in for the drivers at every corner.
 
 A bench of its own (seq_cosim) ran the first cut of the sequencer with its shifters at every locked corner, and its order delays agreed with the cycle counts within 0.6 cycles. It was removed when the sequencer went into the amplifier, whose glitch, reenable and standby benches run the same netlist.
 
@@ -255,14 +266,14 @@ The sign-off run of c8e4c95 on a clean clone (2026-12-21, `signoff run -j 7 sign
 | standby, clk stopped (uA) | 0.0773 | 0.0779 | 0.0779 | 0.167 |
 | standby, vccd at 0 V (uA) | 0.0214 | 0.0144 | 0.0144 | 0.0379 |
 
-At 16 and 25 MHz the rows run at tt and ss_hot, the corner with the thinnest margins at 20 MHz, to keep CI within its time.
+At 16 and 25 MHz the rows run at tt and ss_hot, the corner with the thinnest margins at 20 MHz, to keep CI within its time. The reenable run at 16 MHz comes from the clean-clone CI run of 37dfff5, because in the run of c8e4c95 it stopped on a window end that passed the record's end by float rounding (the failures notes, Interface slips).
 
 | figure | tt | ss_hot |
 |---|---|---|
 | 16 MHz on_mv, off_mv (mV) | 2.89, 3.39 | 10.3, 10.4 |
 | 16 MHz inband_on_mv, inband_off_mv (mV) | 1.31, 0.646 | 1.51, 0.949 |
 | 16 MHz turn_on_us (us) | 8.60 | 8.60 |
-| 16 MHz reenable_mv, late_reenable_mv (mV) | RE16_TT | RE16_SS_HOT |
+| 16 MHz reenable_mv, late_reenable_mv (mV) | 3.36, 0.41 | 10.4, 0.62 |
 | 25 MHz reenable_mv, late_reenable_mv (mV) | 3.41, 0.45 | 10.4, 4.45 |
 
 On the five mismatch samples at tt, ss_hot and ff_cold, each trimmed at 27 C and 4.5 V, the worst figures were 14.2 mV at enable and 11.7 mV at disable (ff_cold, sample 2), 2.08 mV in band at enable (ss_hot, sample 1) and 0.94 mV in band at disable (ss_hot, sample 3). The drift on sample 4 at ff_cold was 8.93 mV against 8 mV, the one row still open.
