@@ -8,7 +8,7 @@ from gavot import cell_models, logic_current, logic_state, ngspice, seq_cells, s
 from gavot.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build" / "cosim" / "gavot_seq_gates.v"
+NETLIST = ngspice.LOGIC_NETLIST
 DRIVERS_NETLIST = ROOT / "build" / "cosim" / "gavot_seq_drivers.v"
 DRIVERS_PROGRAM = ROOT / "build" / "cosim" / "gavot_seq_drivers.vvp"
 MODULE = "gavot_seq_drivers"
@@ -208,9 +208,8 @@ def logic_lines(folder):
         raise SimulationError(str(error)) from None
     print(f"drivers: {len(parts.drivers)} cells on transistors, {len(parts.drive)} lines from the logic into them",
           flush=True)
-    link = ngspice.logic_link(folder, DRIVERS_PROGRAM)
     return [f".include {ROOT}/circuits/shift.sp", f".include {library}", f".include {circuit}",
-            f'.model seq_logic d_cosim simulation="ivlng" sim_args=["./{link}"]']
+            ngspice.cosim_model(folder, DRIVERS_PROGRAM)]
 
 
 def main(argv):

@@ -69,6 +69,7 @@ class Session:
 
 
 ROOT = Path(__file__).resolve().parent.parent
+LOGIC_NETLIST = ROOT / "build" / "cosim" / "gavot_seq_gates.v"
 LOGIC_PROGRAM = ROOT / "build" / "cosim" / "gavot_seq.vvp"
 
 
@@ -76,8 +77,12 @@ def logic_lines(folder):
     """Deck lines that define gavot_sequencer with the logic in d_cosim, linked into the run folder."""
     if not LOGIC_PROGRAM.is_file():
         raise SimulationError(f"{LOGIC_PROGRAM} is missing; run make cosim")
-    return [f".include {ROOT}/circuits/shift.sp", f".include {ROOT}/circuits/seq.sp",
-            f'.model seq_logic d_cosim simulation="ivlng" sim_args=["./{logic_link(folder, LOGIC_PROGRAM)}"]']
+    return [f".include {ROOT}/circuits/shift.sp", f".include {ROOT}/circuits/seq.sp", cosim_model(folder, LOGIC_PROGRAM)]
+
+
+def cosim_model(folder, program):
+    """The d_cosim model seq_logic of a compiled netlist, through its link in the run folder."""
+    return f'.model seq_logic d_cosim simulation="ivlng" sim_args=["./{logic_link(folder, program)}"]'
 
 
 def logic_link(folder, program):

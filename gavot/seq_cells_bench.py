@@ -9,7 +9,7 @@ from gavot import cell_models, cpu_time, logic_current, ngspice
 from gavot.seq_cells import NetlistError, continued, parse_verilog, port_names, translate
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build" / "cosim" / "gavot_seq_gates.v"
+NETLIST = ngspice.LOGIC_NETLIST
 
 # bench timing: clk at 20 MHz, en raised at 1 us and lowered once the outputs have held for 40 cycles
 CLOCK_PERIOD_NS = 50

@@ -7,7 +7,7 @@ from gavot import logic_current, measure, ngspice
 from gavot.ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build" / "cosim" / "gavot_seq_gates.v"
+NETLIST = ngspice.LOGIC_NETLIST
 VCCD_HIGH = 1.98
 WINDOW = "from=1u to=2u"
 CLOCK_RUNNING = "[ 0 1.8 20n 1n 1n 19n 40n ]"

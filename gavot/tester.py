@@ -101,16 +101,15 @@ def trim_header(text):
     return text
 
 
-def write_deck(folder, enable, logic=False, extra=()):
+def write_deck(folder, enable, logic=None, extra=()):
     """A deck of the amplifier at gain 8, trimmed to the code parameter, with en as given.
 
-    With logic the sequencer runs in d_cosim from OFF, and logic may name the function that gives its
-    deck lines. Without it the sequencer is held in ON, and en starts at en_start, so the trim's
-    operating points find the part enabled. extra lines go after the fixture."""
+    logic is the function that gives the sequencer's deck lines, with the logic in d_cosim from OFF.
+    Without it the sequencer is held in ON, and en starts at en_start, so the trim's operating points
+    find the part enabled. extra lines go after the fixture."""
     header = trim_header(Path(environment("SIGNOFF_HEADER")).read_text())
     netlist = environment("SIGNOFF_NETLIST")
-    lines = logic if callable(logic) else ngspice.logic_lines
-    sequencer = lines(folder) if logic else [f".include {ROOT}/benches/seq_held.sp"]
+    sequencer = logic(folder) if logic else [f".include {ROOT}/benches/seq_held.sp"]
     deck = Path(folder) / ("tester_logic.sp" if logic else "tester.sp")
     deck.write_text("\n".join([
         "Gavot tester",
@@ -214,7 +213,7 @@ def clock_source(period):
     return f"alter @vclk[pulse] = [ 0 1.8 {period / 2:.6g} 1n 1n {period / 2 - 1e-9:.6g} {period:.6g} ]"
 
 
-def edges(folder, enable, stop, period=CLOCK_PERIOD, iref_at=None, logic=True):
+def edges(folder, enable, stop, period=CLOCK_PERIOD, iref_at=None, logic=ngspice.logic_lines):
     """Trim at 27 C and 4.5 V, then run en as given through the sequencer at the corner.
 
     The trim runs on the held deck and the edges on the logic deck, whose devices take the same
@@ -289,7 +288,7 @@ def order_figures(found, time, record, en_at, fall_at, stop):
     return found
 
 
-def order_run(folder, period, iref_late=False, logic=True):
+def order_run(folder, period, iref_late=False, logic=ngspice.logic_lines):
     """One enable and disable through the sequencer at the clock period, iref late or on time."""
     up = UP_CYCLES * period
     if iref_late:
