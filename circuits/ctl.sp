@@ -124,6 +124,12 @@ xgbop vss gb_down ghold ghold sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 as=17.4 ad
 cj_gbon ghold vdd 40f
 * 0.5 pF on the amplifier's output sets its unity gain near 20 MHz, well below the output pole
 xgbc gb_up vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+* off switches: with the bias off each output gate goes to ghold, the output's source, so neither
+* output conducts. Left alone gb_up keeps the charge of its MIM and xgbon sources from vdd into ghold.
+* A gate taken to a rail instead opens a path through the amplifier's pair, whose gates sit near vmid.
+* Small, for little charge on the gates at enable.
+xgbzn gb_up bias_on_b ghold vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xgbzp gb_down bias_on ghold vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * G hold legs, one per hold line, the first opened first
 * Leg k in series with R2 k (k + 1) / 16, so the loop takes back about an equal share of the held

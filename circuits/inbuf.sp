@@ -151,4 +151,7 @@ xcs servo_gate vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * With the bias off, B would float low and M3 would drain inm into the next stage, pulling out through R2.
 xclamp_a tup bias_on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xclamp_b b bias_on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* The servo's output would keep its MIM's charge with the bias off, and M6 would conduct from the
+* clamped B to vss; this pulls it to vss, where the next enable finds it. Small, for little charge.
+xclamp_s servo_gate bias_on_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends gavot_inbuf

@@ -592,3 +592,21 @@ The plan as built (the out hold, the bias-good detector, the buffered G hold, GR
      - minor
      - None: it sits inside the loop like the element's 20 pF.
      - ac, loop, step and model rows, whose held stand-in has grip at 1.
+
+Faults found in use
+-------------------
+
+A fault filed against the amplifier as built, with its failing case, and fixed in its circuit. Its story is in the failure notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Disabled after use, 30 uA at ff, 85 C, 5.5 V: servo_gate and gb_up kept their charge.
+     - serious
+     - With the bias off, servo_gate goes to vss and both G hold buffer output gates to ghold.
+     - standby_after_disable at tt, ss, ff.

@@ -1,9 +1,13 @@
-"""Disabled supply current with the sequencer's logic, one transient a case."""
+"""Disabled supply current with the sequencer's logic, one transient a case.
+
+The plain cases start disabled. The after-disable case enables the part through the sequencer in
+d_cosim, disables it, stops clk once the order is in OFF and takes the supply current 300 us after
+en falls, so that any node that the bias leaves charged shows in it."""
 
 import sys
 from pathlib import Path
 
-from gavot import logic_current, measure, ngspice
+from gavot import logic_current, measure, ngspice, tester
 from gavot.ngspice import Session, SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,23 +26,37 @@ CASES = {
 }
 PINS = ("vg8", "vt4", "vt3", "vt2", "vt1", "vt0")
 
+# after-disable case at 25 MHz, the fastest clock, whose edges set most of the run's time points:
+# en rises at 0.5 us and falls 0.5 us after the order reaches ON, clk stops 140 cycles after en
+# falls, 16 cycles after the order reaches OFF, and the current is averaged from 300 to 320 us after
+# en falls
+PERIOD = 40e-9
+EN_AT = 0.5e-6
+UP_CYCLES = 140
+ON_DWELL = 0.5e-6
+DOWN_CYCLES = 124
+CLOCK_CYCLES_AFTER_FALL = 140
+AFTER_FALL = (300e-6, 320e-6)
+# Once clk stops only slow decays remain; the step still follows the clock's and the logic's edges.
+AFTER_MAX_STEP = "0.5u"
+
 
 def environment(name):
     return ngspice.environment(name, "standby")
 
 
-def write_deck(folder, case):
-    """The amplifier with en low, g8 high and the top code, for one case."""
+def write_deck(folder, case, code=31, enable="dc 0"):
+    """The amplifier with g8 high, the code given and en as given (low throughout by default)."""
     lines = [
         "Gavot standby",
         Path(environment("SIGNOFF_HEADER")).read_text(),
         f".include {environment('SIGNOFF_NETLIST')}",
         f".include {ROOT}/circuits/gavot.sp",
         *ngspice.logic_lines(folder),
-        ".param gain8=1 code=31",
+        f".param gain8=1 code={code}",
         f".include {ROOT}/benches/fixture.sp",
         "xdut inp out vmid iref en g8 trim4 trim3 trim2 trim1 trim0 vccd clk rst_n vdd 0 gavot",
-        "ven en_s 0 dc 0",
+        f"ven en_s 0 {enable}",
         "vin in_s 0 dc {vdd/2}",
         ".end", ""]
     deck = Path(folder) / f"standby_{case}.sp"
@@ -66,6 +84,42 @@ def current(folder, case):
         session.command(f"meas tran bias max v(xdut.seq_bias) {WINDOW}")
         total = -(session.value("idd") + session.value("iccd")) * 1e6
         return total, session.value("bias")
+
+
+def after_disable(folder, share):
+    """vdd and vccd current 300 to 320 us after en falls, in uA, with the logic's share added.
+
+    The part is enabled at code 16, held in ON for 0.5 us and disabled; clk stops once the order is
+    in OFF. The share is the logic's vccd current with clk running, the larger of its two, since a
+    user may leave clk running."""
+    fall_at = EN_AT + UP_CYCLES * PERIOD + ON_DWELL
+    off_at = fall_at + DOWN_CYCLES * PERIOD
+    stop = fall_at + AFTER_FALL[1]
+    pulses = int(round((fall_at + CLOCK_CYCLES_AFTER_FALL * PERIOD) / PERIOD))
+    deck = write_deck(folder, "after_disable", code=16,
+                      enable=f"pulse(0 5 {EN_AT:.6g} 2n 2n {fall_at - EN_AT:.6g} 1)")
+    with Session(deck, Path(folder) / "standby_after_disable.log") as session:
+        session.command(f"alter vccd dc = {VCCD_HIGH}")
+        session.command(f"alter @vclk[pulse] = [ 0 1.8 {PERIOD / 2:.6g} 1n 1n {PERIOD / 2 - 1e-9:.6g} {PERIOD:.6g} {pulses} ]")
+        session.command("option method=gear")
+        session.command(f"option xtrtol={tester.XTRTOL}")
+        session.command("save i(vdd) i(vccd) v(xdut.seq_bias) v(xdut.hold15)")
+        print(f"standby: after disable, en falls at {fall_at * 1e6:.4g} us, clk stops after {pulses} cycles,"
+              f" run to {stop * 1e6:.4g} us", flush=True)
+        session.command(f"tran 1n {stop:.6g} 0 {AFTER_MAX_STEP}")
+        window = f"from={fall_at + AFTER_FALL[0]:.6g} to={stop:.6g}"
+        session.command(f"meas tran idd avg i(vdd) {window}")
+        session.command(f"meas tran iccd avg i(vccd) {window}")
+        for name, node, at in (("bias_on", "v(xdut.seq_bias)", fall_at - ON_DWELL / 2),
+                               ("bias_off", "v(xdut.seq_bias)", off_at + 0.5e-6),
+                               ("last_leg_off", "v(xdut.hold15)", off_at + 0.5e-6)):
+            session.command(f"meas tran {name} find {node} at={at:.6g}")
+        vdd = float(environment("SIGNOFF_VDD"))
+        if not (session.value("bias_on") > 0.9 * vdd and session.value("bias_off") < 0.1 * vdd
+                and session.value("last_leg_off") > 0.9 * vdd):
+            raise measure.MeasurementError("the order did not go from ON to OFF before clk stopped")
+        amplifier = -(session.value("idd") + session.value("iccd")) * 1e6
+    return {"after_disable_ua": amplifier + share, "after_disable_amplifier_ua": amplifier}
 
 
 def logic_share(folder):
@@ -100,10 +154,17 @@ def standby(folder):
     return found
 
 
+def standby_after_disable(folder):
+    """The after-disable case alone, with the logic's share at clk running."""
+    return after_disable(folder, logic_share(folder)["running"])
+
+
 def main():
-    if len(sys.argv) != 1:
-        sys.exit("usage: python3 -m gavot.standby")
-    ngspice.report("standby", standby, (SimulationError, measure.MeasurementError, *logic_current.ERRORS))
+    procedures = {"": standby, "after_disable": standby_after_disable}
+    if len(sys.argv) > 2 or (sys.argv[1:] or [""])[0] not in procedures:
+        sys.exit("usage: python3 -m gavot.standby [after_disable]")
+    ngspice.report("standby", procedures[(sys.argv[1:] or [""])[0]],
+                   (SimulationError, measure.MeasurementError, *logic_current.ERRORS))
 
 
 if __name__ == "__main__":

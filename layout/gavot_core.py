@@ -118,7 +118,7 @@ PLAN = [
            ["dummy"] + units("xm5", "abcdefgh", "xr5") + ["dummy"]]),
     ("n", [["dummy"] + units("xm6", "abcdefgh", "xr6") + ["dummy"],
            ["dummy", "xs3", "xs4", "dummy"],
-           ["dummy", "xr10", "xclamp_a", "dummy"]]),
+           ["dummy", "xr10", "xclamp_a", "xclamp_s", "dummy"]]),
     ("iso", [["dummy"] + units("xm1", "abcd") + ["dummy"], ["dummy", "xr1", "dummy"],
              ["dummy"] + units("xm1", "efgh") + ["dummy"],
              ["dummy"] + units("xm8", "abcd") + ["dummy"], ["dummy", "xr12", "dummy"],

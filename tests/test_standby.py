@@ -72,3 +72,37 @@ def test_the_worst_case_is_taken_in_either_order(signoff_environment, monkeypatc
     assert standby.standby(signoff_environment)["idd_ua"] == pytest.approx(0.55)
     monkeypatch.setattr(standby, "current", lambda folder, case: (2.0 if case == "unpowered" else 0.05, 0.0))
     assert standby.standby(signoff_environment)["idd_ua"] == pytest.approx(2.0)
+
+
+def test_the_after_disable_deck_enables_at_code_16_and_disables_after_on(signoff_environment):
+    fall_at = standby.EN_AT + standby.UP_CYCLES * standby.PERIOD + standby.ON_DWELL
+    deck = standby.write_deck(signoff_environment, "after_disable", code=16,
+                              enable=f"pulse(0 5 {standby.EN_AT:.6g} 2n 2n {fall_at - standby.EN_AT:.6g} 1)")
+    text = deck.read_text()
+    assert ".param gain8=1 code=16" in text
+    assert "ven en_s 0 pulse(0 5 5e-07 2n 2n " in text
+    assert 'sim_args=["./seq_logic.vvp"]' in text and "benches/seq_held.sp" not in text
+
+
+def test_the_after_disable_timing_follows_the_order_and_the_datasheet_clock_rule():
+    # the order from OFF to ON takes 138 cycles and from ON to OFF 122 (document Turn-on sequencer)
+    assert standby.UP_CYCLES >= 138 and standby.DOWN_CYCLES >= 122
+    # the clock keeps running at least 139 cycles after the last change of en, and stops after OFF
+    assert standby.CLOCK_CYCLES_AFTER_FALL >= 139
+    assert standby.CLOCK_CYCLES_AFTER_FALL > standby.DOWN_CYCLES
+    assert standby.AFTER_FALL[0] >= 300e-6 and standby.AFTER_FALL[1] > standby.AFTER_FALL[0]
+    assert 16e6 <= 1 / standby.PERIOD <= 25e6
+
+
+def test_the_after_disable_figure_adds_the_running_share(signoff_environment, monkeypatch):
+    monkeypatch.setattr(standby.logic_current, "logic_current",
+                        lambda *arguments: {"running": 400e-9, "stopped": 30e-9, "clocked": 370e-9})
+    seen = {}
+
+    def after_disable(folder, share):
+        seen["share"] = share
+        return {"after_disable_ua": 0.1 + share}
+
+    monkeypatch.setattr(standby, "after_disable", after_disable)
+    assert standby.standby_after_disable(signoff_environment)["after_disable_ua"] == pytest.approx(0.5)
+    assert seen["share"] == pytest.approx(0.4)

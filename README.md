@@ -53,6 +53,7 @@ Figures from the clean-clone CI run of da0e519 (2026-12-21). Each is the worst o
 | glitch_off | glitch.off_mv | at most 30 mV | 10.41 mV | ss_hot | extracted core, other blocks schematic | met |
 | power | quiescent.power_mw | at most 22 mW | 20.21 mW | tt | extracted core, other blocks schematic | met |
 | standby | standby.idd_ua | at most 2 uA | 0.5897 uA | ff_cold temp=85 vdd=5.5 | extracted core, other blocks schematic | met |
+| standby_after_disable | the same sum from a part that has been on: en rises at 0.5 us with clk at 25 MHz, gain 8 and code 16, falls 0.5 us after the order reaches ON, clk stops 140 cycles after en falls, and the current is averaged from 300 to 320 us after en falls; the logic's share is its vccd current with clk running, the larger of its two; the run fails unless the order went from ON to OFF |
 | model_bw_g2 | model.bw_error_g2_pct | at most 15 % | 1.015 % | tt | model, against the extracted core | met |
 | model_bw_g8 | model.bw_error_g8_pct | at most 15 % | 2.725 % | ff_cold | model, against the extracted core | met |
 | sequencer_bench | sequencer.failures | at most 0 | 0  | tt | RTL in Icarus | met |
@@ -126,13 +127,13 @@ make test
 
 | block | file | contents |
 |---|---|---|
-| gavot_inbuf | circuits/inbuf.sp | complementary source-follower buffer with M1 and M2 in isolated p-wells, replica servo, trim resistor R_t, off clamps |
+| gavot_inbuf | circuits/inbuf.sp | complementary source-follower buffer with M1 and M2 in isolated p-wells, replica servo, trim resistor R_t, off clamps (node A, node B and the servo's output) |
 | gavot_tia | circuits/tia.sp | turnaround and cascoded handover mirrors, ratio-2 Wilson mirrors, C_G, start-up bleeds |
 | gavot_core | circuits/core.sp, layout/gavot_core.py | the input buffer and the transimpedance stage drawn as one common-centroid cell; its extraction is what every amplifier bench simulates |
 | gavot_outstage | circuits/outstage.sp | class-AB double source follower, open-drain booster, bias ramp of 32 switched units and a standing unit, trickle, 16 clamp units on each gate |
 | gavot_fbnet | circuits/fbnet.sp | R2, R1a, R1b and its PMOS switch |
 | gavot_trim | circuits/trim.sp | reference mirror from iref, nb and pb bias lines, 31-unit offset-binary DAC |
-| gavot_ctl | circuits/ctl.sp | pin receivers, en keeper and filtered pull-down, buffers of the bias enable, the start hold and the inm hold, the bias-good detector, the buffered class-AB G hold reference and 16 G hold legs, the out hold (a common switch with slow gate edges and 16 legs to vmid), inm and G start holds |
+| gavot_ctl | circuits/ctl.sp | pin receivers, en keeper and filtered pull-down, buffers of the bias enable, the start hold and the inm hold, the bias-good detector, the buffered class-AB G hold reference, whose output gates go to its output with the bias off, and 16 G hold legs, the out hold (a common switch with slow gate edges and 16 legs to vmid), inm and G start holds |
 | gavot | circuits/gavot.sp | the top, which only wires the blocks and the sequencer |
 | gavot_shift, gavot_shift_bare, gavot_down, gavot_vgood | circuits/shift.sp | level shifter from vccd logic to vdd with and without a forced state, en down-shifter to vccd, vccd-good detector on vdd |
 | gavot_sequencer | circuits/seq.sp, written by `gavot/seq_netlist.py` | the sequencer's gate-level netlist (rtl/gavot_seq.sv through Yosys, `make cosim`) in d_cosim with its bridges at vccd, the down-shifters of en and of the bias good, the vccd-good detector and a level shifter for each 5 V line; benches/seq_held.sp, from the same script, holds its lines at their ON levels for the benches of the enabled amplifier |

@@ -200,7 +200,7 @@ The input buffer and the transimpedance stage with C_G are drawn as one cell, ga
 
 ## Supply
 
-The quiescent power at 5.0 V and typical process, and the supply current with en low at 85 C and 5.5 V (vdd and vccd summed, with vccd at 1.98 V and clk running at 25 MHz or stopped, or vccd at 0 V, and with the logic pins driven or left at mid-rail) are in the table of results. The standby figures hold the amplifier, the level shifters, the detectors and the logic's own vccd current in OFF, which comes from the kit's transistor cells at each corner. With clk running the clock gate draws most of the logic's share, so stopping clk while disabled saves it. The kit's Liberty views give the logic far more leakage at 100 C than its transistor models do (the document Turn-on sequencer, Logic on the kit's cells); the figures here follow the transistor models.
+The quiescent power at 5.0 V and typical process, and the supply current with en low at 85 C and 5.5 V (vdd and vccd summed, with vccd at 1.98 V and clk running at 25 MHz or stopped, or vccd at 0 V, and with the logic pins driven or left at mid-rail) are in the table of results. The supply current is taken both from a part that powers up with en low (standby, standby_floating) and from one that has been enabled at gain 8 and disabled, 300 to 320 us after en fell, with the order in OFF and clk stopped (standby_after_disable, at the tt, ss and ff processes). With the bias off the servo's output goes to vss and the G hold buffer's output gates to its output, so no node keeps a device on with the charge that it had while enabled. The standby figures hold the amplifier, the level shifters, the detectors and the logic's own vccd current in OFF, which comes from the kit's transistor cells at each corner. With clk running the clock gate draws most of the logic's share, so stopping clk while disabled saves it. The kit's Liberty views give the logic far more leakage at 100 C than its transistor models do (the document Turn-on sequencer, Logic on the kit's cells); the figures here follow the transistor models.
 
 ## Turn-on sequencer
 

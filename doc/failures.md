@@ -282,3 +282,7 @@ The glitch, reenable and mismatch rows make up most of the sign-off's CPU time. 
 ## CI time
 
 The clean-clone CI run of 37dfff5 passed but took 31 minutes 48 s on this 8-core machine, over the 30 minutes asked for: 1,622 s of spec runs packed eight at a time, 155 s of planted faults, about 60 s of the core's sign-off after it, and about 70 s of set-up, builds and pytest before it. The spec runs added up to 12,420 s (207 minutes), the glitch family 8,300 s of it. The time per run could not be cut much (Run time of the glitch runs), so the changes were to the order and the overlap: the rows of the longest runs come first in signoff/gavot.toml, since the runs start in the order of their rows; `make test` runs pytest and the core's sign-off beside the main one; and the input buffer's start-up transient runs at a 1 ns step in place of 0.5 ns, which took its run from about 146 to 102 s with its row figures unchanged and its tone's HD2 (no row) moved from −95.2 to −95.0 dBc.
+
+## Supply current after a disable
+
+A part that had been enabled and then disabled drew 30.2 uA at ff, 85 C and 5.5 V, 300 to 320 us after en fell (standby_after_disable, extracted core), against 2 uA, while the standby rows, which start from the operating point with en low, read 0.59 uA. Two nodes kept the charge that they had in ON, and nothing but leakage discharged them. The servo's output servo_gate, on its 20 by 20 um MIM, still sat at 0.78 V at 300 us and kept M6 conducting from node B, which the off clamp holds at vdd. The G hold buffer's gb_up, on its 0.5 pF MIM, stayed at 3.37 V, so xgbon sourced from vdd into ghold and through the closed G hold legs and the G start hold into vmid. The first fix pulled servo_gate and gb_up to vss with the bias off and read 195 uA (operating points of the schematic): with gb_up at vss the buffer's pair conducted from its PMOS load through gb_tail into the new switch, and gb_down fell to 0.3 V, so xgbop sank 0.73 mA from ghold. The fix that holds takes servo_gate to vss (xclamp_s) and both of the buffer's output gates to ghold, their source (xgbzn, xgbzp), so that neither output conducts and the pair has no path to a rail. It read 0.64 uA at ff, 85 C and 5.5 V on the schematic, 0.50 uA of it the logic's share.
