@@ -287,4 +287,4 @@ The clean-clone CI run of 37dfff5 passed but took 31 minutes 48 s on this 8-core
 
 A part that had been enabled and then disabled drew 30.2 uA at ff, 85 C and 5.5 V, 300 to 320 us after en fell (standby_after_disable, extracted core), against 2 uA, while the standby rows, which start from the operating point with en low, read 0.59 uA. Two nodes kept the charge that they had in ON, and nothing but leakage discharged them. The servo's output servo_gate, on its 20 by 20 um MIM, still sat at 0.78 V at 300 us and kept M6 conducting from node B, which the off clamp holds at vdd. The G hold buffer's gb_up, on its 0.5 pF MIM, stayed at 3.37 V, so xgbon sourced from vdd into ghold and through the closed G hold legs and the G start hold into vmid. The first fix pulled servo_gate and gb_up to vss with the bias off and read 195 uA (operating points of the schematic): with gb_up at vss the buffer's pair conducted from its PMOS load through gb_tail into the new switch, and gb_down fell to 0.3 V, so xgbop sank 0.73 mA from ghold. The fix that holds takes servo_gate to vss (xclamp_s) and both of the buffer's output gates to ghold, their source (xgbzn, xgbzp), so that neither output conducts and the pair has no path to a rail. It read 0.64 uA at ff, 85 C and 5.5 V on the schematic, 0.50 uA of it the logic's share.
 
-In the clean-clone CI run of f494e6b (extracted core) standby_after_disable reads 0.637 uA at ff, 0.457 uA at tt and 0.351 uA at ss, at 85 C and 5.5 V, and every row meets but the pending drift row. Some figures moved. The enable edge at ff_cold rose from 5.2 to 25.3 mV (glitch bench, nominal devices), a spike of 5 ns in RAMP_UP at 4.93 us: the top Wilson of the transimpedance stage left its zero-current state only then, through its 0.1 uA bleed, and its start drove G while the G hold held it. The tester run by hand on the same netlists at ff_cold, with a 2 ns step or with xtrtol 1, gave 26.1 and 26.0 mV at the same moment (its trim chose code 16 there, the sign-off run 17), so it is the circuit and not the solver; in a batch run of the sign-off's deck, whose steps differ, the Wilson started at 3.8 us instead. When the top Wilson starts is the subject of the next issue; its start circuit, in a local run of the whole configuration with both changes, gave 5.2 mV at ff_cold again. The added switch also moved eleven devices of the extracted core in the netlist, so they draw other mismatch: offset_drift_mismatch reads 11.68 mV at ff_cold sample 2 (pending), glitch_on_mismatch 21.7 mV at ff_cold sample 3 (14.2 mV before), and inm_current_sigma 3.225 uA. transistor_logic_inband moved from 1.50 to 1.70 mV at tt, which was not looked into. The three new runs took CI from 29 min 18 s to 32 min 28 s, over the 30 minutes aimed at; an after-disable run takes about 135 s alone and 250 s beside the other runs, most of it the 11 us of the enable and disable orders at 25 MHz.
+In the clean-clone CI run of f494e6b (extracted core) standby_after_disable reads 0.637 uA at ff, 0.457 uA at tt and 0.351 uA at ss, at 85 C and 5.5 V, and every row meets but the pending drift row. Some figures moved. The enable edge at ff_cold rose from 5.2 to 25.3 mV (glitch bench, nominal devices), a spike of 5 ns in RAMP_UP at 4.93 us: the top Wilson of the transimpedance stage left its zero-current state only then, through its 0.1 uA bleed, and its start drove G while the G hold held it. The tester run by hand on the same netlists at ff_cold, with a 2 ns step or with xtrtol 1, gave 26.1 and 26.0 mV at the same moment (its trim chose code 16 there, the sign-off run 17), so it is the circuit and not the solver; in a batch run of the sign-off's deck, whose steps differ, the Wilson started at 3.8 us instead. When the top Wilson starts is the subject of the next issue; its start circuit, in a local run of the whole configuration with both changes, gave 5.2 mV at ff_cold again. The added switch also moved eleven devices of the extracted core in the netlist, so they draw other mismatch: offset_drift_mismatch reads 11.68 mV at ff_cold sample 2 (pending), glitch_on_mismatch 21.7 mV at ff_cold sample 3 (14.2 mV before), and inm_current_sigma 3.225 uA. transistor_logic_inband moved from 1.50 to 1.70 mV at tt, which was not looked into. With the three new runs the clean-clone CI run of f494e6b took 32 min 28 s (229 CPU minutes), over the 30 minutes aimed at, and that of b401213, which runs the same benches on the same circuits, 23 min 23 s (164 CPU minutes), so this machine's speed moves far more from run to run than the new runs add. An after-disable run takes about 135 s alone and 250 s beside the other runs, most of it the 11 us of the enable and disable orders at 25 MHz.
