@@ -27,14 +27,11 @@ CASES = {
 PINS = ("vg8", "vt4", "vt3", "vt2", "vt1", "vt0")
 
 # after-disable case at 25 MHz, the fastest clock, whose edges set most of the run's time points:
-# en rises at 0.5 us and falls 0.5 us after the order reaches ON, clk stops 140 cycles after en
-# falls, 16 cycles after the order reaches OFF, and the current is averaged from 300 to 320 us after
-# en falls
+# en rises and the orders take as long as in the tester's glitch run, en falls 0.5 us after the
+# order reaches ON, clk stops 140 cycles after en falls, 16 cycles after the order reaches OFF, and
+# the current is averaged from 300 to 320 us after en falls
 PERIOD = 40e-9
-EN_AT = 0.5e-6
-UP_CYCLES = 140
 ON_DWELL = 0.5e-6
-DOWN_CYCLES = 124
 CLOCK_CYCLES_AFTER_FALL = 140
 AFTER_FALL = (300e-6, 320e-6)
 # Once clk stops only slow decays remain; the step still follows the clock's and the logic's edges.
@@ -86,21 +83,26 @@ def current(folder, case):
         return total, session.value("bias")
 
 
+def after_disable_enable():
+    """The en source of the after-disable case, and the time at which en falls."""
+    fall_at = tester.EN_AT + tester.UP_CYCLES * PERIOD + ON_DWELL
+    return f"pulse(0 5 {tester.EN_AT:.6g} 2n 2n {fall_at - tester.EN_AT:.6g} 1)", fall_at
+
+
 def after_disable(folder, share):
     """vdd and vccd current 300 to 320 us after en falls, in uA, with the logic's share added.
 
     The part is enabled at code 16, held in ON for 0.5 us and disabled; clk stops once the order is
     in OFF. The share is the logic's vccd current with clk running, the larger of its two, since a
     user may leave clk running."""
-    fall_at = EN_AT + UP_CYCLES * PERIOD + ON_DWELL
-    off_at = fall_at + DOWN_CYCLES * PERIOD
+    enable, fall_at = after_disable_enable()
+    off_at = fall_at + tester.DOWN_CYCLES * PERIOD
     stop = fall_at + AFTER_FALL[1]
     pulses = int(round((fall_at + CLOCK_CYCLES_AFTER_FALL * PERIOD) / PERIOD))
-    deck = write_deck(folder, "after_disable", code=16,
-                      enable=f"pulse(0 5 {EN_AT:.6g} 2n 2n {fall_at - EN_AT:.6g} 1)")
+    deck = write_deck(folder, "after_disable", code=16, enable=enable)
     with Session(deck, Path(folder) / "standby_after_disable.log") as session:
         session.command(f"alter vccd dc = {VCCD_HIGH}")
-        session.command(f"alter @vclk[pulse] = [ 0 1.8 {PERIOD / 2:.6g} 1n 1n {PERIOD / 2 - 1e-9:.6g} {PERIOD:.6g} {pulses} ]")
+        session.command(tester.clock_source(PERIOD, pulses))
         session.command("option method=gear")
         session.command(f"option xtrtol={tester.XTRTOL}")
         session.command("save i(vdd) i(vccd) v(xdut.seq_bias) v(xdut.hold15)")
@@ -160,11 +162,11 @@ def standby_after_disable(folder):
 
 
 def main():
-    procedures = {"": standby, "after_disable": standby_after_disable}
-    if len(sys.argv) > 2 or (sys.argv[1:] or [""])[0] not in procedures:
+    procedures = {(): standby, ("after_disable",): standby_after_disable}
+    procedure = procedures.get(tuple(sys.argv[1:]))
+    if procedure is None:
         sys.exit("usage: python3 -m gavot.standby [after_disable]")
-    ngspice.report("standby", procedures[(sys.argv[1:] or [""])[0]],
-                   (SimulationError, measure.MeasurementError, *logic_current.ERRORS))
+    ngspice.report("standby", procedure, (SimulationError, measure.MeasurementError, *logic_current.ERRORS))
 
 
 if __name__ == "__main__":

@@ -208,9 +208,10 @@ def trimmed(folder):
     return found
 
 
-def clock_source(period):
-    """The fixture's clk source at another period, 1.8 V with 1 ns edges."""
-    return f"alter @vclk[pulse] = [ 0 1.8 {period / 2:.6g} 1n 1n {period / 2 - 1e-9:.6g} {period:.6g} ]"
+def clock_source(period, pulses=None):
+    """The fixture's clk source at another period, 1.8 V with 1 ns edges, stopping low after pulses if given."""
+    count = f" {pulses}" if pulses is not None else ""
+    return f"alter @vclk[pulse] = [ 0 1.8 {period / 2:.6g} 1n 1n {period / 2 - 1e-9:.6g} {period:.6g}{count} ]"
 
 
 def edges(folder, enable, stop, period=CLOCK_PERIOD, iref_at=None, logic=ngspice.logic_lines):

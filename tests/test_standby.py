@@ -2,7 +2,7 @@
 
 import pytest
 
-from gavot import ngspice, standby
+from gavot import ngspice, standby, tester
 
 
 @pytest.fixture
@@ -75,21 +75,26 @@ def test_the_worst_case_is_taken_in_either_order(signoff_environment, monkeypatc
 
 
 def test_the_after_disable_deck_enables_at_code_16_and_disables_after_on(signoff_environment):
-    fall_at = standby.EN_AT + standby.UP_CYCLES * standby.PERIOD + standby.ON_DWELL
-    deck = standby.write_deck(signoff_environment, "after_disable", code=16,
-                              enable=f"pulse(0 5 {standby.EN_AT:.6g} 2n 2n {fall_at - standby.EN_AT:.6g} 1)")
-    text = deck.read_text()
+    enable, fall_at = standby.after_disable_enable()
+    text = standby.write_deck(signoff_environment, "after_disable", code=16, enable=enable).read_text()
     assert ".param gain8=1 code=16" in text
     assert "ven en_s 0 pulse(0 5 5e-07 2n 2n " in text
     assert 'sim_args=["./seq_logic.vvp"]' in text and "benches/seq_held.sp" not in text
+    # en falls once the order has reached ON, 138 cycles after the first edge (document Turn-on sequencer)
+    assert fall_at > 0.5e-6 + 138 * standby.PERIOD
 
 
 def test_the_after_disable_timing_follows_the_order_and_the_datasheet_clock_rule():
     # the order from OFF to ON takes 138 cycles and from ON to OFF 122 (document Turn-on sequencer)
-    assert standby.UP_CYCLES >= 138 and standby.DOWN_CYCLES >= 122
+    assert tester.UP_CYCLES >= 138 and tester.DOWN_CYCLES >= 122
     # the clock keeps running at least 139 cycles after the last change of en, and stops after OFF
     assert standby.CLOCK_CYCLES_AFTER_FALL >= 139
-    assert standby.CLOCK_CYCLES_AFTER_FALL > standby.DOWN_CYCLES
+    assert standby.CLOCK_CYCLES_AFTER_FALL > tester.DOWN_CYCLES
+
+
+def test_the_clock_stops_low_after_the_count_given():
+    assert tester.clock_source(40e-9, 314).endswith(" 4e-08 314 ]")
+    assert tester.clock_source(50e-9) == "alter @vclk[pulse] = [ 0 1.8 2.5e-08 1n 1n 2.4e-08 5e-08 ]"
     assert standby.AFTER_FALL[0] >= 300e-6 and standby.AFTER_FALL[1] > standby.AFTER_FALL[0]
     assert 16e6 <= 1 / standby.PERIOD <= 25e6
 
