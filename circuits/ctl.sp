@@ -98,8 +98,8 @@ xghp gref gref ghx ghx sky130_fd_pr__pfet_g5v0d10v5 w=8.8 l=0.5 as=2.55 ad=2.55 
 xghsnk gref nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * G hold buffer, gref to ghold
-* After the start hold lets go the core can still sink up to 0.45 mA from G for 1.5 us, until its
-* top Wilson leaves its zero-current state, so ghold must source and sink far more than its bias.
+* When the start hold lets go, the core's current into G is unbalanced until its mirrors and servo
+* have settled, so ghold must source and sink more than its bias.
 * error amplifier, 20 uA tail
 xgbt gb_tail nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xgbia gb_diode gref gb_tail vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.58 pd=40.58

@@ -56,10 +56,24 @@ xn_botw_out_b g bot_wilson bot_wgate vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5
 
 * start-up bleeds, 0.1 uA from the bias mirrors
 * The turnaround cascodes take their gates from the Wilson inputs, so the block also rests with no
-* current at all, and it does so after every enable. A bleed into each Wilson input leaves that state.
+* current at all, and it does so after every enable. A bleed into each Wilson input leaves that state;
+* the top one is too slow for that alone (top start, below) and also balances the bottom one at G.
 * They are mirrors, not resistors, so they vanish with the bias and cost no standby current.
 xn_top_bleed top_wilson nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8.4 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xp_bot_bleed bot_wilson pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4.2 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* top start
+* The bias start kicks top_wilson up to 0.9 V above vdd, and the bleed alone brings it down at about
+* 0.4 V/us, which at ff, 85 C and 5.5 V starts the Wilson only after the hold legs open. While the top
+* handover carries nothing, a small copy of pb into the diode xn_top_start_diode makes xn_top_start,
+* four times the diode, sink a few uA from top_wilson, so the Wilson conducts within about 0.4 us of
+* the bias start. Once the handover carries its current, xn_top_start_off, a 1/30 copy of it, takes
+* all of the source's current and xn_top_start carries only picoamperes. With the bias off top_start
+* falls through its diode, so nothing is held on, and the circuit draws no current.
+xp_top_start_src top_start pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xn_top_start_diode top_start top_start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xn_top_start top_wilson top_start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xn_top_start_off top_start top_hand_low vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * gain node capacitor
 * 0.75 pF MIM, with the Wilson drains, wire and the 0.15 pF output stage about 1.0 pF at tt

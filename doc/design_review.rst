@@ -596,7 +596,7 @@ The plan as built (the out hold, the bias-good detector, the buffered G hold, GR
 Faults found in use
 -------------------
 
-A fault filed against the amplifier as built, with its failing case, and fixed in its circuit. Its story is in the failure notes.
+Two faults were filed against the amplifier as built, each with a failing case, and fixed in its circuit. The story of each is in the failure notes.
 
 .. list-table::
    :header-rows: 1
@@ -610,3 +610,7 @@ A fault filed against the amplifier as built, with its failing case, and fixed i
      - serious
      - With the bias off, servo_gate goes to vss and both G hold buffer output gates to ghold.
      - standby_after_disable at tt, ss, ff.
+   * - Enable edge 228 mV at ff, 85 C, 5.5 V: top Wilson started only after RELEASE.
+     - serious
+     - A start circuit sinks 4 uA from top_wilson while the top handover carries nothing.
+     - Glitch and in-band rows, 85 C, 5.5 V.

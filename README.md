@@ -128,7 +128,7 @@ make test
 | block | file | contents |
 |---|---|---|
 | gavot_inbuf | circuits/inbuf.sp | complementary source-follower buffer with M1 and M2 in isolated p-wells, replica servo, trim resistor R_t, off clamps (node A, node B and the servo's output) |
-| gavot_tia | circuits/tia.sp | turnaround and cascoded handover mirrors, ratio-2 Wilson mirrors, C_G, start-up bleeds |
+| gavot_tia | circuits/tia.sp | turnaround and cascoded handover mirrors, ratio-2 Wilson mirrors, C_G, start-up bleeds, a start circuit that takes the top Wilson into conduction at the bias start |
 | gavot_core | circuits/core.sp, layout/gavot_core.py | the input buffer and the transimpedance stage drawn as one common-centroid cell; its extraction is what every amplifier bench simulates |
 | gavot_outstage | circuits/outstage.sp | class-AB double source follower, open-drain booster, bias ramp of 32 switched units and a standing unit, trickle, 16 clamp units on each gate |
 | gavot_fbnet | circuits/fbnet.sp | R2, R1a, R1b and its PMOS switch |

@@ -287,4 +287,8 @@ The clean-clone CI run of 37dfff5 passed but took 31 minutes 48 s on this 8-core
 
 A part that had been enabled and then disabled drew 30.2 uA at ff, 85 C and 5.5 V, 300 to 320 us after en fell (standby_after_disable, extracted core), against 2 uA, while the standby rows, which start from the operating point with en low, read 0.59 uA. Two nodes kept the charge that they had in ON, and nothing but leakage discharged them. The servo's output servo_gate, on its 20 by 20 um MIM, still sat at 0.78 V at 300 us and kept M6 conducting from node B, which the off clamp holds at vdd. The G hold buffer's gb_up, on its 0.5 pF MIM, stayed at 3.37 V, so xgbon sourced from vdd into ghold and through the closed G hold legs and the G start hold into vmid. The first fix pulled servo_gate and gb_up to vss with the bias off and read 195 uA (operating points of the schematic): with gb_up at vss the buffer's pair conducted from its PMOS load through gb_tail into the new switch, and gb_down fell to 0.3 V, so xgbop sank 0.73 mA from ghold. The fix that holds takes servo_gate to vss (xclamp_s) and both of the buffer's output gates to ghold, their source (xgbzn, xgbzp), so that neither output conducts and the pair has no path to a rail. It read 0.64 uA at ff, 85 C and 5.5 V on the schematic, 0.50 uA of it the logic's share.
 
-In the clean-clone CI run of f494e6b (extracted core) standby_after_disable reads 0.637 uA at ff, 0.457 uA at tt and 0.351 uA at ss, at 85 C and 5.5 V, and every row meets but the pending drift row. Some figures moved. The enable edge at ff_cold rose from 5.2 to 25.3 mV (glitch bench, nominal devices), a spike of 5 ns in RAMP_UP at 4.93 us: the top Wilson of the transimpedance stage left its zero-current state only then, through its 0.1 uA bleed, and its start drove G while the G hold held it. The tester run by hand on the same netlists at ff_cold, with a 2 ns step or with xtrtol 1, gave 26.1 and 26.0 mV at the same moment (its trim chose code 16 there, the sign-off run 17), so it is the circuit and not the solver; in a batch run of the sign-off's deck, whose steps differ, the Wilson started at 3.8 us instead. When the top Wilson starts is the subject of the next issue; its start circuit, in a local run of the whole configuration with both changes, gave 5.2 mV at ff_cold again. The added switch also moved eleven devices of the extracted core in the netlist, so they draw other mismatch: offset_drift_mismatch reads 11.68 mV at ff_cold sample 2 (pending), glitch_on_mismatch 21.7 mV at ff_cold sample 3 (14.2 mV before), and inm_current_sigma 3.225 uA. transistor_logic_inband moved from 1.50 to 1.70 mV at tt, which was not looked into. With the three new runs the clean-clone CI run of f494e6b took 32 min 28 s (229 CPU minutes), over the 30 minutes aimed at, and that of b401213, which runs the same benches on the same circuits, 23 min 23 s (164 CPU minutes), so this machine's speed moves far more from run to run than the new runs add. An after-disable run takes about 135 s alone and 250 s beside the other runs, most of it the 11 us of the enable and disable orders at 25 MHz.
+In the clean-clone CI run of f494e6b (extracted core) standby_after_disable reads 0.637 uA at ff, 0.457 uA at tt and 0.351 uA at ss, at 85 C and 5.5 V, and every row meets but the pending drift row. Some figures moved. The enable edge at ff_cold rose from 5.2 to 25.3 mV (glitch bench, nominal devices), a spike of 5 ns in RAMP_UP at 4.93 us: the top Wilson of the transimpedance stage left its zero-current state only then, through its 0.1 uA bleed, and its start drove G while the G hold held it. The tester run by hand on the same netlists at ff_cold, with a 2 ns step or with xtrtol 1, gave 26.1 and 26.0 mV at the same moment (its trim chose code 16 there, the sign-off run 17), so it is the circuit and not the solver; in a batch run of the sign-off's deck, whose steps differ, the Wilson started at 3.8 us instead. The section below mends when the top Wilson starts, and gives 5.2 mV at ff_cold again. The added switch also moved eleven devices of the extracted core in the netlist, so they draw other mismatch: offset_drift_mismatch reads 11.68 mV at ff_cold sample 2 (pending), glitch_on_mismatch 21.7 mV at ff_cold sample 3 (14.2 mV before), and inm_current_sigma 3.225 uA. transistor_logic_inband moved from 1.50 to 1.70 mV at tt, which was not looked into. With the three new runs the clean-clone CI run of f494e6b took 32 min 28 s (229 CPU minutes), over the 30 minutes aimed at, and that of b401213, which runs the same benches on the same circuits, 23 min 23 s (164 CPU minutes), so this machine's speed moves far more from run to run than the new runs add. An after-disable run takes about 135 s alone and 250 s beside the other runs, most of it the 11 us of the enable and disable orders at 25 MHz.
+
+## Enable edge at 85 C and 5.5 V
+
+The glitch rows ran only at the four locked corners, none of which joins 85 C with 5.5 V. There the enable edge reached 227.5 mV at ff (glitch bench at 85 C and 5.5 V, extracted core, code 17), against 30 mV. The top Wilson did not start until RELEASE. Its input top_wilson floats while the part is off and sat at 5.75 V, above the supply; the bias start kicked it to 6.44 V, and the 0.1 uA bleed brought it down at about 0.37 V/us, so it reached its conducting level (3.25 V) only at 6.1 us, after the first G hold legs had opened on a stage that had not started. The first attempt made both bleeds about ten times stronger (0.9 and 1.3 uA). The top Wilson then conducted 0.4 us after the bias start, but the difference of the two bleeds moves with the supply: the static output offset's drift from the trim point went from +1.4 to -11.1 mV at ff, 0 C and 5.5 V and from -0.5 to -10.0 mV at ss, 85 C and 5.5 V (operating points at code 16, schematic), so it was taken back. The fix is a start circuit in the transimpedance stage: while the top handover carries nothing, a 1 uA copy of pb into a diode makes a mirror sink 4 uA from top_wilson, and once the handover conducts a 1/30 copy of its current takes the 1 uA away, so the start device carries about 5 pA in ON and the drift at those operating points did not move. The tester was then run by hand on the extracted core, with top_wilson recorded, from en to the first hold leg at tt, ss and ff (each with its locked resistors and capacitors), 0 and 85 C and 4.5 and 5.5 V with clk at 25 MHz, and at ss, 0 C, 4.5 V and ff, 85 C, 5.5 V with clk at 16 MHz. top_wilson came within 0.5 V of its level in ON 0.34 to 0.38 us after the bias line rose, at every one of the 14 runs, while BIAS lasted 0.80 us at 25 MHz and 1.25 us at 16 MHz. On the schematic the enable edge at 85 C and 5.5 V was at most 13.8 mV over tt, ss and ff. In a local run of the whole configuration with the off switches above and this start circuit (`signoff run -j 8 signoff/gavot.toml`, working tree, 2026-12-21), the glitch and in-band rows at 85 C and 5.5 V read at most 13.4 and 1.6 mV (ss), the enable edge at ff_cold 5.2 mV, standby_after_disable 0.637 uA, and every row met but two. The pending drift row read 11.87 mV at ff_cold sample 5, and inm_current_sigma 3.60 uA against 3.5, 3.225 uA before. The start devices moved most of the extracted core's devices in Magic's netlist, so the row's 30 fixed samples are a new draw. Five further draws of 30 samples each (`signoff sim ... offset --corner tt --at temp=27 --at vdd=4.5 --samples 30 --seed N`, N from 1 to 5) gave 2.26, 2.57, 2.83, 3.35 and 3.42 uA with the start circuit and 2.99, 3.14, 3.25, 3.31 and 3.34 uA without it. Over all 180 samples with it, the row's draw included, and the 150 without it, the spread is 3.04 and 3.21 uA, so the circuit did not widen it, and as the section on the spread of the inverting-input current says, the limit sits inside the sampling spread of a 30-sample sigma. The row is listed as unmet, because the start circuit is kept and the row's draw is not chosen.

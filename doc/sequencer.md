@@ -126,7 +126,7 @@ The out hold in gavot_ctl is a common switch of 600/0.5 um from out to a common 
 
 from out to vmid, where h is the share of the stage's error still held and R_cl(j) the amplifier's output resistance with the G hold at the same step and out free, plus 8 times the source resistance of vmid. So each leg hands the loop an equal share of the error, and the widths come from R_cl(j) at tt; each leg's on-resistance at ss_cold and its capacitance on the common node are written beside it in circuits/ctl.sp. While disabled, out sees only the common switch's drain, about 0.23 pF. In ON the open common switch and legs add about 1.2 to 1.6 pF on out, inside the loop with the element's 20 pF.
 
-The G hold reference ghold is a class-AB buffer of vmid + Vgs_n − Vsg_p, because when the start hold lets go the core's top Wilson leaves its zero-current state and G must be held against far more current than the buffer's bias. With the bias off, switches take both of the buffer's output gates to ghold, so that neither output conducts while disabled. G hold leg 0 (100/0.5 um, no resistor) closes only while the start hold is open, and the start hold follows its line about 40 ns late, so that leg 0 holds G before the start hold lets go (finding 36 of the design review; glitch.g_departure_mv).
+The G hold reference ghold is a class-AB buffer of vmid + Vgs_n − Vsg_p, because when the start hold lets go the core's current into G is unbalanced until its mirrors and servo have settled, and G must be held against more current than the buffer's bias. With the bias off, switches take both of the buffer's output gates to ghold, so that neither output conducts while disabled. G hold leg 0 (100/0.5 um, no resistor) closes only while the start hold is open, and the start hold follows its line about 40 ns late, so that leg 0 holds G before the start hold lets go (finding 36 of the design review; glitch.g_departure_mv).
 
 The bias-good detector copies the reference current 1:1 into a 100 um high-resistance poly resistor from vdd, and a PMOS turns on once the drop passes its threshold, at about 11 uA at tt; a fifth more current joins while bgood is high, for hysteresis. block_ctl prints the trip currents each way (trip_rise_ua, trip_fall_ua). The detector runs while en or the bias is on, so it turns on and off only while the bias line is cut from iref. Its output reaches the logic through a down-shifter and a synchroniser of its own, and BIAS ends only after 20 clock cycles of bias good in a row.
 
