@@ -291,4 +291,4 @@ In the clean-clone CI run of f494e6b (extracted core) standby_after_disable read
 
 ## Enable edge at 85 C and 5.5 V
 
-The glitch rows ran only at the four locked corners, none of which joins 85 C with 5.5 V. There the enable edge reached 227.5 mV at ff (glitch bench at 85 C and 5.5 V, extracted core, code 17), against 30 mV. The top Wilson did not start until RELEASE. Its input top_wilson floats while the part is off and sat at 5.75 V, above the supply; the bias start kicked it to 6.44 V, and the 0.1 uA bleed brought it down at about 0.37 V/us, so it reached its conducting level (3.25 V) only at 6.1 us, after the first G hold legs had opened on a stage that had not started. The first attempt made both bleeds about ten times stronger (0.9 and 1.3 uA). The top Wilson then conducted 0.4 us after the bias start, but the difference of the two bleeds moves with the supply: the static output offset's drift from the trim point went from +1.4 to -11.1 mV at ff, 0 C and 5.5 V and from -0.5 to -10.0 mV at ss, 85 C and 5.5 V (operating points at code 16, schematic), so it was taken back. The fix is a start circuit in the transimpedance stage: while the top handover carries nothing, a 1 uA copy of pb into a diode makes a mirror sink 4 uA from top_wilson, and once the handover conducts a 1/30 copy of its current takes the 1 uA away, so the start device carries about 5 pA in ON and the drift at those operating points did not move. The tester was then run by hand on the extracted core, with top_wilson recorded, from en to the first hold leg at tt, ss and ff (each with its locked resistors and capacitors), 0 and 85 C and 4.5 and 5.5 V with clk at 25 MHz, and at ss, 0 C, 4.5 V and ff, 85 C, 5.5 V with clk at 16 MHz. top_wilson came within 0.5 V of its level in ON 0.34 to 0.38 us after the bias line rose, at every one of the 14 runs, while BIAS lasted 0.80 us at 25 MHz and 1.25 us at 16 MHz. On the schematic the enable edge at 85 C and 5.5 V was at most 13.8 mV over tt, ss and ff. In a local run of the whole configuration with the off switches above and this start circuit (`signoff run -j 8 signoff/gavot.toml`, working tree, 2026-12-21), the glitch and in-band rows at 85 C and 5.5 V read at most 13.4 and 1.6 mV (ss), the enable edge at ff_cold 5.2 mV, standby_after_disable 0.637 uA, and every row met but two. The pending drift row read 11.87 mV at ff_cold sample 5, and inm_current_sigma 3.60 uA against 3.5, 3.225 uA before. The start devices moved most of the extracted core's devices in Magic's netlist, so the row's 30 fixed samples are a new draw. Five further draws of 30 samples each (`signoff sim ... offset --corner tt --at temp=27 --at vdd=4.5 --samples 30 --seed N`, N from 1 to 5) gave 2.26, 2.57, 2.83, 3.35 and 3.42 uA with the start circuit and 2.99, 3.14, 3.25, 3.31 and 3.34 uA without it. Over all 180 samples with it, the row's draw included, and the 150 without it, the spread is 3.04 and 3.21 uA, so the circuit did not widen it, and as the section on the spread of the inverting-input current says, the limit sits inside the sampling spread of a 30-sample sigma. The row is listed as unmet, because the start circuit is kept and the row's draw is not chosen.
+The glitch rows ran only at the four locked corners, none of which joins 85 C with 5.5 V. There the enable edge reached 227.5 mV at ff (glitch bench at 85 C and 5.5 V, extracted core, code 17), against 30 mV. The top Wilson did not start until RELEASE. Its input top_wilson floats while the part is off and sat at 5.75 V, above the supply; the bias start kicked it to 6.44 V, and the 0.1 uA bleed brought it down at about 0.37 V/us, so it reached its conducting level (3.25 V) only at 6.1 us, after the first G hold legs had opened on a stage that had not started. The first attempt made both bleeds about ten times stronger (0.9 and 1.3 uA). The top Wilson then conducted 0.4 us after the bias start, but the difference of the two bleeds moves with the supply: the static output offset's drift from the trim point went from +1.4 to -11.1 mV at ff, 0 C and 5.5 V and from -0.5 to -10.0 mV at ss, 85 C and 5.5 V (operating points at code 16, schematic), so it was taken back. The fix is a start circuit in the transimpedance stage: while the top handover carries nothing, a 1 uA copy of pb into a diode makes a mirror sink 4 uA from top_wilson, and once the handover conducts a 1/30 copy of its current takes the 1 uA away, so the start device carries about 5 pA in ON and the drift at those operating points did not move. The tester was then run by hand on the extracted core, with top_wilson recorded, from en to the first hold leg at tt, ss and ff (each with its locked resistors and capacitors), 0 and 85 C and 4.5 and 5.5 V with clk at 25 MHz, and at ss, 0 C, 4.5 V and ff, 85 C, 5.5 V with clk at 16 MHz. top_wilson came within 0.5 V of its level in ON 0.34 to 0.38 us after the bias line rose, at every one of the 14 runs, while BIAS lasted 0.80 us at 25 MHz and 1.25 us at 16 MHz. On the schematic the enable edge at 85 C and 5.5 V was at most 13.8 mV over tt, ss and ff. In a local run of the whole configuration with the off switches above and this start circuit (`signoff run -j 8 signoff/gavot.toml`, working tree, 2026-12-21), the glitch and in-band rows at 85 C and 5.5 V read at most 13.4 and 1.6 mV (ss), the enable edge at ff_cold 5.2 mV, standby_after_disable 0.637 uA, and every row met but two. The pending drift row read 11.87 mV at ff_cold sample 5, and inm_current_sigma 3.60 uA against 3.5, 3.225 uA before. The start devices moved most of the extracted core's devices in Magic's netlist, so the row's 30 fixed samples are a new draw. Five further draws of 30 samples each (`signoff sim ... offset --corner tt --at temp=27 --at vdd=4.5 --samples 30 --seed N`, N from 1 to 5) gave 2.26, 2.57, 2.83, 3.35 and 3.42 uA with the start circuit and 2.99, 3.14, 3.25, 3.31 and 3.34 uA without it. Over all 180 samples with it, the row's draw included, and the 150 without it, the spread is 3.04 and 3.21 uA, so the circuit did not widen it, and as the section on the spread of the inverting-input current says, the limit sits inside the sampling spread of a 30-sample sigma. The row is listed as unmet, because the start circuit is kept and the row's draw is not chosen. The clean-clone CI run of cefc758 gave the same figures (gavot.toml SIGNOFF OPEN with only these two rows failing, gavot_core.toml SIGNOFF PASS) in 30 min 47 s, 47 s over the 30 minutes aimed at; its three new glitch runs at 85 C and 5.5 V run beside the others, and without them the same benches took 23 to 32 minutes from run to run.
