@@ -63,13 +63,10 @@ xn_top_bleed top_wilson nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8.4 as=
 xp_bot_bleed bot_wilson pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4.2 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * top start
-* The bias start kicks top_wilson up to 0.9 V above vdd, and the bleed alone brings it down at about
-* 0.4 V/us, which at ff, 85 C and 5.5 V starts the Wilson only after the hold legs open. While the top
-* handover carries nothing, a small copy of pb into the diode xn_top_start_diode makes xn_top_start,
-* four times the diode, sink a few uA from top_wilson, so the Wilson conducts within about 0.4 us of
-* the bias start. Once the handover carries its current, xn_top_start_off, a 1/30 copy of it, takes
-* all of the source's current and xn_top_start carries only picoamperes. With the bias off top_start
-* falls through its diode, so nothing is held on, and the circuit draws no current.
+* The bias start leaves top_wilson above vdd, and the bleed alone takes microseconds to bring it down.
+* While the top handover carries nothing, xn_top_start sinks about 4 uA from top_wilson, four times the
+* 1 uA copy of pb in xn_top_start_diode. Once the handover conducts, xn_top_start_off, a 1/30 copy of it,
+* takes that 1 uA, so xn_top_start is off in ON, and with the bias off the circuit draws nothing.
 xp_top_start_src top_start pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xn_top_start_diode top_start top_start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xn_top_start top_wilson top_start vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
