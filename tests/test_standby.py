@@ -90,13 +90,13 @@ def test_the_after_disable_timing_follows_the_order_and_the_datasheet_clock_rule
     # the clock keeps running at least 139 cycles after the last change of en, and stops after OFF
     assert standby.CLOCK_CYCLES_AFTER_FALL >= 139
     assert standby.CLOCK_CYCLES_AFTER_FALL > tester.DOWN_CYCLES
+    assert standby.AFTER_FALL[0] >= 300e-6 and standby.AFTER_FALL[1] > standby.AFTER_FALL[0]
+    assert 16e6 <= 1 / standby.PERIOD <= 25e6
 
 
 def test_the_clock_stops_low_after_the_count_given():
     assert tester.clock_source(40e-9, 314).endswith(" 4e-08 314 ]")
     assert tester.clock_source(50e-9) == "alter @vclk[pulse] = [ 0 1.8 2.5e-08 1n 1n 2.4e-08 5e-08 ]"
-    assert standby.AFTER_FALL[0] >= 300e-6 and standby.AFTER_FALL[1] > standby.AFTER_FALL[0]
-    assert 16e6 <= 1 / standby.PERIOD <= 25e6
 
 
 def test_the_after_disable_figure_adds_the_running_share(signoff_environment, monkeypatch):
